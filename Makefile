@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+CELLS := sram_bitcell sram_precharge_write sram_sense sram_header sram_predecoder sram_row_driver sram_control
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all main netlists generate check-generated pytest signoff pending test sweeps clean
+
+all: main
+
+# MAIN JOB
+main: netlists
+	signoff sim signoff/ebenrow.toml macro_full --corner tt
+
+# LEAF CELLS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p $(HOME)/.xschem build/xschem
+	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no .subckt $* in $@"; exit 1; }
+
+# GENERATED NETLISTS AND BENCHES
+generate:
+	python3 spice/gen_netlists.py
+	python3 benches/gen_benches.py
+
+check-generated: generate
+	@git diff --exit-code -- spice benches || { echo "generated files differ from the committed ones"; exit 1; }
+
+# ONE BENCH WHILE DESIGNING (make bench-read CORNER=ss_cold)
+bench-%: netlists
+	signoff sim signoff/ebenrow.toml $* --corner $(CORNER)
+
+sweeps: netlists
+	python3 sweeps/run_sweeps.py
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+test: netlists check-generated pytest signoff pending
+
+clean:
+	rm -rf build
