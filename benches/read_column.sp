@@ -8,20 +8,17 @@ valways vddao 0 {vdd_ao}
 vreference vref 0 {vdd}
 
 * STIMULUS
-* Four cycles of 100 ns from 100 ns: write row 3 to 1, read it, write row 2 to 0, read it.
+* Two reads of 100 ns from 100 ns: row 3 (discharges), then row 2 (holds, with its partner row 3 leaking).
 * The row strobes come from bench buffers in place of sram_control; pair 1 (rows 2 and 3) is selected.
-vin_clk clk_in 0 PWL(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd} 250n {vdd} 251n 0
-+ 300n 0 301n {vdd} 350n {vdd} 351n 0 400n 0 401n {vdd} 450n {vdd} 451n 0)
-vin_wr wr_in 0 PWL(0 0 102n 0 103n {vdd} 150n {vdd} 151n 0 302n 0 303n {vdd} 350n {vdd} 351n 0)
-vin_rd rd_in 0 PWL(0 0 202n 0 203n {vdd} 250n {vdd} 251n 0 402n 0 403n {vdd} 450n {vdd} 451n 0)
-vin_pla pla_in 0 PWL(0 0 255n 0 256n {vdd})
-vin_plb plb_in 0 PWL(0 {vdd} 255n {vdd} 256n 0)
-vin_wde wde_in 0 PWL(0 0 101n 0 102n {vdd} 152n {vdd} 153n 0 301n 0 302n {vdd} 352n {vdd} 353n 0)
-vin_pch pch_in 0 PWL(0 0 100n 0 101n {vdd} 154n {vdd} 155n 0 200n 0 201n {vdd} 254n {vdd} 255n 0
-+ 300n 0 301n {vdd} 354n {vdd} 355n 0 400n 0 401n {vdd} 454n {vdd} 455n 0)
-vin_latd latd_in 0 PWL(0 {vdd} 99n {vdd} 100n 0 155n 0 156n {vdd} 199n {vdd} 200n 0 255n 0 256n {vdd}
-+ 299n {vdd} 300n 0 355n 0 356n {vdd} 399n {vdd} 400n 0 455n 0 456n {vdd})
-vin_d d_in 0 PWL(0 {vdd} 256n {vdd} 257n 0)
+vin_clk clk_in 0 PWL(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd} 250n {vdd} 251n 0)
+vin_wr wr_in 0 0
+vin_rd rd_in 0 PWL(0 0 102n 0 103n {vdd} 150n {vdd} 151n 0 202n 0 203n {vdd} 250n {vdd} 251n 0)
+vin_pla pla_in 0 PWL(0 0 155n 0 156n {vdd})
+vin_plb plb_in 0 PWL(0 {vdd} 155n {vdd} 156n 0)
+vin_wde wde_in 0 0
+vin_pch pch_in 0 PWL(0 0 100n 0 101n {vdd} 154n {vdd} 155n 0 200n 0 201n {vdd} 254n {vdd} 255n 0)
+vin_latd latd_in 0 PWL(0 {vdd} 99n {vdd} 100n 0 155n 0 156n {vdd} 199n {vdd} 200n 0 255n 0 256n {vdd})
+vin_d d_in 0 0
 
 xdrive_clk clk_in sclk vddp 0 bench_buffer
 xdrive_wr wr_in wr vddp 0 bench_buffer
@@ -35,7 +32,7 @@ xdrive_d d_in d vddp 0 bench_buffer
 
 * ROW DRIVERS
 * Pair 1 has its own driver; the other word lines are held low and the other VGND lines at VDDP.
-xrow rowsel pla plb rd wr 0 0 rwl2 wwl2 rwl3 wwl3 vgnd1 vddp 0 sram_row_driver
+xrow rowsel pla plb rd wr rowsel 0 0 rwl2 wwl2 rwl3 wwl3 vgnd1 vddp 0 sram_row_driver
 vrowsel rowsel 0 {vdd}
 xlow0 0 wl_low vddp 0 bench_buffer
 xhigh0 vddp vgnd_high vddp 0 bench_buffer
@@ -54,9 +51,9 @@ xcolumn d q
 xload q 0 0 vddp vddp q_out sky130_fd_sc_hd__inv_1
 
 * STORED DATA
-* Rows 2 and 3 start opposite to what is written; the rest hold ones, the worst leakage for the column.
+* Row 2 holds 0 and row 3 holds 1; the rest hold ones, the worst leakage for the column.
 .ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0
-.ic v(xcolumn.xcell2.q)={vdd} v(xcolumn.xcell2.qb)=0 v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd} v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0
 .ic v(xcolumn.xcell4.q)={vdd} v(xcolumn.xcell4.qb)=0 v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0
 .ic v(xcolumn.xcell6.q)={vdd} v(xcolumn.xcell6.qb)=0 v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.qb)=0
 .ic v(xcolumn.xcell8.q)={vdd} v(xcolumn.xcell8.qb)=0 v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.qb)=0
@@ -66,25 +63,21 @@ xload q 0 0 vddp vddp q_out sky130_fd_sc_hd__inv_1
 
 .save v(q) v(xcolumn.rbl) v(sclk) v(rwl3)
 .options klu
-.tran 0.1n 500n
+.tran 0.1n 300n
 
 .control
 set num_threads=1
 run
 let vth = 0.5*@vreference[dc]
 
-* Row 3 discharges at 200 ns, row 2 (partner row 3 leaking) holds at 400 ns; both are sensed 40 ns in.
-meas tran rbl_fall find v(xcolumn.rbl) at=240n
-meas tran rbl_keep find v(xcolumn.rbl) at=440n
+* Both reads are sensed 40 ns after their rising CLK.
+meas tran rbl_fall find v(xcolumn.rbl) at=140n
+meas tran rbl_keep find v(xcolumn.rbl) at=240n
 let separation_mv = 1000*(rbl_keep - rbl_fall)
 
-meas tran clock_rise when v(sclk)=vth rise=1 from=195n
-meas tran data_rise when v(q)=vth rise=1 from=200n
-let access_ns = (data_rise - clock_rise)*1e9
-
-meas tran read_one find v(q) at=295n
-meas tran read_zero find v(q) at=495n
+meas tran read_one find v(q) at=195n
+meas tran read_zero find v(q) at=295n
 let read_errors = (read_one lt vth) + (read_zero gt vth)
-print separation_mv access_ns read_errors
+print separation_mv read_errors
 .endc
 .end

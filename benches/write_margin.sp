@@ -50,24 +50,26 @@ cwl wwl 0 20f
 
 .control
 set num_threads=1
+setplot const
 let supply = @vreference[dc]
 
-* RESTORE AFTER A FULL WRITE
+* LEVEL AFTER A FULL WRITE
+* The high node 50 ns after the word line falls, when a read of the next cycle turns its read foot on.
 alterparam drop=0
 reset
 run
-meas tran written when v(xdut.q)=0.9*supply rise=1 from=243n
 meas tran word_off when v(wwl)=0.5*supply fall=1 from=230n
-let restore_ns = (written - word_off)*1e9
-print restore_ns
+meas tran written find v(xdut.q) at=word_off+50n
+let written_level_pct = 100*written/supply
+print written_level_pct
 
 * BISECTION OF THE WORD-LINE DROP
 * Eight fixed steps between no drop and the whole supply; a step writes when both flips land.
+setplot const
 let low = 0
 let high = supply
-let found = 0
 let step = 0
-while step < 8
+while step lt 8
   let middle = (low + high)/2
   alterparam drop = $&middle
   reset
@@ -76,15 +78,17 @@ while step < 8
   meas tran one_qb find v(xdut.qb) at=295n
   meas tran zero_q find v(xdut.q) at=395n
   meas tran zero_qb find v(xdut.qb) at=395n
-  if (one_q > one_qb) & (zero_q < zero_qb)
+  let wrote = (one_q gt one_qb) and (zero_q lt zero_qb)
+  set wrote = "$&wrote"
+  setplot const
+  if $wrote
     let low = middle
-    let found = 1
   else
     let high = middle
   end
   let step = step + 1
 end
-let margin_mv = 1000*low*found
+let margin_mv = 1000*low
 print margin_mv
 .endc
 .end

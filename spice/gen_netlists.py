@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: sram_column and the ebenrow_sram top."""
 import pathlib
 
 ROWS = 16
@@ -59,7 +58,7 @@ def macro():
 
     lines.append("* HEADER AND CONTROL")
     lines.append("xheader VDD VDDP HDR_N VSS sram_header")
-    lines.append("xcontrol CLK A0 A1 A2 A3 WE WL_EN VGND_EN PCH_EN AL0 AL1 AL2 AL3 RD WR LATD PCH_N WDE SCLK"
+    lines.append("xcontrol CLK A0 A1 A2 A3 WE WL_EN VGND_EN PCH_EN AL0 AL1 AL2 AL3 RD WR RM LATD PCH_N WDE SCLK"
                  " WLCLAMP VGND_EN_N VDDP VDDAO VSS sram_control")
 
     lines.append("* PREDECODERS")
@@ -72,7 +71,7 @@ def macro():
         high = pair // 2
         low_a = 2 * (pair % 2)
         low_b = low_a + 1
-        lines.append(f"xrow{pair} PH{high} PL{low_a} PL{low_b} RD WR WLCLAMP VGND_EN_N"
+        lines.append(f"xrow{pair} PH{high} PL{low_a} PL{low_b} RD WR RM WLCLAMP VGND_EN_N"
                      f" RWL{2 * pair} WWL{2 * pair} RWL{2 * pair + 1} WWL{2 * pair + 1} VGND{pair} VDDP VSS"
                      " sram_row_driver")
 
@@ -85,7 +84,7 @@ def macro():
     lines.append("* CONTROL WIRES")
     for net in ("LATD", "PCH_N", "WDE", "SCLK"):
         lines.append(f"cw_{net.lower()} {net} VSS {COLUMN_BUS_FF:.3f}f")
-    for net in ("RD", "WR", "WLCLAMP", "VGND_EN_N") + tuple(names("PH", 4)) + tuple(names("PL", 4)):
+    for net in ("RD", "WR", "RM", "WLCLAMP", "VGND_EN_N") + tuple(names("PH", 4)) + tuple(names("PL", 4)):
         lines.append(f"cw_{net.lower()} {net} VSS {ROW_BUS_FF:.3f}f")
     for net in names("D", COLUMNS) + names("Q", COLUMNS):
         lines.append(f"cw_{net.lower()} {net} VSS {PORT_WIRE_FF:.3f}f")

@@ -39,6 +39,7 @@ WIDTHS = [0.42, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0]
 BIASES = [0.45, 0.6]
 ACTIVE = 0.6
 RETENTION = 0.45
+CYCLE = 100e-9
 
 # Threshold-flavour comparison at 0.6 V. pfet_01v8_lvt has no model below L = 0.35.
 FLAVOURS = [
@@ -51,10 +52,11 @@ FLAVOUR_WIDTH = 1.0
 
 # bitcell devices: role, model, W, L, on (|VGS| = |VDS|) or off (VGS = 0)
 CELL_DEVICES = [
-    ("pull_up_on", "pfet_01v8", 0.42, 0.2, True),
-    ("pull_down_off", "nfet_01v8", 1.0, 0.2, False),
-    ("write_access_off", "nfet_01v8", 0.42, 0.15, False),
+    ("pull_up_on", "pfet_01v8", 0.42, 0.25, True),
+    ("pull_down_off", "nfet_01v8", 1.0, 0.25, False),
+    ("write_access_off", "nfet_01v8", 0.42, 0.25, False),
 ]
+READ_STACK = ("nfet_01v8", 1.0, 0.25, 2)  # model, W, L, fingers; two in series, both gates on
 
 # nominal hold SNM against the pair length (pull-down W 1.0) and the pull-down width (L 0.2)
 PAIR_LENGTHS = [0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.5]
@@ -74,10 +76,12 @@ def tag(model, width, length):
     return f"{model.replace('_01v8', '').replace('fet', '')}_{round(width * 1000)}_{round(length * 1000)}"
 
 
-def device(name, model, drain, gate, source, bulk, width, length):
-    area, perimeter = width * 0.29, 2 * (width + 0.29)
-    return (f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} L={length} W={width} nf=1 "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} "
+def device(name, model, drain, gate, source, bulk, width, length, fingers=1):
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return (f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} L={length} W={width} nf={fingers} "
+            f"ad={drains * finger * 0.29:.4g} as={sources * finger * 0.29:.4g} "
+            f"pd={2 * drains * (finger + 0.29):.4g} ps={2 * sources * (finger + 0.29):.4g} "
             f"nrd={0.29 / width:.4g} nrs={0.29 / width:.4g} sa=0 sb=0 sd=0")
 
 
@@ -109,6 +113,11 @@ def device_deck(kit, temp):
     for role, model, width, length, on in CELL_DEVICES:
         names.append(role)
         lines += metered(role, model, width, length, on)
+    model, width, length, fingers = READ_STACK
+    names.append("read_stack")
+    lines += ["vmread_stack sup dread_stack 0",
+              device("read_access", model, "dread_stack", "sup", "nread_stack", "0", width, length, fingers),
+              device("read_pull_down", model, "nread_stack", "sup", "0", "0", width, length, fingers)]
     lines += [f".save i(vm{name})" for name in names]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc vsup {BIASES[0]} {BIASES[1] + 0.001} {BIASES[1] - BIASES[0]}", "wrdata devices.txt all", ".endc", ".end"]
@@ -241,11 +250,16 @@ def measure_corner(corner, cell):
     write_restore = crossing(time, wave["v(xwrite.q)"], 0.9 * ACTIVE, WWL_FALL_MID) if written else None
     ramp_restore = crossing(time, wave["v(xramp.q)"], 0.9 * ACTIVE, RAMP_START + RAMP_TIME)
     at_fall = float(np.interp(WWL_FALL_MID, time, wave["v(xwrite.q)"]))
+    next_sense = float(np.interp(WWL_FALL_MID + CYCLE, time, wave["v(xwrite.q)"]))
     rise_mid = WWL_RISE + EDGE / 2
     flip = crossing(time, wave["v(xheld.q)"] - wave["v(xheld.qb)"], 0.0, rise_mid)
     held_restore = crossing(time, wave["v(xheld.q)"], 0.9 * ACTIVE, rise_mid)
-    return currents, {"written": written, "write_restore": write_restore, "ramp_restore": ramp_restore, "q_at_wwl_fall": at_fall,
+    return currents, {"written": written, "write_restore": write_restore, "ramp_restore": ramp_restore, "q_at_wwl_fall": at_fall, "q_next_sense": next_sense,
                       "flip": flip, "held_restore": held_restore}
+
+
+def shown_level(restore):
+    return f"{restore['q_next_sense']:.3f}" if restore["written"] else "not written"
 
 
 def shown_time(value, written=True):
@@ -280,11 +294,17 @@ def write_csv(results):
         for corner, (currents, _) in results.items():
             on, down, access = (currents[role, RETENTION] for role, *_ in CELL_DEVICES)
             out.writerow([corner, f"{on:.3e}", f"{down:.3e}", f"{access:.3e}", f"{on / down:.3g}", f"{on / access:.3g}"])
+    with open(BUILD / "read_stack.csv", "w", newline="") as file:
+        out = csv.writer(file)
+        out.writerow(["corner", "bias_v", "current_a"])
+        for corner, (currents, _) in results.items():
+            for bias in BIASES:
+                out.writerow([corner, bias, f"{currents['read_stack', bias]:.4e}"])
     with open(BUILD / "restore.csv", "w", newline="") as file:
         out = csv.writer(file)
-        out.writerow(["corner", "q_at_wwl_fall_v", "write_restore_ns", "ramp_restore_ns", "held_flip_ns", "held_restore_ns"])
+        out.writerow(["corner", "q_at_wwl_fall_v", "q_one_cycle_later_v", "write_restore_ns", "ramp_restore_ns", "held_flip_ns", "held_restore_ns"])
         for corner, (_, restore) in results.items():
-            out.writerow([corner, f"{restore['q_at_wwl_fall']:.3f}", shown_time(restore["write_restore"], restore["written"]),
+            out.writerow([corner, f"{restore['q_at_wwl_fall']:.3f}", shown_level(restore), shown_time(restore["write_restore"], restore["written"]),
                           shown_time(restore["ramp_restore"]), shown_time(restore["flip"]), shown_time(restore["held_restore"])])
 
 
@@ -323,9 +343,9 @@ def plot(results):
     axes[0].set_title(f"nfet_01v8, tt, {RETENTION} V", fontsize=9)
     axes[0].set_ylabel("drain current (nA)")
     for corner in main:
-        values = [results[corner][0][tag("nfet_01v8", width, 0.2), RETENTION] for width in WIDTHS]
+        values = [results[corner][0][tag("nfet_01v8", width, 0.25), RETENTION] for width in WIDTHS]
         axes[1].plot(WIDTHS, np.array(values) / values[0], marker=".", label=corner)
-    axes[1].set_title(f"nfet_01v8 L 0.2, {RETENTION} V, relative to W 0.42", fontsize=9)
+    axes[1].set_title(f"nfet_01v8 L 0.25, {RETENTION} V, relative to W 0.42", fontsize=9)
     for axis in axes:
         axis.set_xlabel("W (um)")
         axis.grid(True, alpha=0.3)
@@ -340,6 +360,7 @@ def plot(results):
     for offset, (role, *_) in zip((-0.25, 0, 0.25), CELL_DEVICES):
         axis.bar(place + offset, [results[corner][0][role, RETENTION] for corner in names], 0.25, label=role.replace("_", " "))
     axis.set_yscale("log")
+    axis.set_axisbelow(True)
     axis.set_xticks(place, names, fontsize=8)
     axis.set_ylabel(f"current at {RETENTION} V (A)")
     axis.grid(True, axis="y", which="both", alpha=0.3)
@@ -370,11 +391,11 @@ def tables(results):
 
     widths = []
     for corner in main:
-        for length in (0.15, 0.2):
+        for length in (0.2, 0.25):
             values = [results[corner][0][tag("nfet_01v8", width, length), RETENTION] for width in WIDTHS]
             peak = int(np.argmax(values[:WIDTHS.index(1.0)]))
             dip = peak + int(np.argmin(values[peak:]))
-            widths.append([corner, f"{length}"] + [f"{value * 1e9:.3g}" for value in values] + [f"{WIDTHS[dip]}" if 0 < peak < dip else "none"])
+            widths.append([corner, f"{length}"] + [f"{value * 1e9:.3g}" for value in values] + [f"{WIDTHS[dip]}" if peak < dip else "none"])
     access = []
     for corner in main:
         for width in (0.42, 0.6):
@@ -384,7 +405,7 @@ def tables(results):
     for corner, *_ in CORNERS:
         currents = results[corner][0]
         up, access, longer = (currents[tag(model, width, length), ACTIVE] for model, width, length in
-                              (("pfet_01v8", 0.42, 0.2), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.42, 0.25)))
+                              (("pfet_01v8", 0.42, 0.25), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.42, 0.25)))
         fight.append([corner, f"{up * 1e9:.3g}", f"{access * 1e9:.3g}", f"{access / up:.3g}", f"{longer * 1e9:.3g}", f"{longer / up:.3g}"])
     made["fight"] = grid_table(["corner", "pull-up (nA)", "access L 0.15 (nA)", "ratio", "access L 0.25 (nA)", "ratio"], fight)
 
@@ -406,10 +427,12 @@ def tables(results):
         currents, times = results[corner]
         on, down, access = (currents[role, RETENTION] for role, *_ in CELL_DEVICES)
         hold.append([corner, f"{on:.3g}", f"{down:.3g}", f"{access:.3g}", f"{on / down:.3g}", f"{on / access:.3g}"])
-        restore.append([corner, f"{times['q_at_wwl_fall']:.3f}", shown_time(times["write_restore"], times["written"]), shown_time(times["ramp_restore"]),
+        restore.append([corner, f"{times['q_at_wwl_fall']:.3f}", shown_level(times), shown_time(times["write_restore"], times["written"]), shown_time(times["ramp_restore"]),
                         shown_time(times["flip"]), shown_time(times["held_restore"])])
+    made["read"] = grid_table(["corner", "stack current at 0.6 V (nA)"],
+                              [[corner, f"{results[corner][0]['read_stack', ACTIVE] * 1e9:.3g}"] for corner, *_ in CORNERS])
     made["hold"] = grid_table(["corner", "pull-up on (A)", "pull-down off (A)", "write access off (A)", "on/pull-down", "on/access"], hold)
-    made["restore"] = grid_table(["corner", "Q at WWL fall (V)", "write restore (ns)", "ramp restore (ns)", "held flip (ns)", "held restore (ns)"], restore)
+    made["restore"] = grid_table(["corner", "Q at WWL fall (V)", "Q one cycle later (V)", "write restore (ns)", "ramp restore (ns)", "held flip (ns)", "held restore (ns)"], restore)
     return made
 
 
@@ -454,7 +477,7 @@ def main():
     plot(results)
     made = tables(results)
     fill_note(made)
-    for name in ("ratio", "access", "fight", "snm", "width", "hold", "restore"):
+    for name in ("ratio", "access", "fight", "snm", "width", "read", "hold", "restore"):
         print("\n".join(made[name]))
 
 

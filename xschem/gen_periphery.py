@@ -191,7 +191,8 @@ def precharge_write():
     cell.group("precharge", "The write bitlines precharge from VDDA, not VDDP. From VDDP, a write bitline held at "
                "VDDA in power-down would feed the collapsed VDDP through the precharge device (3.9 uA a column "
                "at ff_hot) and sag to 0.27 V.")
-    cell.fet(PFET_LVT, "MPRER", 1.0, 0.35, "RBL", "PCH_N", "VDDP", "VDDP", "10 fF load at sf_cold")
+    cell.fet(PFET_LVT, "MPRER", 0.6, 0.35, "RBL", "PCH_N", "VDDP", "VDDP",
+             "RBL within 10 mV in 20 ns at sf_cold; narrow for less RBL load and off leakage")
     cell.fet(PFET_LVT, "MPREW", 1.5, 0.35, "WBL", "PCH_N", "VDDA", "VDDA", "15 fF load at sf_cold")
     cell.fet(PFET_LVT, "MPREWB", 1.5, 0.35, "WBLB", "PCH_N", "VDDA", "VDDA", "15 fF load at sf_cold")
     cell.fet(PFET_LVT, "MHOLDW", 0.42, 0.35, "WBL", "PCH_EN", "VDDA", "VDDA", "nA-range hold at 0.45 V")
@@ -223,7 +224,7 @@ def sense():
     cell.note("Skewed inverter with a long-channel half-keeper, Q latch, output buffer and Q clamp")
 
     cell.group("sense inverter")
-    cell.fet(PFET_LVT, "MSP", 0.42, 0.4, "SO", "RBL", "VDDP", "VDDP", "trips at 0.5 V at fs_hot, 0.34 V at ss_cold")
+    cell.fet(PFET_LVT, "MSP", 1.0, 0.35, "SO", "RBL", "VDDP", "VDDP", "raises the trip point and speeds SO at tt")
     cell.fet(NFET_LVT, "MSN", 0.84, 0.5, "SO", "RBL", "VSS", "VSS", "lvt, tracks the pull-up over corners")
 
     cell.group("keeper", "The keeper is a pfet_01v8, so its gate load on SO stays small. An lvt keeper weak "
@@ -233,12 +234,12 @@ def sense():
 
     cell.group("Q latch")
     cell.inverter("SCI", "SCLK", "SCLKB", 0.42, 0.42, "minimum", "minimum")
-    cell.clocked_inverter("LIN", "SO", "QB", "SCLK", "SCLKB", 0.42, 0.42, "minimum")
+    cell.clocked_inverter("LIN", "SO", "QB", "SCLK", "SCLKB", 1.0, 1.0, "on the access path")
     cell.inverter("QL", "QB", "QL", 0.42, 0.42, "minimum", "minimum")
     cell.clocked_inverter("LFB", "QL", "QB", "SCLKB", "SCLK", 0.42, 0.42, "minimum")
 
     cell.group("output")
-    cell.inverter("BUF", "QB", "Q", 1.0, 0.42, "drives an inv_1 plus 5 fF", "drives an inv_1 plus 5 fF")
+    cell.inverter("BUF", "QB", "Q", 2.0, 1.0, "drives an inv_1 plus 7 fF", "drives an inv_1 plus 7 fF")
     cell.fet(NFET_LVT, "MCLAMP", 1.5, 0.5, "Q", "HDR_N", "VSS", "VSS", "beats the buffer while VDDP decays")
 
     for net, direction in (("RBL", "inout"), ("SCLK", "in"), ("HDR_N", "in"), ("Q", "out"), ("VDDP", "inout"),
@@ -294,7 +295,8 @@ def row_driver():
     cell = Cell("sram_row_driver")
     cell.note("Word lines follow the RD and WR strobes of the selected row, so only the strobe edge is fast.")
     cell.note("The clamps are fed from VDDAO through WLCLAMP and hold every word line while VDDP is collapsed.")
-    cell.note("VGND is pulled down for a read of either row and restored through the enabled pull-up otherwise.")
+    cell.note("VGND is pulled down whenever either row is selected in read mode (RM), so it is low before the")
+    cell.note("read word line rises, and restored through the enabled pull-up otherwise.")
 
     cell.group("row select")
     for row, low in (("0", "PLA"), ("1", "PLB")):
@@ -316,11 +318,11 @@ def row_driver():
         cell.fet(NFET, "MC" + line, 0.42, 0.15, line, "WLCLAMP", "VSS", "VSS", "1.8 V gate, minimum is ample")
 
     cell.group("VGND select")
-    # OAI, XN low when RD and either row of the pair is selected
-    cell.fet(PFET_LVT, "MPXR", 1.0, 0.35, "XN", "RD", "VDDP", "VDDP", "release edge only")
+    # OAI, XN low when RM and either row of the pair is selected; RM does not wait for CLK
+    cell.fet(PFET_LVT, "MPXR", 1.0, 0.35, "XN", "RM", "VDDP", "VDDP", "release edge only")
     cell.fet(PFET_LVT, "MPXA", 1.0, 0.35, "xn_p", "SEL0", "VDDP", "VDDP", "static")
     cell.fet(PFET_LVT, "MPXB", 1.0, 0.35, "XN", "SEL1", "xn_p", "VDDP", "static")
-    cell.fet(NFET_LVT, "MNXR", 2.0, 0.15, "XN", "RD", "xn_n", "VSS", "first taper stage, light RD load")
+    cell.fet(NFET_LVT, "MNXR", 2.0, 0.15, "XN", "RM", "xn_n", "VSS", "first taper stage, light RM load")
     cell.fet(NFET_LVT, "MNXA", 2.0, 0.15, "xn_n", "SEL0", "VSS", "VSS")
     cell.fet(NFET_LVT, "MNXB", 2.0, 0.15, "xn_n", "SEL1", "VSS", "VSS")
     cell.inverter("X1", "XN", "X1", 4.0, 2.0, "rising stage", "release edge")
@@ -333,7 +335,7 @@ def row_driver():
     cell.fet(PFET_LVT, "MPVE", 6.0, 0.35, "vgnd_up", "VGND_EN_N", "VDDP", "VDDP", "enable, deep off at 1.8 V")
     cell.fet(PFET_LVT, "MPVG", 6.0, 0.35, "VGND", "X", "vgnd_up", "VDDP", "restores VGND in 15 ns at sf_cold")
 
-    for net in ("PH", "PLA", "PLB", "RD", "WR", "WLCLAMP", "VGND_EN_N"):
+    for net in ("PH", "PLA", "PLB", "RD", "WR", "RM", "WLCLAMP", "VGND_EN_N"):
         cell.port(net, "in")
     for net in ("RWL0", "WWL0", "RWL1", "WWL1"):
         cell.port(net, "out")
@@ -387,10 +389,16 @@ def control():
 
     for strobe, enable in (("RD", "RDEN"), ("WR", "WREN")):
         cell.group(f"{strobe} strobe")
-        cell.nand(strobe, ["CLK", enable], f"{strobe.lower()}_n", 8.0, 16.0, "release edge",
-                  "CLK on top, sized at ss_cold")
+        # LATN gates the strobe, so no word line rises before the input and D latches close
+        cell.nand(strobe, ["CLK", "LATN", enable], f"{strobe.lower()}_n", 8.0, 24.0, "release edge",
+                  "CLK on top, three high, sized at ss_cold")
         cell.inverter(strobe, f"{strobe.lower()}_n", strobe, 48.0, 30.0, "8 row drivers plus 30 fF at sf_cold",
                       "release edge")
+
+    cell.group("read mode")
+    # RM settles while the latches are open, so the selected VGND is low before the read word line rises
+    cell.inverter("RM1", "RDEN", "rm_n", 2.0, 1.0)
+    cell.inverter("RM2", "rm_n", "RM", 8.0, 4.0, "8 row drivers plus 4 fF", "8 row drivers plus 4 fF")
 
     cell.group("replica word line")
     # Series pfets make the replica release slower than a real row, which is the safe side
@@ -423,7 +431,7 @@ def control():
 
     for net in ("CLK", "A0", "A1", "A2", "A3", "WE", "WL_EN", "VGND_EN", "PCH_EN"):
         cell.port(net, "in")
-    for net in ("AL0", "AL1", "AL2", "AL3", "RD", "WR", "LATD", "PCH_N", "WDE", "SCLK", "WLCLAMP", "VGND_EN_N"):
+    for net in ("AL0", "AL1", "AL2", "AL3", "RD", "WR", "RM", "LATD", "PCH_N", "WDE", "SCLK", "WLCLAMP", "VGND_EN_N"):
         cell.port(net, "out")
     for net in ("VDDP", "VDDAO", "VSS"):
         cell.port(net, "inout")

@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry says what failed, why, what we changed and which run showed it. Runs named ``signoff sim`` were
+run one bench at one corner; ``make sweeps`` is the device and cell sweep of ``sweeps/run_sweeps.py``.
+
+Read stack with no model bin
+----------------------------
+
+- Failed: the first bitcell (read stack nfet_01v8 W 1.2 um, two fingers, L 0.18 um) stopped ngspice at tt,
+  ss, sf and fs with "Pclm is not positive". At L 0.25 um the same width stopped with "Drout is negative".
+- Cause: the kit's nfet_01v8 bins give a broken parameter set for 0.6 um fingers at these lengths.
+- Fix: two fingers of 0.5 um (W 1.0, nf 2) at L 0.25, which load at every corner.
+- Run: first ``make sweeps`` on the first cell; a W and L scan of two-finger devices at five corners.
+
+Hold SNM at fs_hot with a 0.2 um pair
+-------------------------------------
+
+- Failed: with the pair at L 0.2 um the hold SNM fell to 57.4 mV at fs_hot in the first
+  ``signoff run`` (40 samples, limit 60 mV), and to 49.9 mV in a separate 12-sample check.
+- Cause: at fs (slow nfet, fast pfet) and 70 C the 0.2 um pull-up is 14 times stronger than the pull-down
+  at 0.45 V, so the butterfly is skewed.
+- Fix: pair length 0.25 um. The sweep gives a worst nominal SNM of 118 mV (fs_hot) against 83 mV.
+- Run: ``signoff run signoff/ebenrow.toml`` (first run), ``make sweeps`` SNM table.
+
+Write access at minimum length cannot write in 20 ns
+----------------------------------------------------
+
+- Failed: with write access devices of W 0.42, L 0.15 a 20 ns word line did not write the cell at tt, and
+  a held word line never flipped it at fs_hot.
+- Cause: the reverse short-channel effect makes nfet_01v8 at L 0.15 the weakest length in this kit (100 nA
+  at tt and 0.6 V against 309 nA at L 0.25; 6.9 against 62.8 nA at ss_cold). The letter's reason for
+  minimum length, roll-off, does not hold here.
+- Fix: write access W 0.42 (minimum), L 0.25, the length of the current peak. A held word line now flips the
+  cell in 7.6 ns at tt and 38.9 ns at fs_hot.
+- Run: ``make sweeps`` restore table, before and after.
+
+Kit standard cells cannot drive 0.6 V inputs
+--------------------------------------------
+
+- Failed: sky130_fd_sc_hd__buf_2 on a 0.6 V rail needs about 100 to 150 ns for a rising output at tt and
+  about 900 ns at sf_cold, so the benches could not clock the macro at 10 MHz.
+- Cause: every pull-up in the hd library is pfet_01v8_hvt, far below threshold at 0.6 V.
+- Fix: the 0.6 V inputs are driven by ``bench_buffer`` (``benches/bench_cells.spice``), two inverters of
+  lvt devices that stand in for the chip's own 0.6 V logic. The 1.8 V sequencer controls still come through
+  sky130_fd_sc_hd__buf_2 on VDDAO, and every Q is loaded by a sky130_fd_sc_hd__inv_1 on VDD.
+- Run: unit transients of the periphery cells at tt and sf_cold.
+
+Write bitline precharge fed the collapsed periphery rail
+--------------------------------------------------------
+
+- Failed: with WBL and WBLB precharged from VDDP, a write bitline held at 0.45 V in power-down fed the
+  collapsed VDDP through the precharge device, 3.9 uA a column at ff_hot, and WBL sagged to 0.27 V.
+- Cause: the precharge pfet's source and well sat on VDDP.
+- Fix: the write bitline precharge runs from VDDA. The column now draws 0.055 nA from VDDA in power-down.
+- Run: power-down unit transient of sram_precharge_write at ff_hot.
+
+Cold start stalled with the always-on rail ramping
+--------------------------------------------------
+
+- Failed: a macro run that ramped VDDAO, VDD and VDDA together from zero crawled at sub-picosecond steps near
+  90 ns and was stopped after 30 minutes.
+- Cause: not isolated. The run goes through with VDDAO already up, and the stall sits where the 1.8 V
+  controls and the 0.6 V rails come up together.
+- Fix: the benches bring VDDAO up first (0 to 100 ns) and then VDD and VDDA (150 to 250 ns), as the chip's
+  always-on domain does.
+- Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt`` (time-out), then a 95 ns cut of the same
+  deck with VDDAO steady.
