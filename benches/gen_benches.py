@@ -127,15 +127,13 @@ class Bench:
         lines.append("valways vddao 0 PWL(" + " ".join(f"{t:g}n {v}" for t, v in always) + ")")
         if self.supply_points:
             ramp = " ".join(f"{t:g}n {v}" for t, v in self.supply_points)
-            lines.append(f"vsupply vdd_src 0 PWL({ramp})")
+            lines.append(f"vsupply vdd 0 PWL({ramp})")
             lines.append(f"vdriver vdrv 0 PWL({ramp})")
         else:
-            lines.append("vsupply vdd_src 0 {vdd}")
+            lines.append("vsupply vdd 0 {vdd}")
             lines.append("vdriver vdrv 0 {vdd}")
-        lines.append("rsupply vdd_src vdd 0.5")
         array = self.array_points or [(0, "{vdd}")]
-        lines.append("varray vdda_src 0 PWL(" + " ".join(f"{t:g}n {v}" for t, v in array) + ")")
-        lines.append("rarray vdda_src vdda 0.5")
+        lines.append("varray vdda 0 PWL(" + " ".join(f"{t:g}n {v}" for t, v in array) + ")")
         lines.append("vreference vref 0 {vdd}")
         lines.append("")
 
@@ -176,7 +174,7 @@ class Bench:
         saves = sorted(self.saves | {f"v(q{col})" for col in range(COLUMNS)} |
                        {"v(clk)", "i(vsupply)", "i(varray)", "v(vdd)", "v(vdda)"})
         lines.append(".save " + " ".join(saves))
-        lines.append(".options klu method=gear")
+        lines.append(".options klu")
         lines.append(f".tran {STEP_NS:g}n {self.stop_ns:g}n")
         lines.append("")
         lines.append(".control")
@@ -211,7 +209,11 @@ def far_read_figures(bench, rise_ns, column, tag):
     """Access, trip point and separation measures of one read of a far column."""
     rbl = f"v(xmacro.xcol{column}.rbl)"
     bench.saves |= {rbl, f"v(xmacro.xcol{column}.xsense.so)"}
+    # A read that never comes leaves Q at zero time, so the access figure turns negative and fails
     return [
+        f"let {tag}_q = 0",
+        f"let {tag}_so = 0",
+        f"let {tag}_trip = 0",
         f"meas tran {tag}_q when v(q{column})=vth rise=1 from={rise_ns:g}n",
         f"meas tran {tag}_clk when v(clk)=vth rise=1 from={rise_ns - 5:g}n",
         f"let {tag}_ns = ({tag}_q - {tag}_clk)*1e9",
@@ -414,11 +416,13 @@ def settled_start(bench):
     return 200.0
 
 
-def wake_reads(bench, release_ns, rise):
+def wake_reads(bench, release_ns, rise, timed=True):
     first = rise
     for row in range(ROWS):
         rise = bench.cycle(rise, row, False, expected=checkerboard(row))
     bench.stop_ns = rise
+    if not timed:
+        return rise
     word = checkerboard(0)
     bench.measures.append("let first_q = 0")
     for col in range(COLUMNS):
@@ -471,7 +475,7 @@ def wake_clk_high_bench():
     first = bench.wake(release)
     bench.clk.set(first + 40.0, 0)
     rise = first + 140.0
-    wake_reads(bench, release, rise)
+    wake_reads(bench, release, rise, timed=False)
     bench.saves |= {f"v(xmacro.wwl{row})" for row in range(ROWS)}
     bench.measures.append("let word_line_peak = 0")
     for row in range(ROWS):

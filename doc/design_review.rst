@@ -81,3 +81,37 @@ shortest simulation that shows them.
      - minor
      - Budget of 0.7 nA a cell, 1.5 nA a bitline hold, 15 nA for the wells.
      - retention at ff_hot
+   * - C1
+     - At 0.6 V a written 1 is passed by the nfet write access device only partly, so the pfet_01v8 pull-up
+       must finish it; a read of that word one cycle later sees a weak read foot and fails. The read bench
+       hid this by starting every cell from .ic.
+     - serious
+     - Held. Short-channel roll-off makes the 0.25 um pull-up far stronger than a long pfet_01v8, but the
+       rising node still needs 223 ns at tt to come within 10% of VDD after a 20 ns word line, and never
+       finishes at sf_cold. No static pull-up serves both this and writing at fs_hot. A boosted write word
+       line from VDDAO is the candidate fix, which changes the architecture and needs its own review.
+       Still open and listed.
+     - read (fresh_errors: a word written one cycle earlier); write_margin (written_level_pct);
+       ``make sweeps`` restore table
+   * - C2
+     - Read-bitline separation was held only with nominal devices; a slow read stack under mismatch at
+       ss_cold falls short of 150 mV at sense time.
+     - serious
+     - A column read with 20 fixed-seed mismatch samples at ss_cold, sf_cold and fs_hot is a row of the
+       project's configuration (separation and data).
+     - read_column (separation_mv, read_errors)
+   * - C3
+     - Fast nfet with slow pfet at 70 C, the worst case for hold and for the keeper's lower bound, was in no
+       run.
+     - serious
+     - Held for the plan. The corner sf_hot is added to the configuration: hold SNM with 40 samples, and every
+       row without its own corner list (read, function) runs there too. The sweeps report sf at 70 C.
+     - hold_snm_sf_hot; read and macro_rw at sf_hot; ``make sweeps``
+   * - C4
+     - SLEEP may rise just after a CLKAO edge while READY is still high, so an access started before the
+       sequencer reacts is cut off by the word-line clamps.
+     - serious
+     - Held for the plan. The port description now says that CLK stays low from the rise of SLEEP until
+       READY has fallen and risen again. The sequencer and the macro's model, which must assert it, are not
+       built yet and are listed.
+     - not built (sequencer bench)
