@@ -66,3 +66,40 @@ Cold start stalled with the always-on rail ramping
   always-on domain does.
 - Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt`` (time-out), then a 95 ns cut of the same
   deck with VDDAO steady.
+
+Input hold time shorter than the latch closing
+----------------------------------------------
+
+- Failed: macro_rw at tt read 56 bits wrong, and the read bench read the checkerboard word from the wrong
+  row.
+- Cause: the benches changed A, WE and D 5 ns after the rising CLK, while the input latches close about 10 ns
+  after it at tt (CLK buffer, LATN, LATD). The next address ran through the open latch and moved the
+  predecoded row in the middle of the access.
+- Fix: the inputs now change 30 ns after the rising CLK, and the port table gives a 30 ns hold time. The read
+  and write strobes are also gated by LATN, so no word line can rise before the latches have closed.
+- Run: ``signoff sim signoff/ebenrow.toml read --corner tt`` with the row-select and latch nodes saved.
+
+VGND fall couples into the read foot
+------------------------------------
+
+- Failed: the checkerboard read at tt was 14 ns slower than the all-discharge read.
+- Cause: VGND of the newly selected pair fell only after the rising CLK. Its 0.6 V step couples through the
+  read foot's gate and pulls every stored 1 of the pair down by about 60 mV, and the 0.25 um pull-up takes
+  tens of ns to restore it, so the read stack starts weak.
+- Fix: the VGND select no longer waits for the RD strobe. It follows a static read-mode signal (RM) and the
+  latched address, so VGND falls during the low phase. The checkerboard read is still slower than the
+  all-discharge read, and the macro's function benches run a 140 ns cycle with 70 ns of CLK high.
+- Run: ``signoff sim signoff/ebenrow.toml read --corner tt`` with VGND, RWL and the cell nodes saved.
+
+Read path too slow for 50 ns of CLK high at 0.6 V
+--------------------------------------------------
+
+- Failed: at tt the far column's Q rose 46.6 to 53.6 ns after CLK (limit 40 ns), so reads at 10 MHz with
+  50 ns high failed.
+- Cause: about 9 ns from CLK to the read word line through four stages of lvt logic at 0.6 V, about 30 ns for
+  the read bitline (about 40 fF effective) to reach the sense trip, and about 8 ns through the sense, Q latch
+  and buffer.
+- Fix: partial. The sense pull-up was widened (trip 422 mV at tt, was 390 mV), the RBL precharge device was
+  narrowed, the Q latch and buffer were widened. The function benches run 70 ns of CLK high; the power bench
+  keeps 10 MHz. The access row is still pending.
+- Run: ``signoff sim signoff/ebenrow.toml read --corner tt``.

@@ -43,7 +43,26 @@ has fallen and risen again, so an access is never cut off by the word-line clamp
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and from `signoff run signoff/ebenrow.toml`
+on a clean clone at the end of this work (run "CI"), unless the table names a `signoff sim` run instead. The
+model and the wake-up sequencer are not built, so no figure comes from a model.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| read access, clock to data, far column | at most 40 ns | 53.6 ns at tt; 58.8 ns at sf_cold; no data within the cycle at ss_cold | CI, read | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | 208 mV at tt; 2 mV at sf_cold, 0 mV at ss_cold | CI, read | missed, pending |
+| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 88.7 mV at fs_hot, 91.1 mV at sf_cold, 132.7 mV at sf_hot (minimum of 300 samples each) | `signoff sim ... hold_snm --samples 300` | met |
+| write margin, 40 samples | at least 100 mV | 0 mV at fs_hot; up to 192 mV at sf_cold | CI, write_margin | missed, pending |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.4 nA | CI, retention | met |
+| active power, 10 MHz, tt | at most 20 uW | 8.5 uW (48 bits read wrong at 10 MHz, see below) | CI, power | met |
+| VGND rise, all-discharge word, tt | at most 5 mV | 1.2 mV | CI, read | met |
+| header drop, ss_cold | at most 10 mV | 0.15 mV | CI, read | met |
+| sense trip below VDDP | at least 75 mV | 178 mV at tt, 65 mV at fs_hot | `signoff sim ... sense_trip` | missed at fs_hot, pending |
+| read after write, next cycle, tt | no wrong bit | 16 of 16 wrong | CI, read (fresh_errors) | open, listed |
+
+The function benches (macro_full, macro_rw, wake) run a 140 ns cycle with 70 ns of CLK high, because a read
+at tt takes about 54 ns from CLK to Q. At 10 MHz with 50 ns high the power bench reads 48 of its 96 bits
+wrong. The status of macro_full, macro_rw and the wake rows is in the CI output and in `signoff/pending`.
 
 ## Build and test
 
@@ -74,4 +93,18 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-CPU_TABLE
+Wall time of one run of each bench in the CI run, one ngspice thread a run, with eight runs sharing eight
+cores. About 4 to 5 minutes of each macro run is ngspice expanding the kit's device subcircuits, before the
+transient starts.
+
+| bench | runs | time of one run |
+|---|---|---|
+| hold_snm | 240 | under 1 s |
+| write_margin | 80 | 9 s |
+| read | 6 | 5 to 9 min at tt and the cold corners, over 26 min at the hot corners |
+| retention | 1 | 11 min |
+| power | 1 | 12 min |
+| macro_full, macro_rw, wake | 1, 6, 1 | over 18 min each; see the CI log |
+
+The plan's table put the whole CI at about 235 CPU minutes. These runs are slower than it assumed, mostly
+from the device expansion and from the longer 140 ns cycle, so a CI run takes about an hour of wall time.
