@@ -214,7 +214,7 @@ def far_read_figures(bench, rise_ns, column, tag):
         f"let {tag}_q = 0",
         f"let {tag}_so = 0",
         f"let {tag}_trip = 0",
-        f"meas tran {tag}_q when v(q{column})=vth rise=1 from={rise_ns:g}n",
+        f"meas tran {tag}_q when v(q{column})=vth rise=1 from={rise_ns:g}n to={rise_ns + bench.high:g}n",
         f"meas tran {tag}_clk when v(clk)=vth rise=1 from={rise_ns - 5:g}n",
         f"let {tag}_ns = ({tag}_q - {tag}_clk)*1e9",
         f"meas tran {tag}_so when v(xmacro.xcol{column}.xsense.so)=vth rise=1 from={rise_ns:g}n",
