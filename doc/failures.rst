@@ -103,3 +103,16 @@ Read path too slow for 50 ns of CLK high at 0.6 V
   narrowed, the Q latch and buffer were widened. The function benches run 70 ns of CLK high; the power bench
   keeps 10 MHz. The access row is still pending.
 - Run: ``signoff sim signoff/ebenrow.toml read --corner tt``.
+
+Wake-up with CLK held high stops at ss_cold
+-------------------------------------------
+
+- Failed: the wake_clk_high run at ss_cold stops at 252.5 ns with "Timestep too small", 31 ns after HDR_N
+  turns the header on and before WL_EN is released at 300 ns, so neither of its rows gets a figure. The
+  word-line row was not on the pending list, and the last CI run on record failed its spec check; the part of
+  that run's output that we read does not name the failing row.
+- Cause: not found yet. Gear integration stops at the same time (252.5 ns), so it is not trapezoidal
+  ringing; the wake benches with CLK low pass the same release at ss_cold.
+- Fix: none yet. Both rows of the bench are pending with this reason.
+- Run: ``signoff sim signoff/ebenrow.toml wake_clk_high --corner ss_cold`` (trapezoidal), and the same deck
+  with ``.options method=gear`` in a scratch configuration.

@@ -58,6 +58,8 @@ model and the wake-up sequencer are not built, so no figure comes from a model.
 | VGND rise, all-discharge word, tt | at most 5 mV | 1.2 mV | CI, read | met |
 | header drop, ss_cold | at most 10 mV | 0.15 mV | CI, read | met |
 | sense trip below VDDP | at least 75 mV | 178 mV at tt, 65 mV at fs_hot | `signoff sim ... sense_trip` | missed at fs_hot, pending |
+| whole macro, wake-up, checkerboard and inverse in all 16 words, tt | no wrong bit | 0 bits | `signoff sim ... macro_full --corner tt` | met |
+| word lines with CLK held high through release, ss_cold | at most 60 mV | no figure: the run stops at 252 ns with a time step too small | `signoff sim ... wake_clk_high --corner ss_cold` | open, pending |
 | read after write, next cycle, tt | no wrong bit | 16 of 16 wrong | CI, read (fresh_errors) | open, listed |
 
 The function benches (macro_full, macro_rw, wake) run a 140 ns cycle with 70 ns of CLK high, because a read
@@ -94,8 +96,9 @@ sky130_fd_sc_hd__inv_1 on VDD.
 ## CPU time
 
 Wall time of one run of each bench in the CI run, one ngspice thread a run, with eight runs sharing eight
-cores. About 4 to 5 minutes of each macro run is ngspice expanding the kit's device subcircuits, before the
-transient starts.
+cores. About 5.5 minutes of each macro run is ngspice setting up the kit's device subcircuits before the transient
+starts (256 s of subcircuit and parameter expansion and 64 s of parsing in a profiled read run at tt, whose
+760 ns transient then took 344 s).
 
 | bench | runs | time of one run |
 |---|---|---|
@@ -104,7 +107,9 @@ transient starts.
 | read | 6 | 5 to 9 min at tt and the cold corners, over 26 min at the hot corners |
 | retention | 1 | 11 min |
 | power | 1 | 12 min |
-| macro_full, macro_rw, wake | 1, 6, 1 | over 18 min each; see the CI log |
+| macro_full | 1 | about 60 min at tt, with two runs sharing eight cores (`signoff sim`) |
+| macro_rw, wake | 6, 1 | about 18 to 20 min, and 41 min |
+| wake_clk_high | 1 | stops at 252 ns after 12 to 46 min at ss_cold |
 
 The plan's table put the whole CI at about 235 CPU minutes. These runs are slower than it assumed, mostly
-from the device expansion and from the longer 140 ns cycle, so a CI run takes about an hour of wall time.
+from the device expansion and from the longer 140 ns cycle, so a CI run takes about two hours of wall time (the last CI run on record took 115 min).
