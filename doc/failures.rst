@@ -112,7 +112,13 @@ Wake-up with CLK held high stops at ss_cold
   word-line row was not on the pending list, and the last CI run on record failed its spec check; the part of
   that run's output that we read does not name the failing row.
 - Cause: not found yet. Gear integration stops at the same time (252.5 ns), so it is not trapezoidal
-  ringing; the wake benches with CLK low pass the same release at ss_cold.
+  ringing; the wake benches with CLK low pass the same release at ss_cold. A copy of the deck stopped at
+  262 ns with every node saved shows, in all 16 columns at once, the Q output and the sense latch node QB
+  crossing over slowly while the sense clock SCLK is still rising: at 252.5 ns Q is 0.191 V and QB 0.171 V,
+  VDDP is already 0.599 V, SCLK has crept from 0.25 V at 240 ns to 0.588 V, and the time step has fallen to
+  5e-14 s. In the control cell, sclk_n (the inverse of CLK) is still 0.18 V at 240 ns and 0.06 V at 252 ns
+  with CLK and VDDP both at 0.6 V, so something holds it up against its inverter's pull-down. We have not yet
+  found what.
 - Fix: none yet. Both rows of the bench are pending with this reason.
 - Run: ``signoff sim signoff/ebenrow.toml wake_clk_high --corner ss_cold`` (trapezoidal), and the same deck
-  with ``.options method=gear`` in a scratch configuration.
+  with ``.options method=gear``, and with ``.save all`` up to 262 ns, in a scratch configuration.
