@@ -117,7 +117,7 @@ Wake-up with CLK held high stops at ss_cold
   crossing over slowly while the sense clock SCLK is still rising: at 252.5 ns Q is 0.191 V and QB 0.171 V,
   VDDP is already 0.599 V, SCLK has crept from 0.25 V at 240 ns to 0.588 V, and the time step has fallen to
   5e-14 s. In the control cell, sclk_n (the inverse of CLK) is still 0.18 V at 240 ns and 0.06 V at 252 ns
-  with CLK and VDDP both at 0.6 V, so it falls far slower than its load suggests at first sight. The inverter that drives sclk_n has
+  with CLK and VDDP both at 0.6 V, so it falls slowly. The inverter that drives sclk_n has
   2 um devices and its load is the SCLK driver's 16 um and 12 um gates, a fanout of about 14, with the SCLK
   driver's gate-to-drain capacitance coupling SCLK's rise back onto it. This is our first suspect for the slow
   SCLK; we have not yet shown that it, or anything else, causes the stop.
