@@ -125,3 +125,13 @@ Wake-up with CLK held high stops at ss_cold
   (a wider first inverter) and run wake_clk_high and read at ss_cold again.
 - Run: ``signoff sim signoff/ebenrow.toml wake_clk_high --corner ss_cold`` (trapezoidal), and the same deck
   with ``.options method=gear``, and with ``.save all`` up to 262 ns, in a scratch configuration.
+
+Read bench times out at the hot corners
+---------------------------------------
+
+- Failed: the read runs at ff_hot, fs_hot and sf_hot print their initial solution within 2 minutes and then
+  give no figure within the bench's 45 minutes, so signoff ends them; the same bench finishes in 5 to 12
+  minutes at tt, ss_cold and sf_cold.
+- Cause: not found yet; we have not profiled a hot-corner run.
+- Fix: none yet. The read access and separation rows are pending at every corner, with this reason.
+- Run: the clean-clone CI run of this work (``.ci/run``), read at ff_hot, fs_hot and sf_hot.

@@ -104,7 +104,7 @@ starts (256 s of subcircuit and parameter expansion and 64 s of parsing in a pro
 |---|---|---|
 | hold_snm | 240 | under 1 s |
 | write_margin | 80 | 9 s |
-| read | 6 | 5 to 9 min at tt and the cold corners, over 26 min at the hot corners |
+| read | 6 | 5 to 12 min at tt and the cold corners; at ff_hot, fs_hot and sf_hot the run does not finish within the bench's 45 minutes and times out |
 | retention | 1 | 11 min |
 | power | 1 | 12 min |
 | macro_full | 1 | about 60 min at tt, with two runs sharing eight cores (`signoff sim`) |
