@@ -95,21 +95,24 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-Wall time of one run of each bench in the CI run, one ngspice thread a run, with eight runs sharing eight
-cores. About 5.5 minutes of each macro run is ngspice setting up the kit's device subcircuits before the transient
-starts (256 s of subcircuit and parameter expansion and 64 s of parsing in a profiled read run at tt, whose
-760 ns transient then took 344 s).
+Wall time of one run of each bench in the clean-clone CI run of this work (`.ci/run`, started at 14:11 on
+2026-12-24), one ngspice thread a run, with eight runs sharing eight cores, unless the row names another run.
+About 5.5 minutes of each macro run is ngspice setting up the kit's device subcircuits before the transient
+starts: ngspice run by hand on that CI run's read deck at tt, with `rusage all`, spent 256 s on subcircuit and
+parameter expansion and 64 s on parsing, then 344 s on the 760 ns transient.
 
 | bench | runs | time of one run |
 |---|---|---|
 | hold_snm | 240 | under 1 s |
-| write_margin | 80 | 9 s |
-| read | 6 | 5 to 12 min at tt and the cold corners; at ff_hot, fs_hot and sf_hot the run does not finish within the bench's 45 minutes and times out |
-| retention | 1 | 11 min |
-| power | 1 | 12 min |
-| macro_full | 1 | about 60 min at tt, with two runs sharing eight cores (`signoff sim`) |
-| macro_rw, wake | 6, 1 | about 18 to 20 min, and 41 min |
-| wake_clk_high | 1 | stops at 252 ns after 12 to 46 min at ss_cold |
+| write_margin | 80 | 13 s at most |
+| read | 6 | 10 to 12 min at tt and the cold corners; at ff_hot, fs_hot and sf_hot the run gives no figure within the bench's 45 minutes and times out |
+| retention | 1 | 15 min |
+| power | 1 | 17 min |
+| macro_rw | 6 | 24 to 26 min at tt, ss_cold and sf_cold; the hot corners had not finished when this table was written |
+| wake | 1 | 53 min |
+| macro_full | 1 | about 60 min at tt, from `signoff sim ... macro_full --corner tt` with two runs sharing eight cores |
+| wake_clk_high | 1 | stops at 252 ns after 12 to 46 min at ss_cold (`signoff sim`, trapezoidal and Gear) |
 
 The plan's table put the whole CI at about 235 CPU minutes. These runs are slower than it assumed, mostly
-from the device expansion and from the longer 140 ns cycle, so a CI run takes about two hours of wall time (the last CI run on record took 115 min).
+from the device expansion and from the longer 140 ns cycle, so a CI run takes about two hours of wall time
+(the last CI run on record took 115 min).
