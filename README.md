@@ -80,7 +80,7 @@ everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: `sram_bitcell` is hand-written; the six periphery cells are typed out by `gen_periphery.py` |
+| `xschem/` | leaf cells, edited in xschem, with the reason for each size beside its device |
 | `spice/` | `sram_column` and `ebenrow_sram`, typed out by `gen_netlists.py` |
 | `benches/` | ngspice benches; the macro benches are typed out by `gen_benches.py` |
 | `ebenrow/` | hold SNM by the largest-square butterfly method (`python3 -m ebenrow.snm`) |
