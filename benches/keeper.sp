@@ -1,6 +1,5 @@
 keeper window, operating points at 0.6 V
 .option num_threads=1 gmin=1e-15
-.param vp=0.6
 
 * The default gmin of 1 pS on every junction would pass more current than the read-port leakage
 * itself, so it is lowered for these operating points.
@@ -8,23 +7,23 @@ keeper window, operating points at 0.6 V
 * KEEPER
 * keeper_na is the keeper current into an RBL held 50 mV below VDDP, with SO driven by the sense
 * inverter itself. The same sense instance gives the trip point from a DC sweep.
-vddp vddp 0 {vp}
+vddp vddp 0 {vdd}
 vsclk sclk 0 0
 vhdr hdr_n 0 0
-vk rblk 0 {vp - 0.05}
+vk rblk 0 {vdd - 0.05}
 xsense rblk sclk hdr_n q vddp 0 sram_sense
 cq q 0 5f
 
 * READ
 * One cell holding 1 with RWL high and VGND at 0, its RBL held at the trip point.
-vread rblr 0 {vp / 2}
-vrwl rwl 0 {vp}
+vread rblr 0 {vdd / 2}
+vrwl rwl 0 {vdd}
 xread vddp vddp 0 rwl rblr 0 vddp 0 sram_bitcell
 
 * LEAKAGE
 * RBL held at VDDP. The partner holds 1 with RWL low and VGND at 0. Fourteen unselected cells hold 1
 * with VGND at VDDP and add junction leakage. The selected cell holds 0 with RWL high and VGND at 0.
-vleak rbll 0 {vp}
+vleak rbll 0 {vdd}
 xpartner vddp vddp 0 0 rbll 0 vddp 0 sram_bitcell
 xselected vddp vddp 0 rwl rbll 0 vddp 0 sram_bitcell
 xu1 vddp vddp 0 0 rbll vddp vddp 0 sram_bitcell
@@ -50,12 +49,13 @@ xu14 vddp vddp 0 0 rbll vddp vddp 0 sram_bitcell
 
 .control
 save v(rblk) v(xsense.so) v(vddp) i(vk) i(vread) i(vleak)
-dc vk 0 0.6 0.5m
+dc vk 0 0.6 1m
 meas dc trip_v when v(xsense.so) = 0.3
 let trip_mv = 1000 * trip_v
 set trip_text = $&trip_mv
 
-alter vk dc = 0.55
+let keep_v = @vddp[dc] - 0.05
+alter vk dc = $&keep_v
 alter vread dc = $&trip_v
 op
 let keeper_na = 1e9 * i(vk)

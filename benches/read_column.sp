@@ -1,4 +1,4 @@
-read of one sram_column with mismatch: worst-pattern separation and data
+read of one sram_column with mismatch: worst-pattern separation, data, access and precharge
 .include $ROOT/benches/bench_cells.spice
 
 * SUPPLIES
@@ -8,16 +8,18 @@ valways vddao 0 {vdd_ao}
 vreference vref 0 {vdd}
 
 * STIMULUS
-* Two reads of 100 ns from 100 ns: row 3 (discharges), then row 2 (holds, with its partner row 3 leaking).
-* The row strobes come from bench buffers in place of sram_control; pair 1 (rows 2 and 3) is selected.
-vin_clk clk_in 0 PWL(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd} 250n {vdd} 251n 0)
+* Three reads at 10 MHz with 50 ns of CLK high: row 2 (holds, sets Q low), row 3 (discharges), then
+* row 2 again with its partner row 3 leaking. The row strobes come from bench buffers in place of
+* sram_control, and pair 1 (rows 2 and 3) stays selected. PCH_N is held high 4 ns past the falling
+* CLK, as WLOFF holds it in the macro, so precharge gets 46 ns of the low phase.
+vin_clk clk_in 0 PWL(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd} 350n {vdd} 351n 0)
 vin_wr wr_in 0 0
-vin_rd rd_in 0 PWL(0 0 102n 0 103n {vdd} 150n {vdd} 151n 0 202n 0 203n {vdd} 250n {vdd} 251n 0)
-vin_pla pla_in 0 PWL(0 0 155n 0 156n {vdd})
-vin_plb plb_in 0 PWL(0 {vdd} 155n {vdd} 156n 0)
+vin_rd rd_in 0 PWL(0 0 102n 0 103n {vdd} 150n {vdd} 151n 0 202n 0 203n {vdd} 250n {vdd} 251n 0 302n 0 303n {vdd} 350n {vdd} 351n 0)
+vin_pla pla_in 0 PWL(0 {vdd} 155n {vdd} 156n 0 255n 0 256n {vdd})
+vin_plb plb_in 0 PWL(0 0 155n 0 156n {vdd} 255n {vdd} 256n 0)
 vin_wde wde_in 0 0
-vin_pch pch_in 0 PWL(0 0 100n 0 101n {vdd} 154n {vdd} 155n 0 200n 0 201n {vdd} 254n {vdd} 255n 0)
-vin_latd latd_in 0 PWL(0 {vdd} 99n {vdd} 100n 0 155n 0 156n {vdd} 199n {vdd} 200n 0 255n 0 256n {vdd})
+vin_pch pch_in 0 PWL(0 0 100n 0 101n {vdd} 154n {vdd} 155n 0 200n 0 201n {vdd} 254n {vdd} 255n 0 300n 0 301n {vdd} 354n {vdd} 355n 0)
+vin_latd latd_in 0 PWL(0 {vdd} 99n {vdd} 100n 0 155n 0 156n {vdd} 199n {vdd} 200n 0 255n 0 256n {vdd} 299n {vdd} 300n 0 355n 0 356n {vdd})
 vin_d d_in 0 0
 
 xdrive_clk clk_in sclk vddp 0 bench_buffer
@@ -31,7 +33,7 @@ xdrive_latd latd_in latd vddp 0 bench_buffer
 xdrive_d d_in d vddp 0 bench_buffer
 
 * ROW DRIVERS
-* Pair 1 has its own driver; the other word lines are held low and the other VGND lines at VDDP.
+* Pair 1 has its own driver. The other word lines are held low and the other VGND lines at VDDP.
 xrow rowsel pla plb rd wr rowsel 0 0 rwl2 wwl2 rwl3 wwl3 vgnd1 vddp 0 sram_row_driver
 vrowsel rowsel 0 {vdd}
 xlow0 0 wl_low vddp 0 bench_buffer
@@ -48,10 +50,14 @@ xcolumn d q
 + wl_low wl_low wwl2 wwl3 wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low
 + vgnd_high vgnd1 vgnd_high vgnd_high vgnd_high vgnd_high vgnd_high vgnd_high
 + latd pch_n wde sclk vddao 0 vddp vdda 0 sram_column
+
+* OUTPUT LOAD
+* An inv_1 of the receiving logic and 7 fF of wire to it
 xload q 0 0 vddp vddp q_out sky130_fd_sc_hd__inv_1
+cq_wire q 0 7f
 
 * STORED DATA
-* Row 2 holds 0 and row 3 holds 1; the rest hold ones, the worst leakage for the column.
+* Row 2 holds 0 and row 3 holds 1. The rest hold ones, the worst leakage for the column.
 .ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0
 .ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd} v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0
 .ic v(xcolumn.xcell4.q)={vdd} v(xcolumn.xcell4.qb)=0 v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0
@@ -61,23 +67,44 @@ xload q 0 0 vddp vddp q_out sky130_fd_sc_hd__inv_1
 .ic v(xcolumn.xcell12.q)={vdd} v(xcolumn.xcell12.qb)=0 v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
 .ic v(xcolumn.xcell14.q)={vdd} v(xcolumn.xcell14.qb)=0 v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 
-.save v(q) v(xcolumn.rbl) v(sclk) v(rwl3)
+.save v(q) v(xcolumn.rbl) v(xcolumn.xsense.so) v(clk_in) v(rwl3) v(vddp)
 .options klu
-.tran 0.1n 300n
+.tran 0.1n 345n 0 0.5n
 
 .control
 set num_threads=1
 run
 let vth = 0.5*@vreference[dc]
 
+* SEPARATION
 * Both reads are sensed 40 ns after their rising CLK.
-meas tran rbl_fall find v(xcolumn.rbl) at=140n
-meas tran rbl_keep find v(xcolumn.rbl) at=240n
+meas tran rbl_fall find v(xcolumn.rbl) at=240n
+meas tran rbl_keep find v(xcolumn.rbl) at=340n
 let separation_mv = 1000*(rbl_keep - rbl_fall)
 
-meas tran read_one find v(q) at=195n
-meas tran read_zero find v(q) at=295n
-let read_errors = (read_one lt vth) + (read_zero gt vth)
-print separation_mv read_errors
+* DATA
+meas tran read_zero_first find v(q) at=140n
+meas tran read_one find v(q) at=240n
+meas tran read_zero find v(q) at=340n
+let read_errors = (read_zero_first gt vth) + (read_one lt vth) + (read_zero gt vth)
+
+* ACCESS
+* From the rising CLK to Q, on the discharging read, with the word line split out
+meas tran clk_rise when v(clk_in)=vth rise=1 from=199n
+meas tran wl_rise when v(rwl3)=vth rise=1 from=199n
+meas tran so_rise when v(xcolumn.xsense.so)=vth rise=1 from=199n
+meas tran q_rise when v(q)=vth rise=1 from=199n
+let access_ns = 1e9*(q_rise - clk_rise)
+let word_line_ns = 1e9*(wl_rise - clk_rise)
+let bitline_ns = 1e9*(so_rise - wl_rise)
+let output_ns = 1e9*(q_rise - so_rise)
+
+* PRECHARGE
+* The read bitline short of VDDP at the rising CLK that follows the discharge
+meas tran rbl_restored find v(xcolumn.rbl) at=300n
+meas tran vddp_restored find v(vddp) at=300n
+let pch_error_mv = 1000*(vddp_restored - rbl_restored)
+
+print separation_mv read_errors access_ns word_line_ns bitline_ns output_ns pch_error_mv
 .endc
 .end

@@ -7,8 +7,8 @@ E {}
 T {Skewed inverter with a long-channel half-keeper, Q latch, output buffer and Q clamp} -700 -200 0 0 0.25 0.25 {}
 T {SENSE INVERTER} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSP
-L=0.35
-W=1.0
+L=0.5
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -24,10 +24,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SO}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {raises the trip point and speeds SO at tt} -20 45 0 0 0.2 0.2 {}
+T {L 0.5 keeps the fs_hot trip 115 mV below VDDP} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MSN
 L=0.5
-W=0.84
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,9 +45,9 @@ C {lab_pin.sym} 360 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
 T {lvt, tracks the pull-up over corners} 320 45 0 0 0.2 0.2 {}
 T {KEEPER} -40 140 0 0 0.3 0.3 {}
-T {The keeper is a pfet_01v8, so its gate load on SO stays small. An lvt keeper weak enough for fs_hot would need about 40 um of length.} -40 175 0 0 0.2 0.2 {}
+T {The keeper is a pfet_01v8, so its gate load on SO stays small. An lvt keeper weak enough for fs_hot would need tens of um of length.} -40 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MKEEP1
-L=1.0
+L=0.45
 W=0.42
 nf=1
 mult=1
@@ -64,7 +64,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l9 lab=VDDP}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=SO}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=RBL}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=VDDP}
-T {a fifth of the read current at fs_hot, ten times the leakage at sf and 70 C} -20 305 0 0 0.2 0.2 {}
+T {L 0.45 centres the window between sf_hot leakage and fs_hot read} -20 305 0 0 0.2 0.2 {}
 T {Q LATCH} -40 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPSCI
 L=0.35
@@ -106,7 +106,7 @@ C {lab_pin.sym} 360 520 0 1 {name=l20 lab=VSS}
 T {minimum} 320 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=MPLIN1
 L=0.35
-W=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {lab_pin.sym} 700 490 0 1 {name=l21 lab=VDDP}
 C {lab_pin.sym} 660 520 0 0 {name=l22 lab=SO}
 C {lab_pin.sym} 700 550 0 1 {name=l23 lab=plin}
 C {lab_pin.sym} 700 520 0 1 {name=l24 lab=VDDP}
-T {on the access path} 660 565 0 0 0.2 0.2 {}
+T {narrow, light load on SO} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MPLIN2
 L=0.35
 W=1.0
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1380 550 0 1 {name=l31 lab=nlin}
 C {lab_pin.sym} 1380 520 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNLIN1
 L=0.5
-W=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1720 780 0 1 {name=l60 lab=VSS}
 T {OUTPUT} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPBUF
 L=0.35
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -307,7 +307,7 @@ C {lab_pin.sym} 20 1010 0 1 {name=l61 lab=VDDP}
 C {lab_pin.sym} -20 1040 0 0 {name=l62 lab=QB}
 C {lab_pin.sym} 20 1070 0 1 {name=l63 lab=Q}
 C {lab_pin.sym} 20 1040 0 1 {name=l64 lab=VDDP}
-T {drives an inv_1 plus 7 fF} -20 1085 0 0 0.2 0.2 {}
+T {inv_1 plus 7 fF, PMOS-limited at sf_cold} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1040 0 0 {name=MNBUF
 L=0.5
 W=1.0
@@ -329,7 +329,7 @@ C {lab_pin.sym} 360 1040 0 1 {name=l68 lab=VSS}
 T {drives an inv_1 plus 7 fF} 320 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MCLAMP
 L=0.5
-W=1.5
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -345,7 +345,7 @@ C {lab_pin.sym} 700 1010 0 1 {name=l69 lab=Q}
 C {lab_pin.sym} 660 1040 0 0 {name=l70 lab=HDR_N}
 C {lab_pin.sym} 700 1070 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 700 1040 0 1 {name=l72 lab=VSS}
-T {beats the buffer while VDDP decays} 660 1085 0 0 0.2 0.2 {}
+T {beats the buffer while VDDP decays, small drain on Q} 660 1085 0 0 0.2 0.2 {}
 C {iopin.sym} -700 0 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -700 20 0 0 {name=p2 lab=SCLK}
 C {ipin.sym} -700 40 0 0 {name=p3 lab=HDR_N}
