@@ -98,6 +98,9 @@ let access_ns = 1e9*(q_rise - clk_rise)
 let word_line_ns = 1e9*(wl_rise - clk_rise)
 let bitline_ns = 1e9*(so_rise - wl_rise)
 let output_ns = 1e9*(q_rise - so_rise)
+meas tran clk_zero when v(clk_in)=vth rise=1 from=299n
+meas tran q_fall when v(q)=vth fall=1 from=299n
+let zero_access_ns = 1e9*(q_fall - clk_zero)
 
 * PRECHARGE
 * The read bitline short of VDDP at the rising CLK that follows the discharge
@@ -105,6 +108,6 @@ meas tran rbl_restored find v(xcolumn.rbl) at=300n
 meas tran vddp_restored find v(vddp) at=300n
 let pch_error_mv = 1000*(vddp_restored - rbl_restored)
 
-print separation_mv read_errors access_ns word_line_ns bitline_ns output_ns pch_error_mv
+print separation_mv read_errors access_ns zero_access_ns word_line_ns bitline_ns output_ns pch_error_mv
 .endc
 .end

@@ -106,7 +106,7 @@ C {lab_pin.sym} 360 520 0 1 {name=l20 lab=VSS}
 T {minimum} 320 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=MPLIN1
 L=0.35
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {lab_pin.sym} 700 490 0 1 {name=l21 lab=VDDP}
 C {lab_pin.sym} 660 520 0 0 {name=l22 lab=SO}
 C {lab_pin.sym} 700 550 0 1 {name=l23 lab=plin}
 C {lab_pin.sym} 700 520 0 1 {name=l24 lab=VDDP}
-T {narrow, light load on SO} 660 565 0 0 0.2 0.2 {}
+T {on the access path of a 0} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MPLIN2
 L=0.35
 W=1.0
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1720 780 0 1 {name=l60 lab=VSS}
 T {OUTPUT} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPBUF
 L=0.35
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -307,7 +307,7 @@ C {lab_pin.sym} 20 1010 0 1 {name=l61 lab=VDDP}
 C {lab_pin.sym} -20 1040 0 0 {name=l62 lab=QB}
 C {lab_pin.sym} 20 1070 0 1 {name=l63 lab=Q}
 C {lab_pin.sym} 20 1040 0 1 {name=l64 lab=VDDP}
-T {inv_1 plus 7 fF, PMOS-limited at sf_cold} -20 1085 0 0 0.2 0.2 {}
+T {drives an inv_1 plus 7 fF} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1040 0 0 {name=MNBUF
 L=0.5
 W=1.0
