@@ -47,6 +47,9 @@ signoff: netlists
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
+	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	  if [ -f $$table ]; then echo "Spec table of $$config:"; cat $$table; \
+	  else echo "no spec table for $$config"; status=1; fi; \
 	done; exit $$status
 
 pending:
