@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := sram_bitcell sram_precharge_write sram_sense sram_header sram_predecoder sram_row_driver sram_control
+CELLS := sram_bitcell sram_precharge_write sram_sense sram_header sram_level_shifter sram_predecoder sram_row_driver sram_control
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {Every nfet on VDDP is drawn at L 0.35, where nfet_01v8_lvt carries 3.8 times the current per um of L 0.15 at ss_cold.} -700 -230 0 0 0.25 0.25 {}
 T {Outputs settle while CLK is low, inside the address setup time.} -700 -200 0 0 0.25 0.25 {}
+T {The write half runs on VDDAO from the level-shifted address and its complement, so it needs no input inverters.} -700 -170 0 0 0.25 0.25 {}
 T {INPUT INVERTERS} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA0
 L=0.35
@@ -26,7 +28,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=A0B}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
 T {two NAND loads} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MNA0
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -64,7 +66,7 @@ C {lab_pin.sym} 700 30 0 1 {name=l11 lab=A1B}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VDDP}
 T {two NAND loads} 660 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=MNA1
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -120,7 +122,7 @@ C {lab_pin.sym} 320 260 0 0 {name=l22 lab=A1B}
 C {lab_pin.sym} 360 290 0 1 {name=l23 lab=PN0}
 C {lab_pin.sym} 360 260 0 1 {name=l24 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=MNN0A
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -139,7 +141,7 @@ C {lab_pin.sym} 700 290 0 1 {name=l27 lab=n0_n0}
 C {lab_pin.sym} 700 260 0 1 {name=l28 lab=VSS}
 T {series pair at ss_cold} 660 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 260 0 0 {name=MNN0B
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -176,7 +178,7 @@ C {lab_pin.sym} 1380 290 0 1 {name=l35 lab=P0}
 C {lab_pin.sym} 1380 260 0 1 {name=l36 lab=VDDP}
 T {45 fF load at sf_cold} 1340 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNP0
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -232,7 +234,7 @@ C {lab_pin.sym} 320 520 0 0 {name=l46 lab=A1B}
 C {lab_pin.sym} 360 550 0 1 {name=l47 lab=PN1}
 C {lab_pin.sym} 360 520 0 1 {name=l48 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 520 0 0 {name=MNN1A
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -251,7 +253,7 @@ C {lab_pin.sym} 700 550 0 1 {name=l51 lab=n1_n0}
 C {lab_pin.sym} 700 520 0 1 {name=l52 lab=VSS}
 T {series pair at ss_cold} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 520 0 0 {name=MNN1B
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -288,7 +290,7 @@ C {lab_pin.sym} 1380 550 0 1 {name=l59 lab=P1}
 C {lab_pin.sym} 1380 520 0 1 {name=l60 lab=VDDP}
 T {45 fF load at sf_cold} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNP1
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -344,7 +346,7 @@ C {lab_pin.sym} 320 780 0 0 {name=l70 lab=A1}
 C {lab_pin.sym} 360 810 0 1 {name=l71 lab=PN2}
 C {lab_pin.sym} 360 780 0 1 {name=l72 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 780 0 0 {name=MNN2A
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -363,7 +365,7 @@ C {lab_pin.sym} 700 810 0 1 {name=l75 lab=n2_n0}
 C {lab_pin.sym} 700 780 0 1 {name=l76 lab=VSS}
 T {series pair at ss_cold} 660 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 780 0 0 {name=MNN2B
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -400,7 +402,7 @@ C {lab_pin.sym} 1380 810 0 1 {name=l83 lab=P2}
 C {lab_pin.sym} 1380 780 0 1 {name=l84 lab=VDDP}
 T {45 fF load at sf_cold} 1340 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MNP2
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -456,7 +458,7 @@ C {lab_pin.sym} 320 1040 0 0 {name=l94 lab=A1}
 C {lab_pin.sym} 360 1070 0 1 {name=l95 lab=PN3}
 C {lab_pin.sym} 360 1040 0 1 {name=l96 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MNN3A
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -475,7 +477,7 @@ C {lab_pin.sym} 700 1070 0 1 {name=l99 lab=n3_n0}
 C {lab_pin.sym} 700 1040 0 1 {name=l100 lab=VSS}
 T {series pair at ss_cold} 660 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MNN3B
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -512,7 +514,7 @@ C {lab_pin.sym} 1380 1070 0 1 {name=l107 lab=P3}
 C {lab_pin.sym} 1380 1040 0 1 {name=l108 lab=VDDP}
 T {45 fF load at sf_cold} 1340 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MNP3
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -530,11 +532,480 @@ C {lab_pin.sym} 1680 1040 0 0 {name=l110 lab=PN3}
 C {lab_pin.sym} 1720 1070 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1720 1040 0 1 {name=l112 lab=VSS}
 T {45 fF load at ss_cold} 1680 1085 0 0 0.2 0.2 {}
+T {WRITE OUTPUT 0 AT VDDAO} -40 1180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPWN0A
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1270 0 1 {name=l1001 lab=VDDAO}
+C {lab_pin.sym} -20 1300 0 0 {name=l1002 lab=WA0_N}
+C {lab_pin.sym} 20 1330 0 1 {name=l1003 lab=WPN0}
+C {lab_pin.sym} 20 1300 0 1 {name=l1004 lab=VDDAO}
+T {static, 1.8 V gate drive} -20 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1300 0 0 {name=MPWN0B
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1270 0 1 {name=l1005 lab=VDDAO}
+C {lab_pin.sym} 320 1300 0 0 {name=l1006 lab=WA1_N}
+C {lab_pin.sym} 360 1330 0 1 {name=l1007 lab=WPN0}
+C {lab_pin.sym} 360 1300 0 1 {name=l1008 lab=VDDAO}
+T {static} 320 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1300 0 0 {name=MNWN0A
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1270 0 1 {name=l1009 lab=WPN0}
+C {lab_pin.sym} 660 1300 0 0 {name=l1010 lab=WA0_N}
+C {lab_pin.sym} 700 1330 0 1 {name=l1011 lab=wn0_n0}
+C {lab_pin.sym} 700 1300 0 1 {name=l1012 lab=VSS}
+T {static} 660 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1300 0 0 {name=MNWN0B
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1270 0 1 {name=l1013 lab=wn0_n0}
+C {lab_pin.sym} 1000 1300 0 0 {name=l1014 lab=WA1_N}
+C {lab_pin.sym} 1040 1330 0 1 {name=l1015 lab=VSS}
+C {lab_pin.sym} 1040 1300 0 1 {name=l1016 lab=VSS}
+T {static} 1000 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1300 0 0 {name=MPWP0
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1270 0 1 {name=l1017 lab=VDDAO}
+C {lab_pin.sym} 1340 1300 0 0 {name=l1018 lab=WPN0}
+C {lab_pin.sym} 1380 1330 0 1 {name=l1019 lab=WP0}
+C {lab_pin.sym} 1380 1300 0 1 {name=l1020 lab=VDDAO}
+T {four NAND3 inputs, 20 fF} 1340 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=MNWP0
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1270 0 1 {name=l1021 lab=WP0}
+C {lab_pin.sym} 1680 1300 0 0 {name=l1022 lab=WPN0}
+C {lab_pin.sym} 1720 1330 0 1 {name=l1023 lab=VSS}
+C {lab_pin.sym} 1720 1300 0 1 {name=l1024 lab=VSS}
+T {static} 1680 1345 0 0 0.2 0.2 {}
+T {WRITE OUTPUT 1 AT VDDAO} -40 1440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MPWN1A
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1530 0 1 {name=l1025 lab=VDDAO}
+C {lab_pin.sym} -20 1560 0 0 {name=l1026 lab=WA0}
+C {lab_pin.sym} 20 1590 0 1 {name=l1027 lab=WPN1}
+C {lab_pin.sym} 20 1560 0 1 {name=l1028 lab=VDDAO}
+T {static, 1.8 V gate drive} -20 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1560 0 0 {name=MPWN1B
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1530 0 1 {name=l1029 lab=VDDAO}
+C {lab_pin.sym} 320 1560 0 0 {name=l1030 lab=WA1_N}
+C {lab_pin.sym} 360 1590 0 1 {name=l1031 lab=WPN1}
+C {lab_pin.sym} 360 1560 0 1 {name=l1032 lab=VDDAO}
+T {static} 320 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=MNWN1A
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1530 0 1 {name=l1033 lab=WPN1}
+C {lab_pin.sym} 660 1560 0 0 {name=l1034 lab=WA0}
+C {lab_pin.sym} 700 1590 0 1 {name=l1035 lab=wn1_n0}
+C {lab_pin.sym} 700 1560 0 1 {name=l1036 lab=VSS}
+T {static} 660 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1560 0 0 {name=MNWN1B
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1530 0 1 {name=l1037 lab=wn1_n0}
+C {lab_pin.sym} 1000 1560 0 0 {name=l1038 lab=WA1_N}
+C {lab_pin.sym} 1040 1590 0 1 {name=l1039 lab=VSS}
+C {lab_pin.sym} 1040 1560 0 1 {name=l1040 lab=VSS}
+T {static} 1000 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1560 0 0 {name=MPWP1
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1530 0 1 {name=l1041 lab=VDDAO}
+C {lab_pin.sym} 1340 1560 0 0 {name=l1042 lab=WPN1}
+C {lab_pin.sym} 1380 1590 0 1 {name=l1043 lab=WP1}
+C {lab_pin.sym} 1380 1560 0 1 {name=l1044 lab=VDDAO}
+T {four NAND3 inputs, 20 fF} 1340 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1560 0 0 {name=MNWP1
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1530 0 1 {name=l1045 lab=WP1}
+C {lab_pin.sym} 1680 1560 0 0 {name=l1046 lab=WPN1}
+C {lab_pin.sym} 1720 1590 0 1 {name=l1047 lab=VSS}
+C {lab_pin.sym} 1720 1560 0 1 {name=l1048 lab=VSS}
+T {static} 1680 1605 0 0 0.2 0.2 {}
+T {WRITE OUTPUT 2 AT VDDAO} -40 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MPWN2A
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1790 0 1 {name=l1049 lab=VDDAO}
+C {lab_pin.sym} -20 1820 0 0 {name=l1050 lab=WA0_N}
+C {lab_pin.sym} 20 1850 0 1 {name=l1051 lab=WPN2}
+C {lab_pin.sym} 20 1820 0 1 {name=l1052 lab=VDDAO}
+T {static, 1.8 V gate drive} -20 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1820 0 0 {name=MPWN2B
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1790 0 1 {name=l1053 lab=VDDAO}
+C {lab_pin.sym} 320 1820 0 0 {name=l1054 lab=WA1}
+C {lab_pin.sym} 360 1850 0 1 {name=l1055 lab=WPN2}
+C {lab_pin.sym} 360 1820 0 1 {name=l1056 lab=VDDAO}
+T {static} 320 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1820 0 0 {name=MNWN2A
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1790 0 1 {name=l1057 lab=WPN2}
+C {lab_pin.sym} 660 1820 0 0 {name=l1058 lab=WA0_N}
+C {lab_pin.sym} 700 1850 0 1 {name=l1059 lab=wn2_n0}
+C {lab_pin.sym} 700 1820 0 1 {name=l1060 lab=VSS}
+T {static} 660 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1820 0 0 {name=MNWN2B
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1790 0 1 {name=l1061 lab=wn2_n0}
+C {lab_pin.sym} 1000 1820 0 0 {name=l1062 lab=WA1}
+C {lab_pin.sym} 1040 1850 0 1 {name=l1063 lab=VSS}
+C {lab_pin.sym} 1040 1820 0 1 {name=l1064 lab=VSS}
+T {static} 1000 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1820 0 0 {name=MPWP2
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1790 0 1 {name=l1065 lab=VDDAO}
+C {lab_pin.sym} 1340 1820 0 0 {name=l1066 lab=WPN2}
+C {lab_pin.sym} 1380 1850 0 1 {name=l1067 lab=WP2}
+C {lab_pin.sym} 1380 1820 0 1 {name=l1068 lab=VDDAO}
+T {four NAND3 inputs, 20 fF} 1340 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1820 0 0 {name=MNWP2
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1790 0 1 {name=l1069 lab=WP2}
+C {lab_pin.sym} 1680 1820 0 0 {name=l1070 lab=WPN2}
+C {lab_pin.sym} 1720 1850 0 1 {name=l1071 lab=VSS}
+C {lab_pin.sym} 1720 1820 0 1 {name=l1072 lab=VSS}
+T {static} 1680 1865 0 0 0.2 0.2 {}
+T {WRITE OUTPUT 3 AT VDDAO} -40 1960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MPWN3A
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2050 0 1 {name=l1073 lab=VDDAO}
+C {lab_pin.sym} -20 2080 0 0 {name=l1074 lab=WA0}
+C {lab_pin.sym} 20 2110 0 1 {name=l1075 lab=WPN3}
+C {lab_pin.sym} 20 2080 0 1 {name=l1076 lab=VDDAO}
+T {static, 1.8 V gate drive} -20 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2080 0 0 {name=MPWN3B
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2050 0 1 {name=l1077 lab=VDDAO}
+C {lab_pin.sym} 320 2080 0 0 {name=l1078 lab=WA1}
+C {lab_pin.sym} 360 2110 0 1 {name=l1079 lab=WPN3}
+C {lab_pin.sym} 360 2080 0 1 {name=l1080 lab=VDDAO}
+T {static} 320 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 2080 0 0 {name=MNWN3A
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 2050 0 1 {name=l1081 lab=WPN3}
+C {lab_pin.sym} 660 2080 0 0 {name=l1082 lab=WA0}
+C {lab_pin.sym} 700 2110 0 1 {name=l1083 lab=wn3_n0}
+C {lab_pin.sym} 700 2080 0 1 {name=l1084 lab=VSS}
+T {static} 660 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 2080 0 0 {name=MNWN3B
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 2050 0 1 {name=l1085 lab=wn3_n0}
+C {lab_pin.sym} 1000 2080 0 0 {name=l1086 lab=WA1}
+C {lab_pin.sym} 1040 2110 0 1 {name=l1087 lab=VSS}
+C {lab_pin.sym} 1040 2080 0 1 {name=l1088 lab=VSS}
+T {static} 1000 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2080 0 0 {name=MPWP3
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 2050 0 1 {name=l1089 lab=VDDAO}
+C {lab_pin.sym} 1340 2080 0 0 {name=l1090 lab=WPN3}
+C {lab_pin.sym} 1380 2110 0 1 {name=l1091 lab=WP3}
+C {lab_pin.sym} 1380 2080 0 1 {name=l1092 lab=VDDAO}
+T {four NAND3 inputs, 20 fF} 1340 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2080 0 0 {name=MNWP3
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 2050 0 1 {name=l1093 lab=WP3}
+C {lab_pin.sym} 1680 2080 0 0 {name=l1094 lab=WPN3}
+C {lab_pin.sym} 1720 2110 0 1 {name=l1095 lab=VSS}
+C {lab_pin.sym} 1720 2080 0 1 {name=l1096 lab=VSS}
+T {static} 1680 2125 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=A0}
 C {ipin.sym} -700 20 0 0 {name=p2 lab=A1}
-C {opin.sym} -700 40 0 0 {name=p3 lab=P0}
-C {opin.sym} -700 60 0 0 {name=p4 lab=P1}
-C {opin.sym} -700 80 0 0 {name=p5 lab=P2}
-C {opin.sym} -700 100 0 0 {name=p6 lab=P3}
-C {iopin.sym} -700 120 0 0 {name=p7 lab=VDDP}
-C {iopin.sym} -700 140 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -700 40 0 0 {name=p3 lab=WA0}
+C {ipin.sym} -700 60 0 0 {name=p4 lab=WA0_N}
+C {ipin.sym} -700 80 0 0 {name=p5 lab=WA1}
+C {ipin.sym} -700 100 0 0 {name=p6 lab=WA1_N}
+C {opin.sym} -700 120 0 0 {name=p7 lab=P0}
+C {opin.sym} -700 140 0 0 {name=p8 lab=P1}
+C {opin.sym} -700 160 0 0 {name=p9 lab=P2}
+C {opin.sym} -700 180 0 0 {name=p10 lab=P3}
+C {opin.sym} -700 200 0 0 {name=p11 lab=WP0}
+C {opin.sym} -700 220 0 0 {name=p12 lab=WP1}
+C {opin.sym} -700 240 0 0 {name=p13 lab=WP2}
+C {opin.sym} -700 260 0 0 {name=p14 lab=WP3}
+C {iopin.sym} -700 280 0 0 {name=p15 lab=VDDP}
+C {iopin.sym} -700 300 0 0 {name=p16 lab=VDDAO}
+C {iopin.sym} -700 320 0 0 {name=p17 lab=VSS}

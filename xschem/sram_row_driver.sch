@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Word lines follow the RD and WR strobes of the selected row, so only the strobe edge is fast.} -700 -290 0 0 0.25 0.25 {}
-T {The clamps are fed from VDDAO through WLCLAMP and hold every word line while VDDP is collapsed.} -700 -260 0 0 0.25 0.25 {}
+T {Every nfet on VDDP is drawn at L 0.35, where nfet_01v8_lvt carries 3.8 times the current per um of L 0.15 at ss_cold.} -700 -320 0 0 0.25 0.25 {}
+T {Word lines follow the RD and WR_AO strobes of the selected row, so only the strobe edge is fast.} -700 -290 0 0 0.25 0.25 {}
+T {The clamps are fed from VDDAO through WLCLAMP and hold every word line while VDDP is collapsed.} -700 -320 0 0 0.25 0.25 {}
+T {Each write word line is a NOR of its NAND and WLCLAMP on VDDAO, so its clamp is the NOR pull-down and never fights a pull-up.} -700 -260 0 0 0.25 0.25 {}
 T {VGND is pulled down whenever either row is selected in read mode (RM), so it is low before the} -700 -230 0 0 0.25 0.25 {}
 T {read word line rises, and restored through the enabled pull-up otherwise.} -700 -200 0 0 0.25 0.25 {}
 T {ROW SELECT} -40 -120 0 0 0.3 0.3 {}
@@ -47,7 +49,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l6 lab=PLA}
 C {lab_pin.sym} 360 30 0 1 {name=l7 lab=SELN0}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=MNS0A
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -66,7 +68,7 @@ C {lab_pin.sym} 700 30 0 1 {name=l11 lab=s0_n0}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VSS}
 T {static} 660 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=MNS0B
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -103,7 +105,7 @@ C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=SEL0}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=VDDP}
 T {static} 1340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MNSEL0
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -159,7 +161,7 @@ C {lab_pin.sym} 320 260 0 0 {name=l30 lab=PLB}
 C {lab_pin.sym} 360 290 0 1 {name=l31 lab=SELN1}
 C {lab_pin.sym} 360 260 0 1 {name=l32 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=MNS1A
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -178,7 +180,7 @@ C {lab_pin.sym} 700 290 0 1 {name=l35 lab=s1_n0}
 C {lab_pin.sym} 700 260 0 1 {name=l36 lab=VSS}
 T {static} 660 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 260 0 0 {name=MNS1B
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -215,7 +217,7 @@ C {lab_pin.sym} 1380 290 0 1 {name=l43 lab=SEL1}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 lab=VDDP}
 T {static} 1340 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNSEL1
-L=0.15
+L=0.35
 W=1.0
 nf=1
 mult=1
@@ -272,8 +274,8 @@ C {lab_pin.sym} 320 520 0 0 {name=l54 lab=SEL0}
 C {lab_pin.sym} 360 550 0 1 {name=l55 lab=RWLN0}
 C {lab_pin.sym} 360 520 0 1 {name=l56 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 520 0 0 {name=MNR0A
-L=0.15
-W=6.0
+L=0.35
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,10 +291,10 @@ C {lab_pin.sym} 700 490 0 1 {name=l57 lab=RWLN0}
 C {lab_pin.sym} 660 520 0 0 {name=l58 lab=RD}
 C {lab_pin.sym} 700 550 0 1 {name=l59 lab=r0_n0}
 C {lab_pin.sym} 700 520 0 1 {name=l60 lab=VSS}
-T {RD on top, pulls a 10 um pfet gate low in 2 ns} 660 565 0 0 0.2 0.2 {}
+T {RD on top, L 0.35 carries 3.8x per um at ss_cold} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 520 0 0 {name=MNR0B
-L=0.15
-W=6.0
+L=0.35
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,7 +330,7 @@ C {lab_pin.sym} 1380 550 0 1 {name=l67 lab=RWL0}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 lab=VDDP}
 T {30 fF to 90% in 5 ns at sf_cold} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNR0
-L=0.15
+L=0.35
 W=6.0
 nf=1
 mult=1
@@ -346,119 +348,7 @@ C {lab_pin.sym} 1680 520 0 0 {name=l70 lab=RWLN0}
 C {lab_pin.sym} 1720 550 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1720 520 0 1 {name=l72 lab=VSS}
 T {off edge, tracked by the replica} 1680 565 0 0 0.2 0.2 {}
-T {WRITE WORD LINE 0} -40 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPW0A
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 750 0 1 {name=l73 lab=VDDP}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=WR}
-C {lab_pin.sym} 20 810 0 1 {name=l75 lab=WWLN0}
-C {lab_pin.sym} 20 780 0 1 {name=l76 lab=VDDP}
-T {release edge} -20 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 780 0 0 {name=MPW0B
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 360 750 0 1 {name=l77 lab=VDDP}
-C {lab_pin.sym} 320 780 0 0 {name=l78 lab=SEL0}
-C {lab_pin.sym} 360 810 0 1 {name=l79 lab=WWLN0}
-C {lab_pin.sym} 360 780 0 1 {name=l80 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 780 0 0 {name=MNW0A
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 750 0 1 {name=l81 lab=WWLN0}
-C {lab_pin.sym} 660 780 0 0 {name=l82 lab=WR}
-C {lab_pin.sym} 700 810 0 1 {name=l83 lab=w0_n0}
-C {lab_pin.sym} 700 780 0 1 {name=l84 lab=VSS}
-T {WR on top} 660 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 780 0 0 {name=MNW0B
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 750 0 1 {name=l85 lab=w0_n0}
-C {lab_pin.sym} 1000 780 0 0 {name=l86 lab=SEL0}
-C {lab_pin.sym} 1040 810 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1040 780 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MPW0
-L=0.35
-W=8.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 750 0 1 {name=l89 lab=VDDP}
-C {lab_pin.sym} 1340 780 0 0 {name=l90 lab=WWLN0}
-C {lab_pin.sym} 1380 810 0 1 {name=l91 lab=WWL0}
-C {lab_pin.sym} 1380 780 0 1 {name=l92 lab=VDDP}
-T {20 fF load} 1340 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MNW0
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 750 0 1 {name=l93 lab=WWL0}
-C {lab_pin.sym} 1680 780 0 0 {name=l94 lab=WWLN0}
-C {lab_pin.sym} 1720 810 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1720 780 0 1 {name=l96 lab=VSS}
-T {off edge} 1680 825 0 0 0.2 0.2 {}
+T {WRITE WORD LINE 0 AT VDDAO} -40 660 0 0 0.3 0.3 {}
 T {READ WORD LINE 1} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPR1A
 L=0.35
@@ -498,8 +388,8 @@ C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=SEL1}
 C {lab_pin.sym} 360 1070 0 1 {name=l103 lab=RWLN1}
 C {lab_pin.sym} 360 1040 0 1 {name=l104 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MNR1A
-L=0.15
-W=6.0
+L=0.35
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -515,10 +405,10 @@ C {lab_pin.sym} 700 1010 0 1 {name=l105 lab=RWLN1}
 C {lab_pin.sym} 660 1040 0 0 {name=l106 lab=RD}
 C {lab_pin.sym} 700 1070 0 1 {name=l107 lab=r1_n0}
 C {lab_pin.sym} 700 1040 0 1 {name=l108 lab=VSS}
-T {RD on top, pulls a 10 um pfet gate low in 2 ns} 660 1085 0 0 0.2 0.2 {}
+T {RD on top, L 0.35 carries 3.8x per um at ss_cold} 660 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MNR1B
-L=0.15
-W=6.0
+L=0.35
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -554,7 +444,7 @@ C {lab_pin.sym} 1380 1070 0 1 {name=l115 lab=RWL1}
 C {lab_pin.sym} 1380 1040 0 1 {name=l116 lab=VDDP}
 T {30 fF to 90% in 5 ns at sf_cold} 1340 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MNR1
-L=0.15
+L=0.35
 W=6.0
 nf=1
 mult=1
@@ -572,119 +462,7 @@ C {lab_pin.sym} 1680 1040 0 0 {name=l118 lab=RWLN1}
 C {lab_pin.sym} 1720 1070 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1720 1040 0 1 {name=l120 lab=VSS}
 T {off edge, tracked by the replica} 1680 1085 0 0 0.2 0.2 {}
-T {WRITE WORD LINE 1} -40 1180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MPW1A
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=VDDP}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=WR}
-C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=WWLN1}
-C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=VDDP}
-T {release edge} -20 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1300 0 0 {name=MPW1B
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 360 1270 0 1 {name=l125 lab=VDDP}
-C {lab_pin.sym} 320 1300 0 0 {name=l126 lab=SEL1}
-C {lab_pin.sym} 360 1330 0 1 {name=l127 lab=WWLN1}
-C {lab_pin.sym} 360 1300 0 1 {name=l128 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1300 0 0 {name=MNW1A
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 1270 0 1 {name=l129 lab=WWLN1}
-C {lab_pin.sym} 660 1300 0 0 {name=l130 lab=WR}
-C {lab_pin.sym} 700 1330 0 1 {name=l131 lab=w1_n0}
-C {lab_pin.sym} 700 1300 0 1 {name=l132 lab=VSS}
-T {WR on top} 660 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1300 0 0 {name=MNW1B
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1270 0 1 {name=l133 lab=w1_n0}
-C {lab_pin.sym} 1000 1300 0 0 {name=l134 lab=SEL1}
-C {lab_pin.sym} 1040 1330 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1040 1300 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1300 0 0 {name=MPW1
-L=0.35
-W=8.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 1270 0 1 {name=l137 lab=VDDP}
-C {lab_pin.sym} 1340 1300 0 0 {name=l138 lab=WWLN1}
-C {lab_pin.sym} 1380 1330 0 1 {name=l139 lab=WWL1}
-C {lab_pin.sym} 1380 1300 0 1 {name=l140 lab=VDDP}
-T {20 fF load} 1340 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1300 0 0 {name=MNW1
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 1270 0 1 {name=l141 lab=WWL1}
-C {lab_pin.sym} 1680 1300 0 0 {name=l142 lab=WWLN1}
-C {lab_pin.sym} 1720 1330 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1720 1300 0 1 {name=l144 lab=VSS}
-T {off edge} 1680 1345 0 0 0.2 0.2 {}
+T {WRITE WORD LINE 1 AT VDDAO} -40 1180 0 0 0.3 0.3 {}
 T {WORD LINE CLAMPS} -40 1440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MCRWL0
 L=0.15
@@ -705,25 +483,6 @@ C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=WLCLAMP}
 C {lab_pin.sym} 20 1590 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 20 1560 0 1 {name=l148 lab=VSS}
 T {1.8 V gate, minimum is ample} -20 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1560 0 0 {name=MCWWL0
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 360 1530 0 1 {name=l149 lab=WWL0}
-C {lab_pin.sym} 320 1560 0 0 {name=l150 lab=WLCLAMP}
-C {lab_pin.sym} 360 1590 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 360 1560 0 1 {name=l152 lab=VSS}
-T {1.8 V gate, minimum is ample} 320 1605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=MCRWL1
 L=0.15
 W=0.42
@@ -743,25 +502,6 @@ C {lab_pin.sym} 660 1560 0 0 {name=l154 lab=WLCLAMP}
 C {lab_pin.sym} 700 1590 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 700 1560 0 1 {name=l156 lab=VSS}
 T {1.8 V gate, minimum is ample} 660 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1560 0 0 {name=MCWWL1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1530 0 1 {name=l157 lab=WWL1}
-C {lab_pin.sym} 1000 1560 0 0 {name=l158 lab=WLCLAMP}
-C {lab_pin.sym} 1040 1590 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1040 1560 0 1 {name=l160 lab=VSS}
-T {1.8 V gate, minimum is ample} 1000 1605 0 0 0.2 0.2 {}
 T {VGND SELECT} -40 1700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MPXR
 L=0.35
@@ -821,7 +561,7 @@ C {lab_pin.sym} 700 1850 0 1 {name=l171 lab=XN}
 C {lab_pin.sym} 700 1820 0 1 {name=l172 lab=VDDP}
 T {static} 660 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1820 0 0 {name=MNXR
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -840,7 +580,7 @@ C {lab_pin.sym} 1040 1850 0 1 {name=l175 lab=xn_n}
 C {lab_pin.sym} 1040 1820 0 1 {name=l176 lab=VSS}
 T {first taper stage, light RM load} 1000 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1820 0 0 {name=MNXA
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -858,7 +598,7 @@ C {lab_pin.sym} 1340 1820 0 0 {name=l178 lab=SEL0}
 C {lab_pin.sym} 1380 1850 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1380 1820 0 1 {name=l180 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1820 0 0 {name=MNXB
-L=0.15
+L=0.35
 W=2.0
 nf=1
 mult=1
@@ -895,8 +635,8 @@ C {lab_pin.sym} 20 2110 0 1 {name=l187 lab=X1}
 C {lab_pin.sym} 20 2080 0 1 {name=l188 lab=VDDP}
 T {rising stage} -20 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 2080 0 0 {name=MNX1
-L=0.15
-W=2.0
+L=0.35
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -933,8 +673,8 @@ C {lab_pin.sym} 700 2110 0 1 {name=l195 lab=X2}
 C {lab_pin.sym} 700 2080 0 1 {name=l196 lab=VDDP}
 T {release edge} 660 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 2080 0 0 {name=MNX2
-L=0.15
-W=12.0
+L=0.35
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -971,8 +711,8 @@ C {lab_pin.sym} 1380 2110 0 1 {name=l203 lab=X}
 C {lab_pin.sym} 1380 2080 0 1 {name=l204 lab=VDDP}
 T {250 fF gate load at sf_cold} 1340 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2080 0 0 {name=MNX3
-L=0.15
-W=10.0
+L=0.35
+W=5.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -991,9 +731,9 @@ C {lab_pin.sym} 1720 2080 0 1 {name=l208 lab=VSS}
 T {release edge} 1680 2125 0 0 0.2 0.2 {}
 T {VGND DRIVER} -40 2220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=MNVG
-L=0.15
-W=150.0
-nf=30
+L=0.35
+W=100.0
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1008,7 +748,7 @@ C {lab_pin.sym} 20 2310 0 1 {name=l209 lab=VGND}
 C {lab_pin.sym} -20 2340 0 0 {name=l210 lab=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 20 2340 0 1 {name=l212 lab=VSS}
-T {16 x 3 uA within 5 mV at ff_hot, 5 um fingers} -20 2385 0 0 0.2 0.2 {}
+T {16 x 3 uA within 5 mV at ff_hot, L 0.35, 5 um fingers} -20 2385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2340 0 0 {name=MPVE
 L=0.35
 W=6.0
@@ -1047,18 +787,398 @@ C {lab_pin.sym} 660 2340 0 0 {name=l218 lab=X}
 C {lab_pin.sym} 700 2370 0 1 {name=l219 lab=VGND}
 C {lab_pin.sym} 700 2340 0 1 {name=l220 lab=VDDP}
 T {restores VGND in 15 ns at sf_cold} 660 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPW0A
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 750 0 1 {name=l2001 lab=VDDAO}
+C {lab_pin.sym} -20 780 0 0 {name=l2002 lab=WR_AO}
+C {lab_pin.sym} 20 810 0 1 {name=l2003 lab=wwln0}
+C {lab_pin.sym} 20 780 0 1 {name=l2004 lab=VDDAO}
+T {release edge} -20 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 780 0 0 {name=MPW0B
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 750 0 1 {name=l2005 lab=VDDAO}
+C {lab_pin.sym} 320 780 0 0 {name=l2006 lab=WPLA}
+C {lab_pin.sym} 360 810 0 1 {name=l2007 lab=wwln0}
+C {lab_pin.sym} 360 780 0 1 {name=l2008 lab=VDDAO}
+T {static} 320 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 780 0 0 {name=MPW0C
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 750 0 1 {name=l2009 lab=VDDAO}
+C {lab_pin.sym} 660 780 0 0 {name=l2010 lab=WPH}
+C {lab_pin.sym} 700 810 0 1 {name=l2011 lab=wwln0}
+C {lab_pin.sym} 700 780 0 1 {name=l2012 lab=VDDAO}
+T {static} 660 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 780 0 0 {name=MNW0A
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 750 0 1 {name=l2013 lab=wwln0}
+C {lab_pin.sym} 1000 780 0 0 {name=l2014 lab=WR_AO}
+C {lab_pin.sym} 1040 810 0 1 {name=l2015 lab=w0_n0}
+C {lab_pin.sym} 1040 780 0 1 {name=l2016 lab=VSS}
+T {WR_AO on top, three-high at 1.62 V} 1000 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MNW0B
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 750 0 1 {name=l2017 lab=w0_n0}
+C {lab_pin.sym} 1340 780 0 0 {name=l2018 lab=WPLA}
+C {lab_pin.sym} 1380 810 0 1 {name=l2019 lab=w0_n1}
+C {lab_pin.sym} 1380 780 0 1 {name=l2020 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=MNW0C
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 750 0 1 {name=l2021 lab=w0_n1}
+C {lab_pin.sym} 1680 780 0 0 {name=l2022 lab=WPH}
+C {lab_pin.sym} 1720 810 0 1 {name=l2023 lab=VSS}
+C {lab_pin.sym} 1720 780 0 1 {name=l2024 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 780 0 0 {name=MPW0E
+L=0.15
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 750 0 1 {name=l2025 lab=VDDAO}
+C {lab_pin.sym} 2020 780 0 0 {name=l2026 lab=WLCLAMP}
+C {lab_pin.sym} 2060 810 0 1 {name=l2027 lab=w0_p0}
+C {lab_pin.sym} 2060 780 0 1 {name=l2028 lab=VDDAO}
+T {enable, on while WL_EN is high} 2020 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 780 0 0 {name=MPW0
+L=0.15
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 750 0 1 {name=l2029 lab=w0_p0}
+C {lab_pin.sym} 2360 780 0 0 {name=l2030 lab=wwln0}
+C {lab_pin.sym} 2400 810 0 1 {name=l2031 lab=WWL0}
+C {lab_pin.sym} 2400 780 0 1 {name=l2032 lab=VDDAO}
+T {60 fF to VDDAO in 1 ns at ss_cold} 2360 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 780 0 0 {name=MNW0
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 750 0 1 {name=l2033 lab=WWL0}
+C {lab_pin.sym} 2700 780 0 0 {name=l2034 lab=wwln0}
+C {lab_pin.sym} 2740 810 0 1 {name=l2035 lab=VSS}
+C {lab_pin.sym} 2740 780 0 1 {name=l2036 lab=VSS}
+T {off edge, tracked by the replica} 2700 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 780 0 0 {name=MCWWL0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 750 0 1 {name=l2037 lab=WWL0}
+C {lab_pin.sym} 3040 780 0 0 {name=l2038 lab=WLCLAMP}
+C {lab_pin.sym} 3080 810 0 1 {name=l2039 lab=VSS}
+C {lab_pin.sym} 3080 780 0 1 {name=l2040 lab=VSS}
+T {clamp, 1.8 V gate} 3040 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPW1A
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1270 0 1 {name=l2041 lab=VDDAO}
+C {lab_pin.sym} -20 1300 0 0 {name=l2042 lab=WR_AO}
+C {lab_pin.sym} 20 1330 0 1 {name=l2043 lab=wwln1}
+C {lab_pin.sym} 20 1300 0 1 {name=l2044 lab=VDDAO}
+T {release edge} -20 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1300 0 0 {name=MPW1B
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1270 0 1 {name=l2045 lab=VDDAO}
+C {lab_pin.sym} 320 1300 0 0 {name=l2046 lab=WPLB}
+C {lab_pin.sym} 360 1330 0 1 {name=l2047 lab=wwln1}
+C {lab_pin.sym} 360 1300 0 1 {name=l2048 lab=VDDAO}
+T {static} 320 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1300 0 0 {name=MPW1C
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1270 0 1 {name=l2049 lab=VDDAO}
+C {lab_pin.sym} 660 1300 0 0 {name=l2050 lab=WPH}
+C {lab_pin.sym} 700 1330 0 1 {name=l2051 lab=wwln1}
+C {lab_pin.sym} 700 1300 0 1 {name=l2052 lab=VDDAO}
+T {static} 660 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1300 0 0 {name=MNW1A
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1270 0 1 {name=l2053 lab=wwln1}
+C {lab_pin.sym} 1000 1300 0 0 {name=l2054 lab=WR_AO}
+C {lab_pin.sym} 1040 1330 0 1 {name=l2055 lab=w1_n0}
+C {lab_pin.sym} 1040 1300 0 1 {name=l2056 lab=VSS}
+T {WR_AO on top, three-high at 1.62 V} 1000 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1300 0 0 {name=MNW1B
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1270 0 1 {name=l2057 lab=w1_n0}
+C {lab_pin.sym} 1340 1300 0 0 {name=l2058 lab=WPLB}
+C {lab_pin.sym} 1380 1330 0 1 {name=l2059 lab=w1_n1}
+C {lab_pin.sym} 1380 1300 0 1 {name=l2060 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=MNW1C
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1270 0 1 {name=l2061 lab=w1_n1}
+C {lab_pin.sym} 1680 1300 0 0 {name=l2062 lab=WPH}
+C {lab_pin.sym} 1720 1330 0 1 {name=l2063 lab=VSS}
+C {lab_pin.sym} 1720 1300 0 1 {name=l2064 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 1300 0 0 {name=MPW1E
+L=0.15
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1270 0 1 {name=l2065 lab=VDDAO}
+C {lab_pin.sym} 2020 1300 0 0 {name=l2066 lab=WLCLAMP}
+C {lab_pin.sym} 2060 1330 0 1 {name=l2067 lab=w1_p0}
+C {lab_pin.sym} 2060 1300 0 1 {name=l2068 lab=VDDAO}
+T {enable, on while WL_EN is high} 2020 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 1300 0 0 {name=MPW1
+L=0.15
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 1270 0 1 {name=l2069 lab=w1_p0}
+C {lab_pin.sym} 2360 1300 0 0 {name=l2070 lab=wwln1}
+C {lab_pin.sym} 2400 1330 0 1 {name=l2071 lab=WWL1}
+C {lab_pin.sym} 2400 1300 0 1 {name=l2072 lab=VDDAO}
+T {60 fF to VDDAO in 1 ns at ss_cold} 2360 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1300 0 0 {name=MNW1
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 1270 0 1 {name=l2073 lab=WWL1}
+C {lab_pin.sym} 2700 1300 0 0 {name=l2074 lab=wwln1}
+C {lab_pin.sym} 2740 1330 0 1 {name=l2075 lab=VSS}
+C {lab_pin.sym} 2740 1300 0 1 {name=l2076 lab=VSS}
+T {off edge, tracked by the replica} 2700 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 1300 0 0 {name=MCWWL1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 1270 0 1 {name=l2077 lab=WWL1}
+C {lab_pin.sym} 3040 1300 0 0 {name=l2078 lab=WLCLAMP}
+C {lab_pin.sym} 3080 1330 0 1 {name=l2079 lab=VSS}
+C {lab_pin.sym} 3080 1300 0 1 {name=l2080 lab=VSS}
+T {clamp, 1.8 V gate} 3040 1345 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=PH}
 C {ipin.sym} -700 20 0 0 {name=p2 lab=PLA}
 C {ipin.sym} -700 40 0 0 {name=p3 lab=PLB}
 C {ipin.sym} -700 60 0 0 {name=p4 lab=RD}
-C {ipin.sym} -700 80 0 0 {name=p5 lab=WR}
-C {ipin.sym} -700 100 0 0 {name=p6 lab=RM}
-C {ipin.sym} -700 120 0 0 {name=p7 lab=WLCLAMP}
-C {ipin.sym} -700 140 0 0 {name=p8 lab=VGND_EN_N}
-C {opin.sym} -700 160 0 0 {name=p9 lab=RWL0}
-C {opin.sym} -700 180 0 0 {name=p10 lab=WWL0}
-C {opin.sym} -700 200 0 0 {name=p11 lab=RWL1}
-C {opin.sym} -700 220 0 0 {name=p12 lab=WWL1}
-C {iopin.sym} -700 240 0 0 {name=p13 lab=VGND}
-C {iopin.sym} -700 260 0 0 {name=p14 lab=VDDP}
-C {iopin.sym} -700 280 0 0 {name=p15 lab=VSS}
+C {ipin.sym} -700 80 0 0 {name=p5 lab=RM}
+C {ipin.sym} -700 100 0 0 {name=p6 lab=WPH}
+C {ipin.sym} -700 120 0 0 {name=p7 lab=WPLA}
+C {ipin.sym} -700 140 0 0 {name=p8 lab=WPLB}
+C {ipin.sym} -700 160 0 0 {name=p9 lab=WR_AO}
+C {ipin.sym} -700 180 0 0 {name=p10 lab=WLCLAMP}
+C {ipin.sym} -700 200 0 0 {name=p11 lab=VGND_EN_N}
+C {opin.sym} -700 220 0 0 {name=p12 lab=RWL0}
+C {opin.sym} -700 240 0 0 {name=p13 lab=WWL0}
+C {opin.sym} -700 260 0 0 {name=p14 lab=RWL1}
+C {opin.sym} -700 280 0 0 {name=p15 lab=WWL1}
+C {iopin.sym} -700 300 0 0 {name=p16 lab=VGND}
+C {iopin.sym} -700 320 0 0 {name=p17 lab=VDDP}
+C {iopin.sym} -700 340 0 0 {name=p18 lab=VDDAO}
+C {iopin.sym} -700 360 0 0 {name=p19 lab=VSS}

@@ -7,54 +7,66 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -90 70 -90 {}
-L 4 70 -90 70 90 {}
-L 4 70 90 -70 90 {}
-L 4 -70 90 -70 -90 {}
-B 5 -92.5 -72.5 -87.5 -67.5 {name=PH dir=in}
-B 5 -92.5 -52.5 -87.5 -47.5 {name=PLA dir=in}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=PLB dir=in}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=RD dir=in}
-B 5 -92.5 7.5 -87.5 12.5 {name=WR dir=in}
-B 5 -92.5 27.5 -87.5 32.5 {name=RM dir=in}
-B 5 -92.5 47.5 -87.5 52.5 {name=WLCLAMP dir=in}
-B 5 -92.5 67.5 -87.5 72.5 {name=VGND_EN_N dir=in}
-B 5 87.5 -72.5 92.5 -67.5 {name=RWL0 dir=out}
-B 5 87.5 -52.5 92.5 -47.5 {name=WWL0 dir=out}
-B 5 87.5 -32.5 92.5 -27.5 {name=RWL1 dir=out}
-B 5 87.5 -12.5 92.5 -7.5 {name=WWL1 dir=out}
-B 5 87.5 7.5 92.5 12.5 {name=VGND dir=inout}
-B 5 87.5 27.5 92.5 32.5 {name=VDDP dir=inout}
-B 5 87.5 47.5 92.5 52.5 {name=VSS dir=inout}
+L 4 -70 -130 70 -130 {}
+L 4 70 -130 70 130 {}
+L 4 70 130 -70 130 {}
+L 4 -70 130 -70 -130 {}
+B 5 -92.5 -112.5 -87.5 -107.5 {name=PH dir=in}
+B 5 -92.5 -92.5 -87.5 -87.5 {name=PLA dir=in}
+B 5 -92.5 -72.5 -87.5 -67.5 {name=PLB dir=in}
+B 5 -92.5 -52.5 -87.5 -47.5 {name=RD dir=in}
+B 5 -92.5 -32.5 -87.5 -27.5 {name=RM dir=in}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=WPH dir=in}
+B 5 -92.5 7.5 -87.5 12.5 {name=WPLA dir=in}
+B 5 -92.5 27.5 -87.5 32.5 {name=WPLB dir=in}
+B 5 -92.5 47.5 -87.5 52.5 {name=WR_AO dir=in}
+B 5 -92.5 67.5 -87.5 72.5 {name=WLCLAMP dir=in}
+B 5 -92.5 87.5 -87.5 92.5 {name=VGND_EN_N dir=in}
+B 5 87.5 -112.5 92.5 -107.5 {name=RWL0 dir=out}
+B 5 87.5 -92.5 92.5 -87.5 {name=WWL0 dir=out}
+B 5 87.5 -72.5 92.5 -67.5 {name=RWL1 dir=out}
+B 5 87.5 -52.5 92.5 -47.5 {name=WWL1 dir=out}
+B 5 87.5 -32.5 92.5 -27.5 {name=VGND dir=inout}
+B 5 87.5 -12.5 92.5 -7.5 {name=VDDP dir=inout}
+B 5 87.5 7.5 92.5 12.5 {name=VDDAO dir=inout}
+B 5 87.5 27.5 92.5 32.5 {name=VSS dir=inout}
+L 4 -70 -110 -90 -110 {}
+T {PH} -65 -115 0 0 0.2 0.2 {}
+L 4 -70 -90 -90 -90 {}
+T {PLA} -65 -95 0 0 0.2 0.2 {}
 L 4 -70 -70 -90 -70 {}
-T {PH} -65 -75 0 0 0.2 0.2 {}
+T {PLB} -65 -75 0 0 0.2 0.2 {}
 L 4 -70 -50 -90 -50 {}
-T {PLA} -65 -55 0 0 0.2 0.2 {}
+T {RD} -65 -55 0 0 0.2 0.2 {}
 L 4 -70 -30 -90 -30 {}
-T {PLB} -65 -35 0 0 0.2 0.2 {}
+T {RM} -65 -35 0 0 0.2 0.2 {}
 L 4 -70 -10 -90 -10 {}
-T {RD} -65 -15 0 0 0.2 0.2 {}
+T {WPH} -65 -15 0 0 0.2 0.2 {}
 L 4 -70 10 -90 10 {}
-T {WR} -65 5 0 0 0.2 0.2 {}
+T {WPLA} -65 5 0 0 0.2 0.2 {}
 L 4 -70 30 -90 30 {}
-T {RM} -65 25 0 0 0.2 0.2 {}
+T {WPLB} -65 25 0 0 0.2 0.2 {}
 L 4 -70 50 -90 50 {}
-T {WLCLAMP} -65 45 0 0 0.2 0.2 {}
+T {WR_AO} -65 45 0 0 0.2 0.2 {}
 L 4 -70 70 -90 70 {}
-T {VGND_EN_N} -65 65 0 0 0.2 0.2 {}
+T {WLCLAMP} -65 65 0 0 0.2 0.2 {}
+L 4 -70 90 -90 90 {}
+T {VGND_EN_N} -65 85 0 0 0.2 0.2 {}
+L 4 70 -110 90 -110 {}
+T {RWL0} 65 -115 0 1 0.2 0.2 {}
+L 4 70 -90 90 -90 {}
+T {WWL0} 65 -95 0 1 0.2 0.2 {}
 L 4 70 -70 90 -70 {}
-T {RWL0} 65 -75 0 1 0.2 0.2 {}
+T {RWL1} 65 -75 0 1 0.2 0.2 {}
 L 4 70 -50 90 -50 {}
-T {WWL0} 65 -55 0 1 0.2 0.2 {}
+T {WWL1} 65 -55 0 1 0.2 0.2 {}
 L 4 70 -30 90 -30 {}
-T {RWL1} 65 -35 0 1 0.2 0.2 {}
+T {VGND} 65 -35 0 1 0.2 0.2 {}
 L 4 70 -10 90 -10 {}
-T {WWL1} 65 -15 0 1 0.2 0.2 {}
+T {VDDP} 65 -15 0 1 0.2 0.2 {}
 L 4 70 10 90 10 {}
-T {VGND} 65 5 0 1 0.2 0.2 {}
+T {VDDAO} 65 5 0 1 0.2 0.2 {}
 L 4 70 30 90 30 {}
-T {VDDP} 65 25 0 1 0.2 0.2 {}
-L 4 70 50 90 50 {}
-T {VSS} 65 45 0 1 0.2 0.2 {}
-T {@symname} -70 95 0 0 0.25 0.25 {}
-T {@name} -70 -110 0 0 0.25 0.25 {}
+T {VSS} 65 25 0 1 0.2 0.2 {}
+T {@symname} -70 135 0 0 0.25 0.25 {}
+T {@name} -70 -150 0 0 0.25 0.25 {}
