@@ -143,7 +143,7 @@ cwire_wpl1 wpl1 0 3.84f
 cwire_wpl2 wpl2 0 3.84f
 cwire_wpl3 wpl3 0 3.84f
 
-.save v(clk) v(xcontrol.wr) v(wr_ao) v(rwl0) v(rwl1) v(wwl0) v(wwl1) v(vgnd0) v(xcontrol.wloff) v(xcontrol.repl_rwl) v(xcontrol.repl_wwl) v(vddp) v(vddao)
+.save v(clk) v(xcontrol.wr) v(wr_ao) v(rwl0) v(rwl1) v(wwl0) v(wwl1) v(vgnd0) v(xcontrol.wloff) v(xcontrol.repl_rwl) v(xcontrol.repl_wwl) v(vddp) v(vddao) v(sclk)
 .options klu
 .tran 0.1n 500n 0 0.5n
 
@@ -187,7 +187,14 @@ let clk_to_wloff_fall_ns = 1e9*wloff_fall_s
 let wloff_after_rwl_ns = 1e9*(wloff_read_s - rwl_off_s)
 let wloff_after_wwl_ns = 1e9*(wloff_write_s - wwl_off_s)
 let wwl_fall_after_clk_ns = 1e9*(wwl_off_s - 150e-9)
+
+* SENSE CLOCK
+meas tran sclk_rise_s trig v(clk) val=$&half rise=2 targ v(sclk) val=$&half rise=2
+meas tran sclk_fall_s trig v(clk) val=$&half fall=2 targ v(sclk) val=$&half fall=2
+let clk_to_sclk_rise_ns = 1e9*sclk_rise_s
+let clk_to_sclk_fall_ns = 1e9*sclk_fall_s
 print clk_to_rwl_ns vgnd_at_clk_mv strobe_to_wwl_ns clk_to_wwl_ns wwl_high_v wwl_unselected_peak_mv
 print clk_to_wloff_fall_ns wloff_after_rwl_ns wloff_after_wwl_ns wwl_fall_after_clk_ns
+print clk_to_sclk_rise_ns clk_to_sclk_fall_ns
 .endc
 .end

@@ -6,7 +6,7 @@ S {}
 E {}
 T {The 0.6 V pull-downs win against series pull-ups whose upper device is gated by the same input, so it is nearly off.} -700 -260 0 0 0.25 0.25 {}
 T {The nfet keepers make the pair a full latch, so both nodes stay driven from VDDAO while VDDP is collapsed.} -700 -230 0 0 0.25 0.25 {}
-T {The held state is unknown after power-down; the word-line stage is gated by WL_EN.} -700 -200 0 0 0.25 0.25 {}
+T {The held state is unknown after power-down, so WL_EN gates the word-line stage that follows.} -700 -200 0 0 0.25 0.25 {}
 T {INPUT COMPLEMENT} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPI
 L=0.35
