@@ -37,6 +37,7 @@ CORNERS = [  # name, kit corner, temperature
 LENGTHS = [0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1.0]
 WIDTHS = [0.42, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0]
 BIASES = [0.45, 0.6]
+SWEPT = [0.45, 0.5, 0.55, 0.6]
 ACTIVE = 0.6
 RETENTION = 0.45
 CYCLE = 100e-9
@@ -50,18 +51,30 @@ FLAVOURS = [
 ]
 FLAVOUR_WIDTH = 1.0
 
-# bitcell devices: role, model, W, L, on (|VGS| = |VDS|) or off (VGS = 0)
-CELL_DEVICES = [
-    ("pull_up_on", "pfet_01v8", 0.42, 0.25, True),
-    ("pull_down_off", "nfet_01v8", 1.0, 0.25, False),
-    ("write_access_off", "nfet_01v8", 0.42, 0.25, False),
+# bitcell devices, as netlisted: role, instance, on (|VGS| = |VDS|) or off (VGS = 0)
+HOLD_ROLES = [
+    ("pull_up_on", "MPUL", True),
+    ("pull_down_off", "MPDL", False),
+    ("write_access_off", "MAL", False),
 ]
-READ_STACK = ("nfet_01v8", 1.0, 0.25, 2)  # model, W, L, fingers; two in series, both gates on
+CELL_ROLES = HOLD_ROLES + [("write_access_on", "MAL", True)]
 
-# nominal hold SNM against the pair length (pull-down W 1.0) and the pull-down width (L 0.2)
+# nominal hold SNM against the pair length (pull-down W 1.0) and the pull-down width (L 0.2);
+# each variant is (pull-up L, pull-down L, pull-down W), None keeping the cell's own value
 PAIR_LENGTHS = [0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.5]
 PULL_DOWN_WIDTHS = [0.42, 0.6, 0.8, 1.0, 1.5]
-VARIANTS = [(length, 1.0) for length in PAIR_LENGTHS] + [(0.2, width) for width in PULL_DOWN_WIDTHS if width != 1.0]
+PULL_UP_LENGTHS = [0.25, 0.3, 0.31, 0.35, 0.4, 0.5]
+PAIR_VARIANTS = [(length, length, 1.0) for length in PAIR_LENGTHS] + [(0.2, 0.2, width) for width in PULL_DOWN_WIDTHS if width != 1.0]
+PULL_UP_VARIANTS = [(length, None, None) for length in PULL_UP_LENGTHS]
+VARIANTS = PAIR_VARIANTS + PULL_UP_VARIANTS
+
+# read port: lvt stacks against L, and the cell's own stack with a partly restored foot gate
+LVT_LENGTHS = [0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0]
+STACK_WIDTH = 1.0
+FOOT_GATES = [0.45, 0.5, 0.55, 0.6]
+FOOT_WIDTHS = [1.0, 1.5, 2.0]
+WAKE_CORNER = "ss_cold"
+WAKE_LEVELS = [0.5, 0.54, 0.57]
 
 # restore transients
 SOURCE_RESISTANCE = "5k"
@@ -85,17 +98,37 @@ def device(name, model, drain, gate, source, bulk, width, length, fingers=1):
             f"nrd={0.29 / width:.4g} nrs={0.29 / width:.4g} sa=0 sb=0 sd=0")
 
 
-def metered(name, model, width, length, on=True):
+def metered(name, model, width, length, on=True, fingers=1):
     """A device drawing its drain current from the swept supply through a meter source."""
     if model.startswith("n"):
         gate = f"d{name}" if on else "0"
-        return [f"vm{name} sup d{name} 0", device(name, model, f"d{name}", gate, "0", "0", width, length)]
+        return [f"vm{name} sup d{name} 0", device(name, model, f"d{name}", gate, "0", "0", width, length, fingers)]
     gate = f"d{name}" if on else "sup"
-    return [f"vm{name} d{name} 0 0", device(name, model, f"d{name}", gate, "sup", "sup", width, length)]
+    return [f"vm{name} d{name} 0 0", device(name, model, f"d{name}", gate, "sup", "sup", width, length, fingers)]
+
+
+def stack(name, access, foot, access_gate="sup", foot_gate="sup"):
+    """Read access on a metered bitline at the swept supply, above its foot to ground."""
+    return [f"vm{name} sup d{name} 0",
+            device(f"{name}_access", access[0], f"d{name}", access_gate, f"n{name}", "0", *access[1:]),
+            device(f"{name}_foot", foot[0], f"n{name}", foot_gate, "0", "0", *foot[1:])]
+
+
+def cell_geometry(cell):
+    """Model, W, L and fingers of every device in the netlisted bitcell."""
+    text = re.sub(r"\n\+", " ", cell.read_text())
+    found = {}
+    for match in re.finditer(r"(?im)^x(\w+) .*?sky130_fd_pr__(\w+) (.*)$", text):
+        values = dict(re.findall(r"\b(L|W|nf)=([\d.]+)", match[3]))
+        found[match[1].upper()] = (match[2], float(values["W"]), float(values["L"]), int(values.get("nf", 1)))
+    missing = {"MPUL", "MPDL", "MAL", "MAB", "MNB"} - set(found)
+    if missing:
+        raise RuntimeError(f"{cell} has no {', '.join(sorted(missing))}")
+    return found
 
 
 # DECKS
-def device_deck(kit, temp):
+def device_deck(kit, temp, geometry):
     # The default gmin of 1e-12 S alone would carry 0.45 pA, as much as an off pull-down
     lines = [f"* device currents at {kit} {temp} C", f".lib {LIBRARY} {kit}", f".temp {temp}", ".option gmin=1e-16", "vsup sup 0 0.45"]
     names = []
@@ -104,23 +137,40 @@ def device_deck(kit, temp):
             for length in LENGTHS:
                 names.append(tag(model, width, length))
                 lines += metered(names[-1], model, width, length)
+    for length in PULL_UP_LENGTHS:
+        if tag("pfet_01v8", 0.42, length) not in names:
+            names.append(tag("pfet_01v8", 0.42, length))
+            lines += metered(names[-1], "pfet_01v8", 0.42, length)
+    for length in LVT_LENGTHS:
+        names.append(tag("nfet_01v8_lvt", 0.42, length))
+        lines += metered(names[-1], "nfet_01v8_lvt", 0.42, length)
+        names.append(f"stack_{round(length * 1000)}")
+        lvt = ("nfet_01v8_lvt", STACK_WIDTH, length, 1)
+        lines += stack(names[-1], lvt, lvt)
     for model, lengths in FLAVOURS:
         for length in lengths:
             name = tag(model, FLAVOUR_WIDTH, length)
             if name not in names:
                 names.append(name)
                 lines += metered(name, model, FLAVOUR_WIDTH, length)
-    for role, model, width, length, on in CELL_DEVICES:
+    for role, instance, on in CELL_ROLES:
+        model, width, length, fingers = geometry[instance]
         names.append(role)
-        lines += metered(role, model, width, length, on)
-    model, width, length, fingers = READ_STACK
-    names.append("read_stack")
-    lines += ["vmread_stack sup dread_stack 0",
-              device("read_access", model, "dread_stack", "sup", "nread_stack", "0", width, length, fingers),
-              device("read_pull_down", model, "nread_stack", "sup", "0", "0", width, length, fingers)]
+        lines += metered(role, model, width, length, on, fingers)
+
+    # cell read stack: selected, unselected (RWL low) and with a partly restored foot gate
+    access, foot = geometry["MAB"], geometry["MNB"]
+    names += ["read_stack", "read_leak"]
+    lines += stack("read_stack", access, foot) + stack("read_leak", access, foot, access_gate="0")
+    for gate in FOOT_GATES:
+        lines.append(f"vfoot{round(gate * 100)} foot{round(gate * 100)} 0 {gate}")
+        for width in FOOT_WIDTHS:
+            names.append(f"foot_{round(width * 1000)}_{round(gate * 100)}")
+            lines += stack(names[-1], access, (foot[0], width, foot[2], foot[3]), foot_gate=f"foot{round(gate * 100)}")
+
     lines += [f".save i(vm{name})" for name in names]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vsup {BIASES[0]} {BIASES[1] + 0.001} {BIASES[1] - BIASES[0]}", "wrdata devices.txt all", ".endc", ".end"]
+              f"dc vsup {SWEPT[0]} {SWEPT[-1] + 0.001} {SWEPT[1] - SWEPT[0]}", "wrdata devices.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
@@ -163,13 +213,14 @@ def restore_deck(kit, temp, cell):
     return "\n".join(lines) + "\n"
 
 
-def variant(text, number, length, pull_down_width):
+def variant(text, number, pull_up_length, pull_down_length, pull_down_width):
     lines = []
     for line in text.replace(".subckt sram_bitcell ", f".subckt variant{number} ").split("\n"):
-        if re.match(r"(?i)xmp[ud][lr] ", line):
-            line = re.sub(r"\bL=\S+", f"L={length}", line)
-            if re.match(r"(?i)xmpd", line):
-                line = re.sub(r"\bW=\S+", f"W={pull_down_width}", line)
+        if pull_up_length is not None and re.match(r"(?i)xmpu[lr] ", line):
+            line = re.sub(r"\bL=\S+", f"L={pull_up_length}", line)
+        if pull_down_length is not None and re.match(r"(?i)xmpd[lr] ", line):
+            line = re.sub(r"\bL=\S+", f"L={pull_down_length}", line)
+            line = re.sub(r"\bW=\S+", f"W={pull_down_width}", line)
         lines.append(line)
     return "\n".join(lines)
 
@@ -178,8 +229,8 @@ def snm_deck(kit, temp, cell):
     text = cell.read_text()
     lines = [f"* hold SNM of cell variants at {kit} {temp} C", f".lib {LIBRARY} {kit}", f".temp {temp}",
              f"vvdda vdda 0 {RETENTION}", "vwwl wwl 0 0", "vforceq forceq 0 0", "vforceqb forceqb 0 0"]
-    for number, (length, width) in enumerate(VARIANTS):
-        lines += [variant(text, number, length, width),
+    for number, key in enumerate(VARIANTS):
+        lines += [variant(text, number, *key),
                   f"x{number} vdda vdda wwl wwl vdda vdda vdda 0 variant{number}",
                   f"rq{number} forceq x{number}.q 1", f"rqb{number} forceqb x{number}.qb 1e15"]
     probes = " ".join(f"v(x{number}.q) v(x{number}.qb)" for number in range(len(VARIANTS)))
@@ -187,6 +238,20 @@ def snm_deck(kit, temp, cell):
               f"dc vforceq 0 {RETENTION} 1m", f"wrdata forced_q.txt {probes}"]
     lines += [f"alter rq{number} 1e15\nalter rqb{number} 1" for number in range(len(VARIANTS))]
     lines += [f"dc vforceqb 0 {RETENTION} 1m", f"wrdata forced_qb.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_deck(kit, temp, cell):
+    text = cell.read_text()
+    lines = [f"* ramp restore against the pull-up length at {kit} {temp} C", f".lib {LIBRARY} {kit}", f".temp {temp}",
+             f"vdda vdda 0 pwl(0 {RETENTION} {RAMP_START} {RETENTION} {RAMP_START + RAMP_TIME} {ACTIVE})"]
+    for number, length in enumerate(PULL_UP_LENGTHS):
+        lines += [variant(text, number, length, None, None),
+                  f"x{number} vdda vdda 0 0 vdda vdda vdda 0 variant{number}",
+                  f".ic v(x{number}.q)={RETENTION} v(x{number}.qb)=0"]
+    probes = " ".join(f"v(x{number}.q)" for number in range(len(PULL_UP_LENGTHS)))
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.1n {STOP} 0 1n", f"wrdata ramp.txt v(vdda) {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -225,7 +290,7 @@ def crossing(time, values, level, after):
 def measure_corner(corner, cell):
     name, kit, temp = corner
     folder = BUILD / name
-    deck, names = device_deck(kit, temp)
+    deck, names = device_deck(kit, temp, cell_geometry(cell))
     run(folder, deck, "devices")
     table = read_table(folder / "devices.txt")
     currents = {}
@@ -254,8 +319,16 @@ def measure_corner(corner, cell):
     rise_mid = WWL_RISE + EDGE / 2
     flip = crossing(time, wave["v(xheld.q)"] - wave["v(xheld.qb)"], 0.0, rise_mid)
     held_restore = crossing(time, wave["v(xheld.q)"], 0.9 * ACTIVE, rise_mid)
-    return currents, {"written": written, "write_restore": write_restore, "ramp_restore": ramp_restore, "q_at_wwl_fall": at_fall, "q_next_sense": next_sense,
-                      "flip": flip, "held_restore": held_restore}
+    times = {"written": written, "write_restore": write_restore, "ramp_restore": ramp_restore, "q_at_wwl_fall": at_fall, "q_next_sense": next_sense,
+             "flip": flip, "held_restore": held_restore}
+
+    if name == WAKE_CORNER:
+        run(folder, ramp_deck(kit, temp, cell), "ramp")
+        wave = read_table(folder / "ramp.txt")
+        times["ramp"] = wave
+        for number, length in enumerate(PULL_UP_LENGTHS):
+            times["ramp", length] = [crossing(wave["time"], wave[f"v(x{number}.q)"], level, RAMP_START) for level in WAKE_LEVELS]
+    return currents, times
 
 
 def shown_level(restore):
@@ -292,14 +365,35 @@ def write_csv(results):
         out = csv.writer(file)
         out.writerow(["corner", "pull_up_on_a", "pull_down_off_a", "write_access_off_a", "on_over_pull_down", "on_over_access"])
         for corner, (currents, _) in results.items():
-            on, down, access = (currents[role, RETENTION] for role, *_ in CELL_DEVICES)
+            on, down, access = (currents[role, RETENTION] for role, *_ in HOLD_ROLES)
             out.writerow([corner, f"{on:.3e}", f"{down:.3e}", f"{access:.3e}", f"{on / down:.3g}", f"{on / access:.3g}"])
     with open(BUILD / "read_stack.csv", "w", newline="") as file:
         out = csv.writer(file)
-        out.writerow(["corner", "bias_v", "current_a"])
+        out.writerow(["corner", "bias_v", "current_a", "unselected_leakage_a"])
         for corner, (currents, _) in results.items():
             for bias in BIASES:
-                out.writerow([corner, bias, f"{currents['read_stack', bias]:.4e}"])
+                out.writerow([corner, bias, f"{currents['read_stack', bias]:.4e}", f"{currents['read_leak', bias]:.4e}"])
+    with open(BUILD / "lvt_lengths.csv", "w", newline="") as file:
+        out = csv.writer(file)
+        out.writerow(["corner", "length_um", "bias_v", "write_access_w042_a", "stack_w1_a"])
+        for corner, (currents, _) in results.items():
+            for length in LVT_LENGTHS:
+                for bias in SWEPT:
+                    out.writerow([corner, length, bias, f"{currents[tag('nfet_01v8_lvt', 0.42, length), bias]:.4e}",
+                                  f"{currents[f'stack_{round(length * 1000)}', bias]:.4e}"])
+    with open(BUILD / "foot_gate.csv", "w", newline="") as file:
+        out = csv.writer(file)
+        out.writerow(["corner", "foot_width_um", "foot_gate_v", "current_a"])
+        for corner, (currents, _) in results.items():
+            for width in FOOT_WIDTHS:
+                for gate in FOOT_GATES:
+                    out.writerow([corner, width, gate, f"{currents[f'foot_{round(width * 1000)}_{round(gate * 100)}', ACTIVE]:.4e}"])
+    with open(BUILD / "ramp_restore.csv", "w", newline="") as file:
+        out = csv.writer(file)
+        out.writerow(["corner", "pull_up_length_um"] + [f"to_{level}_v_ns" for level in WAKE_LEVELS])
+        times = results[WAKE_CORNER][1]
+        for length in PULL_UP_LENGTHS:
+            out.writerow([WAKE_CORNER, length] + [shown_time(value) for value in times["ramp", length]])
     with open(BUILD / "restore.csv", "w", newline="") as file:
         out = csv.writer(file)
         out.writerow(["corner", "q_at_wwl_fall_v", "q_one_cycle_later_v", "write_restore_ns", "ramp_restore_ns", "held_flip_ns", "held_restore_ns"])
@@ -357,7 +451,7 @@ def plot(results):
     figure, axis = plt.subplots(**style)
     names = [corner for corner, *_ in CORNERS]
     place = np.arange(len(names))
-    for offset, (role, *_) in zip((-0.25, 0, 0.25), CELL_DEVICES):
+    for offset, (role, *_) in zip((-0.25, 0, 0.25), HOLD_ROLES):
         axis.bar(place + offset, [results[corner][0][role, RETENTION] for corner in names], 0.25, label=role.replace("_", " "))
     axis.set_yscale("log")
     axis.set_axisbelow(True)
@@ -367,6 +461,45 @@ def plot(results):
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / "sweep_corners.png")
+    plt.close(figure)
+
+    figure, axes = plt.subplots(1, 2, **style)
+    for corner in main:
+        currents = results[corner][0]
+        axes[0].plot(LVT_LENGTHS, [currents[tag("nfet_01v8_lvt", 0.42, length), ACTIVE] * 1e9 for length in LVT_LENGTHS], marker=".", label=corner)
+        axes[1].plot(LVT_LENGTHS, [currents[f"stack_{round(length * 1000)}", ACTIVE] * 1e9 for length in LVT_LENGTHS], marker=".", label=corner)
+    axes[0].set_title(f"write access, nfet_01v8_lvt W 0.42, {ACTIVE} V", fontsize=9)
+    axes[1].set_title(f"read stack, two nfet_01v8_lvt W {STACK_WIDTH}, {ACTIVE} V", fontsize=9)
+    axes[0].set_ylabel("drain current (nA)")
+    for axis in axes:
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_xticks([0.15, 0.2, 0.3, 0.5, 1.0], ["0.15", "0.2", "0.3", "0.5", "1.0"])
+        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axis.set_xlabel("L (um)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "sweep_lvt_length.png")
+    plt.close(figure)
+
+    figure, axis = plt.subplots(**style)
+    wave = results[WAKE_CORNER][1]["ramp"]
+    shown = wave["time"] >= RAMP_START - 10e-9
+    late = (wave["time"][shown] - RAMP_START) * 1e9
+    axis.plot(late, wave["v(vdda)"][shown], color="grey", linestyle=":", label="VDDA")
+    for number, length in enumerate(PULL_UP_LENGTHS):
+        axis.plot(late, wave[f"v(x{number}.q)"][shown], label=f"pull-up L {length}")
+    for level in WAKE_LEVELS:
+        axis.axhline(level, color="grey", linewidth=0.5)
+    axis.set_xlim(-10, 600)
+    axis.set_xlabel("time from the start of the VDDA ramp (ns)")
+    axis.set_ylabel("high node (V)")
+    axis.set_title(f"ramp restore at {WAKE_CORNER}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "sweep_ramp_restore.png")
     plt.close(figure)
 
 
@@ -380,7 +513,7 @@ def grid_table(header, rows):
     return lines + [rule]
 
 
-def tables(results):
+def tables(results, geometry):
     main = [corner for corner, *_ in CORNERS[:5]]
     shown = [0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.6, 1.0]
     ratios = []
@@ -398,22 +531,30 @@ def tables(results):
             widths.append([corner, f"{length}"] + [f"{value * 1e9:.3g}" for value in values] + [f"{WIDTHS[dip]}" if peak < dip else "none"])
     access = []
     for corner in main:
-        for width in (0.42, 0.6):
-            access.append([corner, f"{width}"] + [f"{results[corner][0][tag('nfet_01v8', width, length), ACTIVE] * 1e9:.3g}" for length in shown])
-    made["access"] = grid_table(["corner", "W"] + [f"L {length}" for length in shown], access)
+        currents = results[corner][0]
+        for bias in (ACTIVE, 0.5):
+            values = [currents[tag("nfet_01v8_lvt", 0.42, length), bias] for length in LVT_LENGTHS]
+            access.append([corner, f"{bias}"] + [f"{value * 1e9:.3g}" for value in values] + [f"{LVT_LENGTHS[int(np.argmax(values))]}"])
+    made["access"] = grid_table(["corner", "V"] + [f"L {length}" for length in LVT_LENGTHS] + ["peak at L"], access)
+
     fight = []
     for corner, *_ in CORNERS:
         currents = results[corner][0]
-        up, access, longer = (currents[tag(model, width, length), ACTIVE] for model, width, length in
-                              (("pfet_01v8", 0.42, 0.25), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.42, 0.25)))
-        fight.append([corner, f"{up * 1e9:.3g}", f"{access * 1e9:.3g}", f"{access / up:.3g}", f"{longer * 1e9:.3g}", f"{longer / up:.3g}"])
-    made["fight"] = grid_table(["corner", "pull-up (nA)", "access L 0.15 (nA)", "ratio", "access L 0.25 (nA)", "ratio"], fight)
+        drive = currents["write_access_on", ACTIVE]
+        row = [corner, f"{drive * 1e9:.3g}"]
+        for length in PULL_UP_LENGTHS:
+            up = currents[tag("pfet_01v8", 0.42, length), ACTIVE]
+            row.append(f"{up * 1e9:.3g} ({drive / up:.3g})")
+        fight.append(row)
+    made["fight"] = grid_table(["corner", f"access L {geometry['MAL'][2]} (nA)"] + [f"pull-up L {length} (nA, ratio)" for length in PULL_UP_LENGTHS], fight)
 
-    margins = []
+    margins, pull_up = [], []
     for corner in main:
         currents = results[corner][0]
-        margins.append([corner] + [f"{currents['snm', key] * 1e3:.0f}" for key in VARIANTS])
-    made["snm"] = grid_table(["corner"] + [f"L {length} W {width}" for length, width in VARIANTS], margins)
+        margins.append([corner] + [f"{currents['snm', key] * 1e3:.0f}" for key in PAIR_VARIANTS])
+        pull_up.append([corner] + [f"{currents['snm', key] * 1e3:.0f}" for key in PULL_UP_VARIANTS])
+    made["snm"] = grid_table(["corner"] + [f"L {length} W {width}" for _, length, width in PAIR_VARIANTS], margins)
+    made["pull_up"] = grid_table(["corner"] + [f"pull-up L {length}" for length, *_ in PULL_UP_VARIANTS], pull_up)
     made["width"] = grid_table(["corner", "L"] + [f"W {width}" for width in WIDTHS] + ["dip at W"], widths)
 
     flavours = []
@@ -425,12 +566,26 @@ def tables(results):
     hold, restore = [], []
     for corner, *_ in CORNERS:
         currents, times = results[corner]
-        on, down, access = (currents[role, RETENTION] for role, *_ in CELL_DEVICES)
+        on, down, access = (currents[role, RETENTION] for role, *_ in HOLD_ROLES)
         hold.append([corner, f"{on:.3g}", f"{down:.3g}", f"{access:.3g}", f"{on / down:.3g}", f"{on / access:.3g}"])
         restore.append([corner, f"{times['q_at_wwl_fall']:.3f}", shown_level(times), shown_time(times["write_restore"], times["written"]), shown_time(times["ramp_restore"]),
                         shown_time(times["flip"]), shown_time(times["held_restore"])])
-    made["read"] = grid_table(["corner", "stack current at 0.6 V (nA)"],
-                              [[corner, f"{results[corner][0]['read_stack', ACTIVE] * 1e9:.3g}"] for corner, *_ in CORNERS])
+    stacks, ports = [], []
+    for corner, *_ in CORNERS:
+        currents = results[corner][0]
+        values = [currents[f"stack_{round(length * 1000)}", ACTIVE] for length in LVT_LENGTHS]
+        stacks.append([corner] + [f"{value * 1e9:.3g}" for value in values] + [f"{LVT_LENGTHS[int(np.argmax(values))]}"])
+        selected, leak = currents["read_stack", ACTIVE], currents["read_leak", ACTIVE]
+        ports.append([corner, f"{selected * 1e9:.3g}", f"{leak * 1e12:.3g}", f"{selected / leak:.3g}"])
+    made["read"] = grid_table(["corner"] + [f"L {length}" for length in LVT_LENGTHS] + ["peak at L"], stacks)
+    made["port"] = grid_table(["corner", "selected (nA)", "unselected leakage (pA)", "ratio"], ports)
+    currents = results[WAKE_CORNER][0]
+    made["foot"] = grid_table(["foot W"] + [f"gate {gate} V (nA)" for gate in FOOT_GATES],
+                              [[f"{width}"] + [f"{currents[f'foot_{round(width * 1000)}_{round(gate * 100)}', ACTIVE] * 1e9:.3g}" for gate in FOOT_GATES]
+                               for width in FOOT_WIDTHS])
+    times = results[WAKE_CORNER][1]
+    made["ramp"] = grid_table(["pull-up L"] + [f"to {level} V (ns)" for level in WAKE_LEVELS],
+                              [[f"{length}"] + [shown_time(value) for value in times["ramp", length]] for length in PULL_UP_LENGTHS])
     made["hold"] = grid_table(["corner", "pull-up on (A)", "pull-down off (A)", "write access off (A)", "on/pull-down", "on/access"], hold)
     made["restore"] = grid_table(["corner", "Q at WWL fall (V)", "Q one cycle later (V)", "write restore (ns)", "ramp restore (ns)", "held flip (ns)", "held restore (ns)"], restore)
     return made
@@ -475,9 +630,9 @@ def main():
 
     write_csv(results)
     plot(results)
-    made = tables(results)
+    made = tables(results, cell_geometry(cell))
     fill_note(made)
-    for name in ("ratio", "access", "fight", "snm", "width", "read", "hold", "restore"):
+    for name in ("ratio", "access", "fight", "snm", "pull_up", "width", "read", "port", "foot", "ramp", "hold", "restore"):
         print("\n".join(made[name]))
 
 
