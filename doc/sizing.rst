@@ -6,34 +6,50 @@ roll-off and inverse narrow-width effect" (sections 2.1 to 2.3), carried over to
 pair is held at 0.45 V in power-down, so its devices run far below threshold, where short-channel Vt
 roll-off and the inverse narrow-width effect (INWE) move drain current by large factors. We sweep the kit's
 devices to find a sane pull-down to pull-up ratio and a low pull-down current, and we check the netlisted
-cell for hold SNM, write and restore at every corner.
+cell for hold SNM, write and restore at every corner. The pair uses nfet_01v8 and pfet_01v8 as the method
+requires. The write access devices and the read stack use nfet_01v8_lvt.
 
 Every table between ``generated`` markers is written by ``sweeps/run_sweeps.py`` (``make sweeps``) and
 must not be edited by hand. The script runs ngspice on single devices (device level) and on the netlisted
 bitcell (schematic level) at tt 27 C, ss 0 C, ff 70 C, sf 0 C and fs 70 C, plus sf 70 C and fs 0 C. The
 kit names its skewed corners pfet first, so sf is a fast nfet with a slow pfet. Device currents are taken
-with \|VGS\| = \|VDS\| unless noted, with the cell's junction areas. Raw results are in
-``build/sweeps/*.csv``.
+with \|VGS\| = \|VDS\| unless noted, with the cell's junction areas. The device sweeps meter the cell's
+own geometries, read from the netlisted cell. Raw results are in ``build/sweeps/*.csv``.
 
 Chosen sizes
 ------------
 
-======================  =========  ============  ======  ==================================================
-device                  model      W (um)        L (um)  reason
-======================  =========  ============  ======  ==================================================
-pull-up MPUL, MPUR      pfet_01v8  0.42          0.25    minimum width keeps writing possible, L 0.25 gives
-                                                         the best worst-corner hold SNM
-pull-down MPDL, MPDR    nfet_01v8  1.0           0.25    L matches the pull-up, W 1.0 sits in the INWE
-                                                         current dip, with a larger area for matching
-write access MAL, MAR   nfet_01v8  0.42          0.25    minimum width, L 0.25 is the current peak of the
-                                                         reverse short-channel effect
-read stack MAB, MNB     nfet_01v8  1.0 (nf 2)    0.25    two 0.5 um fingers at the narrow-width current
-                                                         peak, L 0.25 gives the most read current at ss_cold
-======================  =========  ============  ======  ==================================================
+======================  =============  ======  ======  ==================================================
+device                  model          W (um)  L (um)  reason
+======================  =============  ======  ======  ==================================================
+pull-up MPUL, MPUR      pfet_01v8      0.42    0.3     minimum width, the longest pull-up that keeps the
+                                                       40-sample hold SNM at sf_cold above 60 mV
+pull-down MPDL, MPDR    nfet_01v8      1.0     0.25    best worst-corner hold SNM of the pair sweep, W 1.0
+                                                       sits in the INWE current dip
+write access MAL, MAR   nfet_01v8_lvt  0.42    0.7     minimum width (no lvt bin below 0.42), L 0.7 is
+                                                       the current peak at fs_hot with a 0.5 V word line
+read access MAB         nfet_01v8_lvt  1.0     0.35    lengthened for read current at ss_cold and low
+                                                       leakage into VGND, one junction on RBL
+read foot MNB           nfet_01v8_lvt  1.0     0.35    as MAB, kept at W 1.0 until the wake bench
+                                                       compares widths (see Read stack)
+======================  =============  ======  ======  ==================================================
 
-Every device in the cell is at L 0.25. The pair went from L 0.2 to 0.25 for hold SNM at fs_hot, and the
-write access devices went from L 0.15 to 0.25 for drive current. What remains open is the conflict between
-restoring a written node at sf_cold and writing at fs_hot, described in the last section.
+Every device has one finger, and every corner loads (``make sweeps`` and the runs below). The 40-sample
+runs of the chosen cell, all at schematic level:
+
+============  =======  ==============================  ======  ==========================================
+row           corner   minimum of 40 samples           limit   run
+============  =======  ==============================  ======  ==========================================
+hold_snm      every    68.5 mV (sf_cold, sample 4)     60 mV   ``signoff sim signoff/ebenrow.toml
+                                                               hold_snm --corner tt,ss_cold,ff_hot,
+                                                               sf_cold,fs_hot,sf_hot --samples 40``
+write_margin  sf_cold  133.6 mV (sample 24)            100 mV  ``signoff sim signoff/ebenrow.toml
+                                                               write_margin --corner sf_cold --samples 40``
+write_margin  fs_hot   91.4 mV (sample 9), missed      100 mV  as above, ``--corner fs_hot``
+============  =======  ==============================  ======  ==========================================
+
+The hold minima by corner are tt 164.9, ss_cold 115.6, ff_hot 165.1, sf_cold 68.5, fs_hot 120.9 and
+sf_hot 122.7 mV. The write row is not met at fs_hot, and the pull-up length section gives the attempts.
 
 Pair length and short-channel roll-off
 --------------------------------------
@@ -78,9 +94,9 @@ schematic level:
 =======  ============  ============  ===========  ============  ===========  ============  ===========  ============  ===========  ===========  ===========
 corner   L 0.15 W 1.0  L 0.18 W 1.0  L 0.2 W 1.0  L 0.25 W 1.0  L 0.3 W 1.0  L 0.35 W 1.0  L 0.5 W 1.0  L 0.2 W 0.42  L 0.2 W 0.6  L 0.2 W 0.8  L 0.2 W 1.5
 =======  ============  ============  ===========  ============  ===========  ============  ===========  ============  ===========  ===========  ===========
-tt       139           152           168          186           179          158           113          168           179          173          178
+tt       139           152           168          186           179          158           113          168           179          173          177
 ss_cold  155           152           169          172           146          122           74           158           178          174          178
-ff_hot   115           136           149          174           184          172           130          160           163          155          160
+ff_hot   115           136           149          174           184          172           129          160           163          155          160
 sf_cold  158           155           145          125           92           69            33           133           125          139          139
 fs_hot   39            64            83           118           158          180           181          60            90           85           102
 =======  ============  ============  ===========  ============  ===========  ============  ===========  ============  ===========  ===========  ===========
@@ -88,15 +104,76 @@ fs_hot   39            64            83           118           158          180
 .. end snm
 
 Short pairs lose at fs_hot (weak nfet against a strong pfet), long pairs at sf_cold. The worst corner is
-fs_hot up to L 0.25 and sf_cold beyond, so the worst-corner SNM peaks at L 0.25:
-
-* L 0.2 gives 83 mV at fs_hot.
-* L 0.25 gives 118 mV at fs_hot, while sf_cold falls to 125 mV.
-* L 0.3 gives 92 mV at sf_cold.
-
+fs_hot up to L 0.25 and sf_cold beyond, so the worst-corner SNM of a common pair length peaks at L 0.25.
 The first cut used L 0.2. Its hold_snm sign-off run (``make signoff``, schematic level, minimum of 40
-mismatch samples) gave 57.4 mV at fs_hot, below the 60 mV limit, which is why the pair was lengthened to
-0.25.
+mismatch samples) gave 57.4 mV at fs_hot, below the 60 mV limit, which is why the pair went to 0.25.
+
+Pull-up length
+--------------
+
+With the pull-downs at L 0.25, the pull-up length alone trades hold at sf_cold against writing at fs_hot.
+Nominal hold SNM in mV at 0.45 V against the pull-up length, from ``make sweeps`` at schematic level:
+
+.. generated pull_up by sweeps/run_sweeps.py
+
+=======  ==============  =============  ==============  ==============  =============  =============
+corner   pull-up L 0.25  pull-up L 0.3  pull-up L 0.31  pull-up L 0.35  pull-up L 0.4  pull-up L 0.5
+=======  ==============  =============  ==============  ==============  =============  =============
+tt       186             184            182             170             155            129
+ss_cold  172             145            140             120             99             68
+ff_hot   174             184            184             181             171            149
+sf_cold  125             95             90              71              53             30
+fs_hot   118             145            150             166             179            187
+=======  ==============  =============  ==============  ==============  =============  =============
+
+.. end pull_up
+
+The length was settled on 40-sample runs (schematic level) before anything else was sized on it. Every
+candidate below has lvt write access devices and the lvt read stack of the chosen sizes. Hold is
+``signoff sim signoff/ebenrow.toml hold_snm --corner sf_cold --samples 40`` and write is the same with
+``write_margin --corner fs_hot``, each run on a copy of the cell with the lengths changed:
+
+================  ==============  ===========================  ===============================
+pull-up L (um)    access L (um)   hold_snm at sf_cold (mV)     write_margin at fs_hot (mV)
+================  ==============  ===========================  ===============================
+0.25              0.5             97.4                         107.8 nominal, no 40-sample run
+0.3               0.5             67.9                         84.4 (4 of 40 below 100)
+0.3               0.7             68.5                         91.4 (1 of 40 below 100)
+0.31              0.7             63.3                         93.8 (1 of 40 below 100)
+0.32              0.7             58.4 (4 of 40 below 60)      not run
+0.35              0.5             44.8 (14 of 40 below 60)     not run
+0.4               0.5             28.4 (39 of 40 below 60)     not run
+================  ==============  ===========================  ===============================
+
+No length passes both rows. The three recorded write attempts are the rows at L 0.3 with access L 0.5,
+L 0.3 with access L 0.7, and L 0.31 with access L 0.7. The best write figure is 93.8 mV at L 0.31, where
+hold keeps only 3.3 mV of margin. We keep L 0.3, which holds with 8.5 mV of margin, restores faster after
+the ramp and gives 91.4 mV of write margin. Sample 9 is the worst write sample in every run, so one
+mismatch draw sets the figure. In the macro the write word lines swing to VDDAO, so the macro still writes at fs_hot.
+
+The pull-up also sets how fast a high node follows the array rail at wake-up. A cell holds 1 at 0.45 V,
+and VDDA then ramps to 0.6 V in 20 ns. Time from the start of the ramp until the high node reaches each
+level, at ss_cold, from ``make sweeps`` at schematic level:
+
+.. figure:: img/sweep_ramp_restore.png
+
+   High node of a cell holding 1 while VDDA ramps from 0.45 V to 0.6 V, at ss_cold, by pull-up length.
+   Run: ``make sweeps``, schematic level.
+
+.. generated ramp by sweeps/run_sweeps.py
+
+=========  =============  ==============  ==============
+pull-up L  to 0.5 V (ns)  to 0.54 V (ns)  to 0.57 V (ns)
+=========  =============  ==============  ==============
+0.25       87.8           239.7           364.1
+0.3        129.6          372.3           578.5
+0.31       138.5          403.0           628.3
+0.35       175.9          540.4           853.3
+0.4        225.7          745.3           1192.3
+0.5        328.2          1260.6          never
+=========  =============  ==============  ==============
+
+.. end ramp
 
 Pull-down width and the inverse narrow-width effect
 ---------------------------------------------------
@@ -134,79 +211,133 @@ Write access
 ------------
 
 The letter uses minimum-length write access devices (section 2.3), since in its process roll-off makes
-them strongest there. That argument does not hold in SKY130. The reverse short-channel effect makes
-nfet_01v8 at L 0.15 the weakest length, and at W 0.42 the current peaks at L 0.25. Currents in nA at
-0.6 V, from ``make sweeps`` at device level:
+them strongest there. That argument does not hold in SKY130, where the reverse short-channel effect
+makes L 0.15 the weakest length. With nfet_01v8 access devices (first cut, L 0.25) the cell did not write
+at fs_hot at all, so the access devices are nfet_01v8_lvt at the minimum width of 0.42 um. Current of
+nfet_01v8_lvt W 0.42 in nA against L, at \|VGS\| = \|VDS\| of 0.6 V and of 0.5 V (the word line of
+the write margin row), from ``make sweeps`` at device level:
+
+.. figure:: img/sweep_lvt_length.png
+
+   nfet_01v8_lvt current against L at 0.6 V, write access W 0.42 (left) and a read stack of two W 1.0
+   devices in series (right). Run: ``make sweeps``, device level.
 
 .. generated access by sweeps/run_sweeps.py
 
-=======  ====  ======  ========  ========  ========  ========  =====  =====  =====
-corner   W     L 0.15  L 0.18    L 0.2     L 0.25    L 0.3     L 0.4  L 0.6  L 1.0
-=======  ====  ======  ========  ========  ========  ========  =====  =====  =====
-tt       0.42  100     123       198       309       283       201    152    150
-tt       0.6   169     279       315       329       325       253    199    193
-ss_cold  0.42  6.9     7.28      32.2      62.8      60.9      48.2   44.3   52.5
-ss_cold  0.6   34.6    70.7      88.5      106       101       77.5   66     69.7
-ff_hot   0.42  718     857       961       1.24e+03  1.09e+03  727    479    403
-ff_hot   0.6   826     1.06e+03  1.14e+03  1.05e+03  1e+03     783    576    510
-sf_cold  0.42  691     552       772       1.01e+03  811       495    320    277
-sf_cold  0.6   656     830       861       786       710       499    352    308
-fs_hot   0.42  19.7    31.2      61.5      125       131       110    95.6   102
-fs_hot   0.6   61.5    124       151       180       194       168    145    149
-=======  ====  ======  ========  ========  ========  ========  =====  =====  =====
+=======  ===  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+corner   V    L 0.15    L 0.18    L 0.2     L 0.25    L 0.3     L 0.35    L 0.4     L 0.45    L 0.5     L 0.6     L 0.7     L 0.8     L 1.0     peak at L
+=======  ===  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+tt       0.6  486       624       806       1.15e+03  1.33e+03  1.4e+03   1.4e+03   1.38e+03  1.34e+03  1.24e+03  1.15e+03  1.06e+03  905       0.4
+tt       0.5  49.6      61.5      85        141       184       212       228       236       239       235       225       213       189       0.5
+ss_cold  0.6  51.4      69.4      146       301       423       506       556       582       592       556       527       497       440       0.5
+ss_cold  0.5  3.21      4.2       9.77      23.9      38        50.3      59.8      66.5      71.1      71        70.5      68.7      63.6      0.5
+ff_hot   0.6  2.67e+03  3.27e+03  3.24e+03  3.5e+03   3.48e+03  3.35e+03  3.18e+03  2.99e+03  2.8e+03   2.49e+03  2.23e+03  2.01e+03  1.68e+03  0.25
+ff_hot   0.5  449       555       574       719       795       824       820       799       770       710       653       600       514       0.35
+sf_cold  0.6  3.08e+03  2.79e+03  2.95e+03  3.03e+03  2.92e+03  2.74e+03  2.56e+03  2.38e+03  2.22e+03  1.95e+03  1.73e+03  1.56e+03  1.29e+03  0.15
+sf_cold  0.5  350       350       405       489       519       520       507       488       466       423       384       350       296       0.35
+fs_hot   0.6  110       163       243       458       635       754       824       860       873       860       823       780       693       0.5
+fs_hot   0.5  13.6      18        27.8      57.1      86.3      111       129       142       151       159       160       157       146       0.7
+=======  ===  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  =========
 
 .. end access
 
-At tt the W 0.42 device carries 100 nA at L 0.15 and 309 nA at L 0.25, and at ss_cold 6.9 nA against
-62.8 nA. We keep the minimum width for area. A W 0.6 device would add current at the slow corners, but it
-does not settle the fs_hot write below.
-
-Writing pits the access nfet against the pull-up pfet. Pull-up pfet_01v8 W 0.42 L 0.25 against the access
-nfet_01v8 W 0.42 at L 0.15 and L 0.25, at 0.6 V, from ``make sweeps`` at device level:
+The peak moves with corner and bias. Writing is hardest at fs_hot with the word line 100 mV below
+supply, and there the current peaks at L 0.7 (160 nA, against 111 nA at L 0.35). The pull-up it fights
+at 0.6 V, with the ratio of access to pull-up current in brackets, from ``make sweeps`` at device level:
 
 .. generated fight by sweeps/run_sweeps.py
 
-=======  ============  ==================  ========  ==================  ========
-corner   pull-up (nA)  access L 0.15 (nA)  ratio     access L 0.25 (nA)  ratio
-=======  ============  ==================  ========  ==================  ========
-tt       9.66          100                 10.4      309                 32
-ss_cold  1.57          6.9                 4.4       62.8                40
-ff_hot   85.3          718                 8.42      1.24e+03            14.6
-sf_cold  0.496         691                 1.39e+03  1.01e+03            2.03e+03
-fs_hot   210           19.7                0.0938    125                 0.595
-sf_hot   12            1.63e+03            136       1.99e+03            165
-fs_cold  15.5          2.14                0.138     28.8                1.86
-=======  ============  ==================  ========  ==================  ========
+=======  =================  ==========================  =========================  ==========================  ==========================  =========================  =========================
+corner   access L 0.7 (nA)  pull-up L 0.25 (nA, ratio)  pull-up L 0.3 (nA, ratio)  pull-up L 0.31 (nA, ratio)  pull-up L 0.35 (nA, ratio)  pull-up L 0.4 (nA, ratio)  pull-up L 0.5 (nA, ratio)
+=======  =================  ==========================  =========================  ==========================  ==========================  =========================  =========================
+tt       1.15e+03           9.66 (119)                  5.63 (204)                 5.08 (225)                  3.5 (328)                   2.35 (487)                 1.26 (907)
+ss_cold  527                1.57 (336)                  0.946 (558)                0.858 (614)                 0.6 (879)                   0.409 (1.29e+03)           0.223 (2.37e+03)
+ff_hot   2.23e+03           85.3 (26.1)                 46.7 (47.6)                42 (53)                     28.5 (78.2)                 18.9 (117)                 10.2 (218)
+sf_cold  1.73e+03           0.496 (3.5e+03)             0.301 (5.76e+03)           0.272 (6.38e+03)            0.182 (9.52e+03)            0.115 (1.51e+04)           0.0537 (3.23e+04)
+fs_hot   823                210 (3.93)                  113 (7.31)                 100 (8.21)                  65.9 (12.5)                 42.8 (19.2)                22.7 (36.3)
+sf_hot   2.31e+03           12 (192)                    7.7 (300)                  7.04 (328)                  5.04 (459)                  3.48 (664)                 1.92 (1.21e+03)
+fs_cold  441                15.5 (28.5)                 7.85 (56.2)                6.94 (63.6)                 4.48 (98.5)                 2.87 (153)                 1.5 (295)
+=======  =================  ==========================  =========================  ==========================  ==========================  =========================  =========================
 
 .. end fight
 
-The longer access device gains about a factor of six at fs_hot, but it still carries only 0.6 times the
-pull-up current there (125 nA against 210 nA). Even W 0.6 at L 0.25 (180 nA) stays below the pull-up.
+At fs_hot the L 0.7 access device carries 7.3 times the current of an L 0.3 pull-up, where the first cut
+had 0.6. Its gate area is 0.29 um2 against 0.15 um2 at L 0.35, so the 1.8 V write word line carries
+about twice the access gate load that the power budget assumed.
 
 Read stack
 ----------
 
-The letter sets the read stack length for leakage into the shared VGND (section 2.2). We set it for read
-current at ss_cold, and the W 0.42 rows of the access table show the same peak at L 0.25. The stack
-uses two 0.5 um fingers per device to sit at the narrow-width current peak. Two 0.6 um fingers at L 0.18
-or L 0.25 have no valid model bin in the kit and stop ngspice. Stack current with both gates and the
-read bitline at 0.6 V (two nfet_01v8 W 1.0 nf 2 L 0.25 in series), from ``make sweeps`` at device level:
+The letter sets the read stack length for leakage into the shared VGND (section 2.2). The first cut used
+nfet_01v8 (W 1.0, two fingers, L 0.25), which carried 164 nA at ss_cold. We use nfet_01v8_lvt with one
+W 1.0 finger per device. Current of two nfet_01v8_lvt W 1.0 in series in nA, with both gates and the
+read bitline at 0.6 V, from ``make sweeps`` at device level:
 
 .. generated read by sweeps/run_sweeps.py
 
-=======  ===========================
-corner   stack current at 0.6 V (nA)
-=======  ===========================
-tt       375
-ss_cold  164
-ff_hot   926
-sf_cold  672
-fs_hot   269
-sf_hot   1.42e+03
-fs_cold  76.5
-=======  ===========================
+=======  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+corner   L 0.15    L 0.18    L 0.2     L 0.25    L 0.3     L 0.35    L 0.4     L 0.45    L 0.5     L 0.6     L 0.7     L 0.8     L 1.0     peak at L
+=======  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  =========
+tt       499       486       604       727       936       1.04e+03  1.07e+03  1.06e+03  1.04e+03  1.02e+03  986       941       848       0.4
+ss_cold  76.2      105       150       208       330       397       436       454       460       485       488       481       453       0.7
+ff_hot   2.6e+03   1.87e+03  1.92e+03  2.09e+03  2.28e+03  2.34e+03  2.29e+03  2.2e+03   2.09e+03  1.95e+03  1.81e+03  1.68e+03  1.47e+03  0.15
+sf_cold  1.57e+03  1.31e+03  1.48e+03  1.49e+03  1.7e+03   1.74e+03  1.71e+03  1.64e+03  1.56e+03  1.48e+03  1.39e+03  1.3e+03   1.15e+03  0.35
+fs_hot   225       253       326       434       605       708       760       780       780       790       775       749       688       0.6
+sf_hot   3.01e+03  2.39e+03  2.58e+03  2.53e+03  2.72e+03  2.69e+03  2.58e+03  2.44e+03  2.3e+03   2.12e+03  1.96e+03  1.81e+03  1.56e+03  0.15
+fs_cold  47.6      60.3      88.4      141       230       296       338       362       373       402       412       411       394       0.7
+=======  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========  =========
 
 .. end read
+
+We take L 0.35. It carries 397 nA at ss_cold, 91% of the 436 nA at L 0.4, and is within 2% of the peak
+at sf_cold. The longer lengths gain little at ss_cold and lose at the fast corners. The cell's own stack
+selected (RWL and foot gate at 0.6 V) against an unselected one (RWL low, foot on) leaking into a grounded
+VGND, both with the read bitline at 0.6 V, from ``make sweeps`` at device level:
+
+.. generated port by sweeps/run_sweeps.py
+
+=======  =============  =======================  ========
+corner   selected (nA)  unselected leakage (pA)  ratio
+=======  =============  =======================  ========
+tt       1.04e+03       0.469                    2.21e+06
+ss_cold  397            0.0237                   1.67e+07
+ff_hot   2.34e+03       12.8                     1.84e+05
+sf_cold  1.74e+03       0.28                     6.23e+06
+fs_hot   708            1.9                      3.72e+05
+sf_hot   2.69e+03       17.5                     1.54e+05
+fs_cold  296            0.0159                   1.86e+07
+=======  =============  =======================  ========
+
+.. end port
+
+The first read after the ramp meets a foot gate that is still being restored. Stack current in nA at
+ss_cold with RWL and the read bitline at 0.6 V, against the foot gate and the foot width (MAB stays at
+W 1.0), from ``make sweeps`` at device level:
+
+.. generated foot by sweeps/run_sweeps.py
+
+======  ================  ===============  ================  ===============
+foot W  gate 0.45 V (nA)  gate 0.5 V (nA)  gate 0.55 V (nA)  gate 0.6 V (nA)
+======  ================  ===============  ================  ===============
+1.0     15.7              58.6             187               397
+1.5     27.8              102              293               516
+2.0     40.8              145              377               590
+2.5     53.7              187              441               638
+======  ================  ===============  ================  ===============
+
+.. end foot
+
+With the L 0.3 pull-up the high node jumps to about 0.49 V during the ramp and then follows slowly
+(0.498 V when the first RWL rises, 118 ns after the start of the ramp, and 0.505 V at the falling CLK,
+160 ns). An RBL of about 40 fF that must fall about 180 mV to the sense trip needs about 7 fC. A W 1.0
+foot near 0.5 V (58.6 nA) then needs about 120 ns against the 42 ns from RWL to the falling CLK, so the
+wake read needs more current than the W 1.0 foot gives. A W 2.0 foot (145 nA) needs about 48 ns, which
+still misses with READY at 100 ns and fits only if READY moves towards 140 ns. A wider foot is not
+free: W 2.0 lowers the nominal write margin at fs_hot from 124.2 to 121.9 mV (Q carries its gate, run on
+a copy of the cell with ``signoff sim ... write_margin --corner fs_hot``, schematic level), and it
+raises the full read current by 1.5 times, which adds to the VGND rise when 16 cells discharge. We keep
+the foot at W 1.0 until the wake bench has been run with each width. This estimate is ours, from the
+two tables above, and is not a read simulation. The wake rows stay open.
 
 Threshold flavours
 ------------------
@@ -268,23 +399,22 @@ VDS = 0.45 V), for the chosen geometries:
 =======  ==============  =================  ====================  ============  =========
 corner   pull-up on (A)  pull-down off (A)  write access off (A)  on/pull-down  on/access
 =======  ==============  =================  ====================  ============  =========
-tt       1.02e-09        1.88e-14           9.48e-14              5.44e+04      1.08e+04
-ss_cold  1.24e-10        1.09e-15           5.94e-15              1.14e+05      2.09e+04
-ff_hot   1.13e-08        6.51e-13           2.95e-12              1.73e+04      3.83e+03
-sf_cold  3.08e-11        8.71e-15           1.2e-13               3.53e+03      256
-fs_hot   2.64e-08        2.23e-13           2.75e-13              1.18e+05      9.62e+04
-sf_hot   1.51e-09        1.2e-12            7.86e-12              1.26e+03      192
-fs_cold  1.36e-09        4.64e-16           1.29e-15              2.93e+06      1.06e+06
+tt       5.2e-10         1.88e-14           1.79e-13              2.76e+04      2.9e+03
+ss_cold  5.84e-11        1.09e-15           7.51e-15              5.38e+04      7.78e+03
+ff_hot   5.94e-09        6.51e-13           5.54e-12              9.12e+03      1.07e+03
+sf_cold  1.18e-11        8.71e-15           1.29e-13              1.35e+03      91.4
+fs_hot   1.37e-08        2.23e-13           6.47e-13              6.16e+04      2.12e+04
+sf_hot   7.92e-10        1.2e-12            7.35e-12              663           108
+fs_cold  6.54e-10        4.64e-16           5.35e-15              1.41e+06      1.22e+05
 =======  ==============  =================  ====================  ============  =========
 
 .. end hold
 
-The pull-up exceeds each off current by more than two decades at every corner. The worst case is sf_hot,
-where the on current is 1260 times the pull-down leakage and 192 times the access leakage (about 170 times
-their sum). The write access device at L 0.25 leaks more than one at L 0.15 would, for the same reason
-that it drives more. The pull-up itself moves by almost three decades between sf_cold and fs_hot, and this
-sets the restore problem below. The off currents are taken with gmin lowered to 1e-16 S, since the
-default gmin alone would carry 0.45 pA.
+The pull-up exceeds each off current by about two decades or more at every corner. The worst case is
+sf_cold, where the on current is 91 times the leakage of the lvt access device, and sf_hot follows with
+108. The write bitlines are held at VDDA in power-down, so in the array the access device sees no drain
+bias. The off currents are taken with gmin lowered to 1e-16 S, since the default gmin alone would carry
+0.45 pA.
 
 Restore and write at 0.6 V
 --------------------------
@@ -302,34 +432,36 @@ From ``make sweeps`` at schematic level:
 =======  =================  =====================  ==================  =================  ==============  =================
 corner   Q at WWL fall (V)  Q one cycle later (V)  write restore (ns)  ramp restore (ns)  held flip (ns)  held restore (ns)
 =======  =================  =====================  ==================  =================  ==============  =================
-tt       0.126              0.358                  223.2               29.8               7.6             212.1
-ss_cold  0.036              not written            not written         210.4              36.0            1273.1
-ff_hot   0.448              0.600                  5.8                 0.0                2.4             26.6
-sf_cold  0.158              0.171                  never               615.8              2.6             never
-fs_hot   0.065              not written            not written         0.0                38.9            55.5
-sf_hot   0.250              0.521                  109.1               19.1               1.6             129.9
-fs_cold  0.020              not written            not written         24.1               101.0           266.3
+tt       0.189              0.436                  196.7               54.6               2.4             294.9
+ss_cold  0.129              0.186                  1311.9              352.3              4.5             1689.0
+ff_hot   0.366              0.600                  15.0                0.3                1.5             39.6
+sf_cold  0.197              0.213                  never               1019.0             1.6             never
+fs_hot   0.474              0.600                  2.1                 0.0                3.3             24.1
+sf_hot   0.265              0.473                  147.2               34.2               1.4             176.3
+fs_cold  0.129              0.433                  170.3               53.5               5.3             263.3
 =======  =================  =====================  ==================  =================  ==============  =================
 
 .. end restore
 
-Restore and write make opposite demands on the pull-up:
+With lvt access devices a 20 ns word line at 0.6 V now flips the cell at every corner, and a held word
+line flips it within 5.3 ns (fs_cold). The written high is still left to the pfet_01v8 pull-up after the
+word line falls, so at ss_cold and sf_cold it is not restored within one cycle (0.186 V and 0.213 V).
+The macro's write word lines swing to VDDAO, where the access device passes the full bitline level while
+the word line is high, so this table describes the cell with a 0.6 V word line only.
 
-* At tt the 20 ns word line flips the cell, but Q is at only 0.126 V when the word line falls and needs
-  223 ns to reach 0.54 V. One cycle later Q is at 0.358 V. A word written one cycle earlier at 10 MHz is
-  therefore not yet readable at tt, because the rising node (the gate of MNB) is only partly restored.
-* At sf_cold the pull-up carries 0.5 nA at 0.6 V, and a written 1 does not reach 0.54 V within 2 us. Even
-  the rail ramp from retention takes 616 ns to restore the high node.
-* At ss_cold, fs_hot and fs_cold the 20 ns word line does not flip the cell. With the word line held,
-  the flip takes 36 ns, 39 ns and 101 ns, against a shortest CLK high time of 40 ns. At fs_hot the
-  access device carries only 0.6 times the pull-up current (fight table).
+The write_margin bench also prints the written high 50 ns after a full-level 38 ns word line falls, as a
+percentage of supply (``signoff sim signoff/ebenrow.toml write_margin --corner CORNER --samples 0``,
+schematic level, nominal):
 
-No static pull-up choice serves both sf_cold restore and fs_hot writing. The same pfet sets both, and a
-change of its length or width moves its current at both corners alike. Restore at sf_cold needs a much
-stronger pull-up, while writing at fs_hot needs one weaker than the access device, which carries 125 nA
-there against the pull-up's 210 nA.
+=======  ======================  ======================
+corner   written level (%)       write margin (mV)
+=======  ======================  ======================
+tt       64.3                    206.3
+ss_cold  29.7                    133.6
+ff_hot   99.999 (at 0.6 V)       229.7 (at 0.6 V)
+sf_cold  37.7                    182.8
+fs_hot   100                     124.2
+=======  ======================  ======================
 
-A boosted write word line is the candidate fix. Driven above VDD, the access device would overpower the
-pull-up at fs_hot and pass a full high level, so the written node would be pulled to the rail by the
-bitline instead of being left to the pull-up. The letter mentions this technique with its power penalty
-(section 2.3). It is not built.
+At ss_cold and sf_cold the written high sits far below supply in the next cycle, so a read right after a
+write at a 0.6 V word line would see a weak foot.

@@ -7,7 +7,7 @@ E {}
 T {Pull-ups: pfet_01v8 at minimum width and L = 0.3, the longest pull-up that keeps the hold SNM at sf_cold above 60 mV over 40 samples. A longer one writes better at fs_hot but loses data} -600 -460 0 0 0.25 0.25 {}
 T {Pull-downs: nfet_01v8 at L = 0.25, the best worst-corner hold SNM of the pair sweep, W = 1.0 in the inverse narrow-width current dip} -600 -430 0 0 0.25 0.25 {}
 T {Write access: nfet_01v8_lvt at minimum width, L = 0.7 at its current peak at fs_hot with a 0.5 V word line, where writing is hardest. The reverse short-channel effect makes L = 0.15 the weakest length} -600 -400 0 0 0.25 0.25 {}
-T {Read stack: nfet_01v8_lvt, W = 1.0 in one finger, lengthened to L = 0.35 for read current at ss_cold and low leakage into VGND. The foot MNB stays at W = 1.0, since a wider foot alone does not make the first read after the ramp} -600 -370 0 0 0.25 0.25 {}
+T {Read stack: nfet_01v8_lvt, W = 1.0 in one finger, lengthened to L = 0.35 for read current at ss_cold and low leakage into VGND. The foot MNB stays at W = 1.0 until the wake bench compares widths, since a wider foot costs write margin at fs_hot} -600 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 1 {name=MPUL
 L=0.3
 W=0.42
