@@ -149,7 +149,8 @@ No length passes both rows. The three recorded write attempts are the rows at L 
 L 0.3 with access L 0.7, and L 0.31 with access L 0.7. The best write figure is 93.8 mV at L 0.31, where
 hold keeps only 3.3 mV of margin. We keep L 0.3, which holds with 8.5 mV of margin, restores faster after
 the ramp and gives 91.4 mV of write margin. Sample 9 is the worst write sample in every run, so one
-mismatch draw sets the figure. In the macro the write word lines swing to VDDAO, so the macro still writes at fs_hot.
+mismatch draw sets the figure. In the macro the write word lines swing to VDDAO, so the macro still
+writes at fs_hot.
 
 The pull-up also sets how fast a high node follows the array rail at wake-up. A cell holds 1 at 0.45 V,
 and VDDA then ramps to 0.6 V in 20 ns. Time from the start of the ramp until the high node reaches each
@@ -410,7 +411,7 @@ fs_cold  6.54e-10        4.64e-16           5.35e-15              1.41e+06      
 
 .. end hold
 
-The pull-up exceeds each off current by about two decades or more at every corner. The worst case is
+The pull-up exceeds each off current by at least 91 times at every corner. The worst case is
 sf_cold, where the on current is 91 times the leakage of the lvt access device, and sf_hot follows with
 108. The write bitlines are held at VDDA in power-down, so in the array the access device sees no drain
 bias. The off currents are taken with gmin lowered to 1e-16 S, since the default gmin alone would carry
