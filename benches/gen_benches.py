@@ -13,6 +13,7 @@ EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the rising CLK
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
 STEP_NS = 0.1
+MAX_STEP_NS = 0.5      # largest transient step; 0.1 ns print steps alone force 10 points a ns
 
 # Wake-up steps after the start of the array-rail ramp
 HEADER_ON_NS = 20.0
@@ -134,6 +135,7 @@ class Bench:
             lines.append("vdriver vdrv 0 {vdd}")
         array = self.array_points or [(0, "{vdd}")]
         lines.append("varray vdda 0 PWL(" + " ".join(f"{t:g}n {v}" for t, v in array) + ")")
+        lines.append("valways_macro vddao vddao_macro 0")
         lines.append("vreference vref 0 {vdd}")
         lines.append("")
 
@@ -155,7 +157,7 @@ class Bench:
         lines.append("* MACRO")
         ports = ["clk"] + [f"a{bit}" for bit in range(4)] + ["we"] + [f"d{col}" for col in range(COLUMNS)]
         ports += [f"q{col}" for col in range(COLUMNS)]
-        ports += ["hdr_n", "vgnd_en", "pch_en", "wl_en", "vdd", "vdda", "vddao", "0"]
+        ports += ["hdr_n", "vgnd_en", "pch_en", "wl_en", "vdd", "vdda", "vddao_macro", "0"]
         lines.append(f"xmacro {' '.join(ports)} ebenrow_sram")
         lines.append("")
 
@@ -172,10 +174,10 @@ class Bench:
             lines.append("")
 
         saves = sorted(self.saves | {f"v(q{col})" for col in range(COLUMNS)} |
-                       {"v(clk)", "i(vsupply)", "i(varray)", "v(vdd)", "v(vdda)"})
+                       {"v(clk)", "i(vsupply)", "i(varray)", "v(vdd)", "v(vdda)", "i(valways_macro)", "v(vddao)"})
         lines.append(".save " + " ".join(saves))
         lines.append(".options klu")
-        lines.append(f".tran {STEP_NS:g}n {self.stop_ns:g}n")
+        lines.append(f".tran {STEP_NS:g}n {self.stop_ns:g}n 0 {MAX_STEP_NS:g}n")
         lines.append("")
         lines.append(".control")
         lines.append("set num_threads=1")
@@ -381,8 +383,11 @@ def power_bench():
     bench.measures += [
         f"meas tran supply_energy integ i(vsupply) from={begin:g}n to={end:g}n",
         f"meas tran array_energy integ i(varray) from={begin:g}n to={end:g}n",
-        f"let power_uw = -1e6*@vreference[dc]*(supply_energy + array_energy)/{(end - begin) * 1e-9:g}",
-        "print power_uw",
+        f"meas tran always_energy integ i(valways_macro) from={begin:g}n to={end:g}n",
+        f"meas tran always_volts avg v(vddao) from={begin:g}n to={end:g}n",
+        f"let always_uw = 1e6*always_volts*always_energy/{(end - begin) * 1e-9:g}",
+        f"let power_uw = -1e6*@vreference[dc]*(supply_energy + array_energy)/{(end - begin) * 1e-9:g} + always_uw",
+        "print power_uw always_uw",
     ]
     # Supply current while CLK is low after a write; the write driver must be off against precharge
     low_start = starts[6] + bench.high + 10

@@ -34,7 +34,7 @@ xdrive_d d_in d vddp 0 bench_buffer
 
 * ROW DRIVERS
 * Pair 1 has its own driver. The other word lines are held low and the other VGND lines at VDDP.
-xrow rowsel pla plb rd wr rowsel 0 0 rwl2 wwl2 rwl3 wwl3 vgnd1 vddp 0 sram_row_driver
+xrow rowsel pla plb rd rowsel 0 0 0 0 0 0 rwl2 wwl2 rwl3 wwl3 vgnd1 vddp vddao 0 sram_row_driver
 vrowsel rowsel 0 {vdd}
 xlow0 0 wl_low vddp 0 bench_buffer
 xhigh0 vddp vgnd_high vddp 0 bench_buffer
@@ -90,6 +90,11 @@ let read_errors = (read_zero_first gt vth) + (read_one lt vth) + (read_zero gt v
 
 * ACCESS
 * From the rising CLK to Q, on the discharging read, with the word line split out
+* A read that never comes leaves its edge at zero time, so the access figure turns negative and fails
+let wl_rise = 0
+let so_rise = 0
+let q_rise = 0
+let q_fall = 0
 meas tran clk_rise when v(clk_in)=vth rise=1 from=199n
 meas tran wl_rise when v(rwl3)=vth rise=1 from=199n
 meas tran so_rise when v(xcolumn.xsense.so)=vth rise=1 from=199n

@@ -46,7 +46,7 @@ cwl wwl 0 20f
 
 .save v(xdut.q) v(xdut.qb) v(wwl)
 .options klu
-.tran 0.1n 400n
+.tran 0.1n 400n 0 0.5n
 
 .control
 set num_threads=1
