@@ -5,10 +5,8 @@ COLUMNS = 16
 ROWS = 16
 FAR = COLUMNS - 1
 
-# The periphery is not yet fast enough for 50 ns of CLK high at 0.6 V, so the function benches run a
-# 140 ns cycle with 70 ns high; the power bench keeps the specified 10 MHz.
-PERIOD_NS = 140.0
-HIGH_NS = 70.0
+PERIOD_NS = 100.0
+HIGH_NS = 50.0
 EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the rising CLK
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
@@ -105,7 +103,8 @@ class Bench:
             for col in range(COLUMNS):
                 self.data[col].set(change_ns, bits[col])
         else:
-            self.reads.append((rise_ns, expected, figure or self.error_figure))
+            figures = figure if isinstance(figure, tuple) else (figure or self.error_figure,)
+            self.reads.append((rise_ns, expected, figures))
         self.clk.set(rise_ns, 1)
         self.clk.set(rise_ns + self.high, 0)
         return rise_ns + self.period
@@ -192,16 +191,17 @@ class Bench:
     def check_reads(self):
         if not self.reads:
             return []
-        figures = sorted({figure for _, _, figure in self.reads})
+        figures = sorted({figure for _, _, names in self.reads for figure in names})
         # linearize makes a new plot, so the threshold is taken again there
         lines = ["linearize " + " ".join(f"v(q{col})" for col in range(COLUMNS)),
                  "let vth = 0.5*@vreference[dc]"]
         lines += [f"let {figure} = 0" for figure in figures]
-        for rise_ns, expected, figure in self.reads:
+        for rise_ns, expected, names in self.reads:
             index = round((rise_ns + self.period - SAMPLE_BEFORE_NS) / STEP_NS)
             terms = " + ".join(f"((v(q{col})[{index}] gt vth) ne {expected[col]})" for col in range(COLUMNS))
             lines.append(f"* read at {rise_ns:g} ns, word {word_of(expected)}")
-            lines.append(f"let {figure} = {figure} + {terms}")
+            lines.append(f"let read_wrong = {terms}")
+            lines.extend(f"let {figure} = {figure} + read_wrong" for figure in names)
         lines.append("print " + " ".join(figures))
         return lines
 
@@ -264,6 +264,19 @@ def vgnd_figures(bench, pair, start_ns, stop_ns):
             "print vgnd_rise_mv"]
 
 
+def written_figures(bench, rise_ns, row, column):
+    """Level of the 1.8 V write word line, and the written high node as the word line falls."""
+    node = f"v(xmacro.xcol{column}.xcell{row}.q)"
+    bench.saves |= {f"v(xmacro.wwl{row})", node}
+    return [f"meas tran wwl_peak max v(xmacro.wwl{row}) from={rise_ns:g}n to={rise_ns + bench.period:g}n",
+            "let wwl_half = 0.5*wwl_peak",
+            f"meas tran wwl_off when v(xmacro.wwl{row})=$&wwl_half fall=1 from={rise_ns:g}n",
+            f"meas tran written_high find {node} at=wwl_off",
+            "let wwl_high_v = wwl_peak",
+            "let written_high_pct = 100*written_high/@vreference[dc]",
+            "print wwl_high_v written_high_pct"]
+
+
 def header_figures(bench, start_ns, stop_ns):
     bench.saves |= {"v(xmacro.vddp)", "v(vdd)"}
     return [f"meas tran vddp_avg avg v(xmacro.vddp) from={start_ns:g}n to={stop_ns:g}n",
@@ -288,12 +301,14 @@ def macro_pattern(title, rows):
     for inverse in (False, True):
         for row in rows:
             rise = bench.cycle(rise, row, True, checkerboard(row, inverse))
-        read_rises = []
-        for row in rows:
-            read_rises.append(rise)
-            rise = bench.cycle(rise, row, False, expected=checkerboard(row, inverse))
+        # The first read is of the row written in the cycle before
+        for order, row in enumerate(reversed(rows)):
+            figure = ("bit_errors", "fresh_errors") if order == 0 else None
+            rise = bench.cycle(rise, row, False, expected=checkerboard(row, inverse), figure=figure)
     bench.stop_ns = rise
     bench.measures += overlap_figures(bench, first, rise)
+    high_column = checkerboard(rows[0]).index(1)
+    bench.measures += written_figures(bench, first, rows[0], high_column)
     discharge_rises = [start for start, bits, _ in bench.reads if bits[FAR]]
     after = [start + PERIOD_NS for start in discharge_rises if start + PERIOD_NS < rise]
     bench.measures += precharge_figures(bench, after, FAR)
