@@ -25,6 +25,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
+# DRAWN COLUMN
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/sram_column.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@tail -n 1 build/layout/magic.log
+
 # GENERATED NETLISTS AND BENCHES
 generate:
 	python3 spice/gen_netlists.py

@@ -1,0 +1,247 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_column.tcl
+
+# DEVICE SIZES (um)
+set pu_w 0.42  ;# MPUL MPUR pfet_01v8
+set pu_l 0.3
+set pd_w 1.0   ;# MPDL MPDR nfet_01v8
+set pd_l 0.3
+set ax_w 0.42  ;# MAL MAR nfet_01v8_lvt
+set ax_l 0.35
+set rd_w 1.0   ;# MAB MNB nfet_01v8_lvt
+set rd_l 0.35
+
+set out build/layout
+file mkdir $out
+set rows 16
+
+# DRAWING HELPERS
+proc f {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+# Mirrored rectangle, about the vertical line x = $::axis when $::flip is set
+proc hrect {layer x1 y1 x2 y2} {
+    if {$::flip} {
+        set t $x1
+        set x1 [expr {2 * $::axis - $x2}]
+        set x2 [expr {2 * $::axis - $t}]
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc place {cell x y {orient ""}} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [f $x] [f $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [f $x] [f $y]
+    }
+}
+
+# BIT CELL GEOMETRY
+# y = 0 is the edge that a row pair shares (VSS, VDDA, VGND), y = cell_h the bitline edge.
+set g1b 0.14
+set g1t [expr {$g1b + max($pd_l, $pu_l)}]
+set pcy1 [expr {$g1b + 0.12}]
+set pcy2 [expr {$pcy1 + 0.17}]
+set qy1 [expr {max($pcy2 + 0.17, $g1t + 0.055)}]
+set qy2 [expr {$qy1 + 0.17}]
+set ptop [expr {$qy2 + 0.04}]
+set g2b [expr {max($qy2 + 0.055, $g1t + 0.415, $ptop + 0.075)}]
+set g2t [expr {$g2b + max($ax_l, $rd_l)}]
+set cell_h [expr {$g2t + 0.055 + 0.085}]
+set wpcy1 [expr {$ptop + 0.235}]
+set wpcy2 [expr {$wpcy1 + 0.17}]
+set wwl_y [expr {($wpcy1 + $wpcy2) / 2}]
+set rwl_y [expr {(0.13 + $wwl_y - 0.13) / 2}]
+
+set a 0.24
+set p1 [expr {$a + $pd_w + 0.52}]
+set pcx1 [expr {$p1 + $pu_w + 0.235}]
+set axis [expr {$pcx1 + 0.17 + 0.08 + 0.105}]
+set vss_x [expr {$a + $pd_w - 0.145}]
+set bl_x [expr {$a + $ax_w / 2}]
+set pc_x [expr {$p1 + $pu_w / 2}]
+set vdda_x [expr {2 * $axis - $pc_x}]
+set r [expr {2 * $axis - $a + 0.47}]
+set rbl_x [expr {$r + 0.185}]
+set vgnd_x [expr {$r + $rd_w - 0.185}]
+set rpcx1 [expr {$r + $rd_w + 0.19}]
+set rwl_x [expr {$rpcx1 + 0.085}]
+set cell_w [expr {ceil(($rpcx1 + 0.25 + 0.105) * 100) / 100.0}]
+set nw1 [expr {$p1 - 0.18}]
+set nw2 [expr {2 * $axis - $nw1}]
+set ybot -0.125
+set ytop [expr {$cell_h + 0.125}]
+set mbot -0.165
+set mtop [expr {$cell_h + 0.165}]
+
+proc contact {type x y {dir y}} {
+    rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$dir eq "y"} {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+}
+
+proc mcon {x y {dir y}} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$dir eq "y"} {
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    } else {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# One half of the cross-coupled pair with its write access device
+proc half {} {
+    global a pd_w pd_l pu_w pu_l ax_w ax_l g1b g2b qy1 qy2 ptop pcx1 pcy1 pcy2 p1 ybot ytop
+    global vss_x bl_x pc_x cell_h
+    set qy [expr {($qy1 + $qy2) / 2}]
+    set jog [expr {$g1b + $pd_l + 0.25}]
+    hrect ndiff $a $ybot [expr {$a + $pd_w}] $jog
+    hrect ndiff $a $jog [expr {$a + $ax_w}] $ytop
+    hrect pdiff $p1 $ybot [expr {$p1 + $pu_w}] $ptop
+    hrect poly [expr {$a - 0.13}] $g1b [expr {$a + $pd_w + 0.13}] [expr {$g1b + $pd_l}]
+    hrect poly [expr {$p1 - 0.13}] $g1b [expr {$p1 + $pu_w + 0.13}] [expr {$g1b + $pu_l}]
+    hrect poly [expr {$a + $pd_w}] $g1b [expr {$pcx1 + 0.25}] [expr {$g1b + 0.15}]
+    hrect poly [expr {min($pcx1 - 0.08, $p1 + $pu_w + 0.13)}] [expr {$pcy1 - 0.05}] [expr {$pcx1 + 0.25}] [expr {$pcy2 + 0.05}]
+    hrect poly [expr {$a - 0.13}] $g2b [expr {$a + $ax_w + 0.13}] [expr {$g2b + $ax_l}]
+    hrect nfetlvt $a $g2b [expr {$a + $ax_w}] [expr {$g2b + $ax_l}]
+    hrect pc $pcx1 $pcy1 [expr {$pcx1 + 0.17}] $pcy2
+    hrect li [expr {$pcx1 - 0.08}] $pcy1 [expr {$pcx1 + 0.25}] $pcy2
+    foreach {x y type} [list $vss_x 0 ndc $bl_x $qy ndc $bl_x $cell_h ndc $pc_x 0 pdc $pc_x $qy pdc] {
+        hrect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    hrect li [expr {$vss_x - 0.085}] -0.165 [expr {$vss_x + 0.085}] 0.165
+    hrect li [expr {$bl_x - 0.085}] [expr {$cell_h - 0.165}] [expr {$bl_x + 0.085}] [expr {$cell_h + 0.165}]
+    hrect li [expr {$bl_x - 0.165}] $qy1 [expr {$pc_x + 0.165}] $qy2
+    hrect mcon [expr {$vss_x - 0.085}] -0.085 [expr {$vss_x + 0.085}] 0.085
+    hrect mcon [expr {$bl_x - 0.085}] [expr {$cell_h - 0.085}] [expr {$bl_x + 0.085}] [expr {$cell_h + 0.085}]
+    hrect m1 [expr {$vss_x - 0.115}] $::mbot [expr {$vss_x + 0.115}] $::mtop
+    hrect m1 [expr {$bl_x - 0.115}] $::mbot [expr {$bl_x + 0.115}] $::mtop
+}
+
+# BIT CELL
+load sram_bitcell_core
+set flip 0
+half
+set flip 1
+half
+set flip 0
+
+# wells and the write word line
+rect nwell $nw1 [expr {$ybot - 0.3}] $nw2 [expr {$ytop + 0.3}]
+rect poly [expr {$a + $ax_w}] $g2b [expr {2 * $axis - $a - $ax_w}] [expr {$g2b + 0.15}]
+rect poly [expr {$axis - 0.165}] [expr {$wpcy1 - 0.05}] [expr {$axis + 0.165}] [expr {$wpcy2 + 0.05}]
+rect pc [expr {$axis - 0.085}] $wpcy1 [expr {$axis + 0.085}] $wpcy2
+rect li [expr {$axis - 0.165}] $wpcy1 [expr {$axis + 0.165}] $wpcy2
+rect mcon [expr {$axis - 0.085}] $wpcy1 [expr {$axis + 0.085}] $wpcy2
+via1 $axis $wwl_y
+rect m1 [expr {$axis - 0.13}] [expr {$wpcy1 - 0.06}] [expr {$axis + 0.13}] [expr {$wpcy2 + 0.06}]
+
+# cross coupling: QB in li, Q in metal1
+set qy [expr {($qy1 + $qy2) / 2}]
+set rpc [expr {2 * $axis - $pcx1 - 0.17}]
+rect li [expr {$pcx1}] $pcy1 [expr {$pcx1 + 0.17}] $qy2
+rect li [expr {$pcx1}] $qy1 [expr {2 * $axis - $bl_x + 0.165}] $qy2
+rect mcon $rpc $pcy1 [expr {$rpc + 0.17}] $pcy2
+rect mcon [expr {$pc_x - 0.085}] $qy1 [expr {$pc_x + 0.085}] $qy2
+rect m1 [expr {$pc_x - 0.115}] [expr {$pcy1 - 0.06}] [expr {$rpc + 0.2}] [expr {$pcy2 + 0.06}]
+rect m1 [expr {$pc_x - 0.115}] [expr {$pcy1 - 0.06}] [expr {$pc_x + 0.115}] [expr {$qy2 + 0.06}]
+
+# VDDA: both pull-up sources in li, one metal1 line
+rect li [expr {$pc_x - 0.165}] -0.085 [expr {$vdda_x + 0.165}] 0.085
+rect mcon [expr {$vdda_x - 0.085}] -0.085 [expr {$vdda_x + 0.085}] 0.085
+rect m1 [expr {$vdda_x - 0.115}] $mbot [expr {$vdda_x + 0.115}] $mtop
+
+# read stack, its gate Q shares the right inverter's poly
+rect ndiff $r $ybot [expr {$r + $rd_w}] $ytop
+set qpoly [expr {2 * $axis - $a}]
+rect poly [expr {$qpoly - 0.13}] $g1b [expr {$r - 0.13}] [expr {$g1b + 0.15}]
+rect poly [expr {$r - 0.13}] $g1b [expr {$r + $rd_w + 0.13}] [expr {$g1b + $rd_l}]
+rect nfetlvt $r $g1b [expr {$r + $rd_w}] [expr {$g1b + $rd_l}]
+rect poly [expr {$r - 0.13}] $g2b [expr {$rpcx1 + 0.25}] [expr {$g2b + $rd_l}]
+rect nfetlvt $r $g2b [expr {$r + $rd_w}] [expr {$g2b + $rd_l}]
+set rpcy1 [expr {$g2b + ($rd_l - 0.17) / 2}]
+rect pc $rpcx1 $rpcy1 [expr {$rpcx1 + 0.17}] [expr {$rpcy1 + 0.17}]
+rect li [expr {$rpcx1 - 0.08}] $rpcy1 [expr {$rpcx1 + 0.25}] [expr {$rpcy1 + 0.17}]
+rect mcon $rpcx1 $rpcy1 [expr {$rpcx1 + 0.17}] [expr {$rpcy1 + 0.17}]
+rect m1 [expr {$rwl_x - 0.13}] [expr {$rwl_y - 0.16}] [expr {$rwl_x + 0.13}] [expr {$rpcy1 + 0.17 + 0.06}]
+via1 $rwl_x $rwl_y
+rect ndc [expr {$rbl_x - 0.085}] [expr {$cell_h - 0.085}] [expr {$rbl_x + 0.085}] [expr {$cell_h + 0.085}]
+rect li [expr {$rbl_x - 0.085}] [expr {$cell_h - 0.165}] [expr {$rbl_x + 0.085}] [expr {$cell_h + 0.165}]
+rect mcon [expr {$rbl_x - 0.085}] [expr {$cell_h - 0.085}] [expr {$rbl_x + 0.085}] [expr {$cell_h + 0.085}]
+rect m1 [expr {$rbl_x - 0.115}] $mbot [expr {$rbl_x + 0.115}] $mtop
+rect ndc [expr {$vgnd_x - 0.085}] -0.085 [expr {$vgnd_x + 0.085}] 0.085
+rect li [expr {$vgnd_x - 0.085}] -0.165 [expr {$vgnd_x + 0.085}] 0.165
+rect mcon [expr {$vgnd_x - 0.085}] -0.085 [expr {$vgnd_x + 0.085}] 0.085
+via1 $vgnd_x 0
+
+# row lines on metal2
+rect m2 0 -0.13 $cell_w 0.13
+rect m2 0 [expr {$rwl_y - 0.13}] $cell_w [expr {$rwl_y + 0.13}]
+rect m2 0 [expr {$wwl_y - 0.13}] $cell_w [expr {$wwl_y + 0.13}]
+
+
+# TAP ROW
+# Substrate taps either side of the n-well, an n-well tap, and a metal2 strap that joins the two VSS lines.
+set tap_h 1.2
+set tap_y 0.6
+load sram_tap
+rect psd $a [expr {$tap_y - 0.205}] [expr {$a + $pd_w}] [expr {$tap_y + 0.205}]
+rect nsd $p1 [expr {$tap_y - 0.205}] [expr {2 * $axis - $p1}] [expr {$tap_y + 0.205}]
+rect psd [expr {2 * $axis - $a - $pd_w}] [expr {$tap_y - 0.205}] [expr {$r + $rd_w}] [expr {$tap_y + 0.205}]
+rect nwell $nw1 -0.2 $nw2 $tap_h
+set vssr_x [expr {2 * $axis - $vss_x}]
+foreach {x type} [list $vss_x psc $vdda_x nsc $vssr_x psc [expr {$r + 0.5}] psc] {
+    rect $type [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$tap_y - 0.085}] [expr {$x + 0.165}] [expr {$tap_y + 0.085}]
+}
+rect li $vssr_x [expr {$tap_y - 0.085}] [expr {$r + 0.5}] [expr {$tap_y + 0.085}]
+foreach x [list $vss_x $vdda_x $vssr_x] {
+    rect mcon [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+    rect m1 [expr {$x - 0.115}] -0.2 [expr {$x + 0.115}] $tap_h
+}
+foreach x [list $bl_x [expr {2 * $axis - $bl_x}] $rbl_x] {
+    rect m1 [expr {$x - 0.115}] -0.2 [expr {$x + 0.115}] $tap_h
+}
+rect m2 [expr {$vss_x - 0.16}] [expr {$tap_y - 0.13}] [expr {$vssr_x + 0.16}] [expr {$tap_y + 0.13}]
+via1 $vss_x $tap_y
+via1 $vssr_x $tap_y
+
+
+# LONE BIT CELL WITH ITS TAPS
+load sram_bitcell
+place sram_bitcell_core 0 0
+place sram_tap 0 $cell_h
+set qy [expr {($qy1 + $qy2) / 2}]
+pin WBL m1 [expr {$bl_x - 0.115}] $ybot [expr {$bl_x + 0.115}] [expr {$ybot + 0.3}]
+pin WBLB m1 [expr {2 * $axis - $bl_x - 0.115}] $ybot [expr {2 * $axis - $bl_x + 0.115}] [expr {$ybot + 0.3}]
+pin RBL m1 [expr {$rbl_x - 0.115}] $ybot [expr {$rbl_x + 0.115}] [expr {$ybot + 0.3}]
+pin VDDA m1 [expr {$vdda_x - 0.115}] $ybot [expr {$vdda_x + 0.115}] [expr {$ybot + 0.3}]
+pin VSS m1 [expr {$vss_x - 0.115}] $ybot [expr {$vss_x + 0.115}] [expr {$ybot + 0.3}]
+pin WWL m2 0 [expr {$wwl_y - 0.13}] 0.3 [expr {$wwl_y + 0.13}]
+pin RWL m2 0 [expr {$rwl_y - 0.13}] 0.3 [expr {$rwl_y + 0.13}]
+pin VGND m2 0 -0.13 0.3 0.13
+
+gds write $out/sram_bitcell.gds
+
+puts [format "cell %.3f x %.3f um" $cell_w $cell_h]
+quit -noprompt
