@@ -243,5 +243,32 @@ pin VGND m2 0 -0.13 0.3 0.13
 
 gds write $out/sram_bitcell.gds
 
+# ARRAY
+# Cell 2k is flipped under cell 2k+1 so that the pair shares VGND k; pairs meet at their bitline contacts.
+load sram_array16
+place sram_tap 0 0 v
+for {set i 0} {$i < $rows} {incr i} {
+    set pair [expr {$i / 2}]
+    set y [expr {(2 * $pair + 1) * $cell_h}]
+    if {$i % 2} {
+        place sram_bitcell_core 0 $y
+        set sign 1
+    } else {
+        place sram_bitcell_core 0 $y v
+        set sign -1
+    }
+    pin WWL$i m2 0 [expr {$y + $sign * $wwl_y - 0.13}] 0.3 [expr {$y + $sign * $wwl_y + 0.13}]
+    pin RWL$i m2 0 [expr {$y + $sign * $rwl_y - 0.13}] 0.3 [expr {$y + $sign * $rwl_y + 0.13}]
+    if {$i % 2} {
+        pin VGND$pair m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+    }
+}
+set array_h [expr {$rows * $cell_h}]
+place sram_tap 0 $array_h
+foreach {name x} [list WBL $bl_x WBLB [expr {2 * $axis - $bl_x}] RBL $rbl_x VDDA $vdda_x VSS $vss_x] {
+    pin $name m1 [expr {$x - 0.115}] [expr {-$tap_h}] [expr {$x + 0.115}] [expr {0.3 - $tap_h}]
+}
+gds write $out/sram_array16.gds
+
 puts [format "cell %.3f x %.3f um" $cell_w $cell_h]
 quit -noprompt
