@@ -10,6 +10,64 @@ set ax_l 0.35
 set rd_w 1.0   ;# MAB MNB nfet_01v8_lvt
 set rd_l 0.35
 
+# Periphery, as in xschem/sram_precharge_write.sch and xschem/sram_sense.sch:
+# name model W L drain gate source, grouped by well (the group's net ties the well).
+set precharge_write {
+    {nwell VDDA} {
+        {MPREW    pfet_01v8_lvt 1.5  0.35 WBL   PCH_N  VDDA}
+        {MPREWB   pfet_01v8_lvt 1.5  0.35 WBLB  PCH_N  VDDA}
+        {MHOLDW   pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
+        {MHOLDWB  pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
+    }
+    {nwell VDDP} {
+        {MPRER    pfet_01v8_lvt 0.6  0.35 RBL   PCH_N  VDDP}
+        {MPLATI   pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
+        {MPDIN1   pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
+        {MPDIN2   pfet_01v8_lvt 0.42 0.35 DB    LATDB  pdin}
+        {MPDFB2   pfet_01v8_lvt 0.42 0.35 DB    LATD   pdfb}
+        {MPDFB1   pfet_01v8_lvt 0.42 0.35 pdfb  DL     VDDP}
+        {MPDL     pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
+        {MPDN     pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
+    }
+    {pwell VSS} {
+        {MNLATI   nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
+        {MNDIN1   nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
+        {MNDIN2   nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
+        {MNDFB2   nfet_01v8_lvt 0.42 0.5  DB    LATDB  ndfb}
+        {MNDFB1   nfet_01v8_lvt 0.42 0.5  ndfb  DL     VSS}
+        {MNDL     nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
+        {MNDN     nfet_01v8_lvt 0.65 0.5  DN    DL     VSS}
+        {MWD      nfet_01v8_lvt 5.0  0.5  WBL   DN     nfoot}
+        {MWDB     nfet_01v8_lvt 5.0  0.5  WBLB  DL     nfoot}
+        {MWE      nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
+    }
+}
+set sense {
+    {nwell VDDP} {
+        {MSP      pfet_01v8_lvt 0.8  0.5  SO    RBL    VDDP}
+        {MPSCI    pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
+        {MPLIN1   pfet_01v8_lvt 1.0  0.35 plin  SO     VDDP}
+        {MPLIN2   pfet_01v8_lvt 1.0  0.35 QB    SCLKB  plin}
+        {MPLFB2   pfet_01v8_lvt 0.42 0.35 QB    SCLK   plfb}
+        {MPLFB1   pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
+        {MPQL     pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
+        {MPBUF    pfet_01v8_lvt 2.0  0.35 Q     QB     VDDP}
+        {MKEEP1   pfet_01v8     0.42 0.45 RBL   SO     VDDP}
+    }
+    {pwell VSS} {
+        {MSN      nfet_01v8_lvt 1.0  0.5  SO    RBL    VSS}
+        {MNSCI    nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
+        {MNLIN1   nfet_01v8_lvt 0.42 0.5  nlin  SO     VSS}
+        {MNLIN2   nfet_01v8_lvt 1.0  0.5  QB    SCLK   nlin}
+        {MNLFB2   nfet_01v8_lvt 0.42 0.5  QB    SCLKB  nlfb}
+        {MNLFB1   nfet_01v8_lvt 0.42 0.5  nlfb  QL     VSS}
+        {MNQL     nfet_01v8_lvt 0.42 0.5  QL    QB     VSS}
+        {MNBUF    nfet_01v8_lvt 1.0  0.5  Q     QB     VSS}
+        {MCLAMP   nfet_01v8_lvt 0.84 0.5  Q     HDR_N  VSS}
+    }
+}
+set finger_max 2.5  ;# wider devices are drawn as parallel fingers
+
 set out build/layout
 file mkdir $out
 set rows 16
@@ -245,30 +303,235 @@ gds write $out/sram_bitcell.gds
 
 # ARRAY
 # Cell 2k is flipped under cell 2k+1 so that the pair shares VGND k; pairs meet at their bitline contacts.
-load sram_array16
+load sram_array
 place sram_tap 0 0 v
 for {set i 0} {$i < $rows} {incr i} {
-    set pair [expr {$i / 2}]
-    set y [expr {(2 * $pair + 1) * $cell_h}]
+    set y [expr {(2 * ($i / 2) + 1) * $cell_h}]
     if {$i % 2} {
         place sram_bitcell_core 0 $y
-        set sign 1
     } else {
         place sram_bitcell_core 0 $y v
-        set sign -1
-    }
-    pin WWL$i m2 0 [expr {$y + $sign * $wwl_y - 0.13}] 0.3 [expr {$y + $sign * $wwl_y + 0.13}]
-    pin RWL$i m2 0 [expr {$y + $sign * $rwl_y - 0.13}] 0.3 [expr {$y + $sign * $rwl_y + 0.13}]
-    if {$i % 2} {
-        pin VGND$pair m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
     }
 }
 set array_h [expr {$rows * $cell_h}]
 place sram_tap 0 $array_h
+
+proc row_pins {} {
+    global rows cell_h wwl_y rwl_y
+    for {set i 0} {$i < $rows} {incr i} {
+        set pair [expr {$i / 2}]
+        set y [expr {(2 * $pair + 1) * $cell_h}]
+        set sign [expr {$i % 2 ? 1 : -1}]
+        pin WWL$i m2 0 [expr {$y + $sign * $wwl_y - 0.13}] 0.3 [expr {$y + $sign * $wwl_y + 0.13}]
+        pin RWL$i m2 0 [expr {$y + $sign * $rwl_y - 0.13}] 0.3 [expr {$y + $sign * $rwl_y + 0.13}]
+        if {$i % 2} {
+            pin VGND$pair m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+        }
+    }
+}
+
+load sram_array16
+place sram_array 0 0
+row_pins
 foreach {name x} [list WBL $bl_x WBLB [expr {2 * $axis - $bl_x}] RBL $rbl_x VDDA $vdda_x VSS $vss_x] {
     pin $name m1 [expr {$x - 0.115}] [expr {-$tap_h}] [expr {$x + 0.115}] [expr {0.3 - $tap_h}]
 }
 gds write $out/sram_array16.gds
+
+# PERIPHERY DRAWING
+# Every device stands alone in one row with its gates contacted above the diffusion. Each source,
+# drain and gate rises in metal1 to its own net's metal2 track in the channel above the row.
+proc terminal {net x y} {
+    lappend ::terminals [list $net $x $y]
+}
+
+proc device {model w l drain gate source x} {
+    global finger_max
+    set nf 1
+    while {$w / $nf > $finger_max} { incr nf }
+    set wf [expr {$w / $nf}]
+    switch $model {
+        nfet_01v8     { set diff ndiff; set fet nfet;    set cont ndc }
+        nfet_01v8_lvt { set diff ndiff; set fet nfetlvt; set cont ndc }
+        pfet_01v8     { set diff pdiff; set fet pfet;    set cont pdc }
+        pfet_01v8_lvt { set diff pdiff; set fet pfetlvt; set cont pdc }
+    }
+    set pitch [expr {0.25 + $l / 2}]
+    set x0 [expr {$x + 0.145}]
+    set right [expr {$x0 + 2 * $nf * $pitch + 0.145}]
+    rect $diff $x 0 $right $wf
+    set count [expr {max(1, int(($wf - 0.25) / 0.34 + 1e-6) + 1)}]
+    set ylow [expr {$wf / 2 - ($count - 1) * 0.17}]
+    set yhigh [expr {$wf / 2 + ($count - 1) * 0.17}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x0 + 2 * $j * $pitch}]
+        for {set k 0} {$k < $count} {incr k} {
+            set cy [expr {$ylow + 0.34 * $k}]
+            rect $cont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+        }
+        rect li [expr {$cx - 0.085}] [expr {$ylow - 0.165}] [expr {$cx + 0.085}] [expr {$yhigh + 0.165}]
+        rect mcon [expr {$cx - 0.085}] [expr {$yhigh - 0.085}] [expr {$cx + 0.085}] [expr {$yhigh + 0.085}]
+        terminal [expr {$j % 2 ? $drain : $source}] $cx [expr {$yhigh - 0.145}]
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        set gx [expr {$x0 + (2 * $j + 1) * $pitch}]
+        set half [expr {max($l, 0.27) / 2}]
+        rect poly [expr {$gx - $l / 2}] -0.13 [expr {$gx + $l / 2}] [expr {$wf + 0.405}]
+        rect poly [expr {$gx - $half}] [expr {$wf + 0.185}] [expr {$gx + $half}] [expr {$wf + 0.485}]
+        rect $fet [expr {$gx - $l / 2}] 0 [expr {$gx + $l / 2}] $wf
+        rect pc [expr {$gx - 0.085}] [expr {$wf + 0.235}] [expr {$gx + 0.085}] [expr {$wf + 0.405}]
+        rect li [expr {$gx - 0.085}] [expr {$wf + 0.155}] [expr {$gx + 0.085}] [expr {$wf + 0.485}]
+        rect mcon [expr {$gx - 0.085}] [expr {$wf + 0.235}] [expr {$gx + 0.085}] [expr {$wf + 0.405}]
+        terminal $gate $gx [expr {$wf + 0.175}]
+    }
+    return $right
+}
+
+proc well_tap {type net x} {
+    rect $type $x 0 [expr {$x + 0.41}] 0.42
+    set cx [expr {$x + 0.205}]
+    rect [expr {$type eq "psd" ? "psc" : "nsc"}] [expr {$cx - 0.085}] 0.125 [expr {$cx + 0.085}] 0.295
+    rect li [expr {$cx - 0.085}] 0.045 [expr {$cx + 0.085}] 0.375
+    rect mcon [expr {$cx - 0.085}] 0.125 [expr {$cx + 0.085}] 0.295
+    terminal $net $cx 0.065
+    return [expr {$x + 0.41}]
+}
+
+# One row of well groups from x; returns the top of the row
+proc device_row {groups x} {
+    set top 0
+    set last ""
+    foreach {head devices} $groups {
+        lassign $head well net
+        if {$last eq "nwell"} {
+            set x [expr {$x + ($well eq "nwell" ? 1.27 : 0.34)}]
+        } elseif {$last eq "pwell"} {
+            set x [expr {$x + ($well eq "nwell" ? 0.34 : 0.27)}]
+        }
+        set start $x
+        set wmax 0.42
+        if {$well eq "nwell"} {
+            set x [expr {[well_tap nsd $net [expr {$x + 0.18}]] + 0.34}]
+        } else {
+            set x [expr {[well_tap psd $net $x] + 0.34}]
+        }
+        foreach dev $devices {
+            lassign $dev name model w l drain gate source
+            if {$model eq "pfet_01v8"} { set x [expr {$x + 0.5}] }
+            set x [expr {[device $model $w $l $drain $gate $source $x] + 0.34}]
+            set wmax [expr {max($wmax, min($w, $::finger_max))}]
+        }
+        if {$well eq "nwell"} {
+            set x [expr {$x - 0.34 + 0.18}]
+            rect nwell $start -0.25 $x [expr {$wmax + 0.25}]
+        } else {
+            set x [expr {[well_tap psd $net $x]}]
+        }
+        set top [expr {max($top, $wmax + 0.485)}]
+        set last $well
+    }
+    return $top
+}
+
+# Tracks in the given order from y upward; returns net and track height pairs
+proc channel {order y} {
+    set tracks {}
+    foreach net $order {
+        set xs {}
+        foreach t $::terminals {
+            lassign $t tnet tx ty
+            if {$tnet ne $net} continue
+            lappend xs $tx
+            set y1 [expr {min($ty, $y - 0.16)}]
+            set y2 [expr {max($ty, $y + 0.16)}]
+            rect m1 [expr {$tx - 0.115}] $y1 [expr {$tx + 0.115}] $y2
+            via1 $tx $y
+        }
+        if {[llength $xs] == 0} { error "no terminal on $net" }
+        set xs [lsort -real $xs]
+        rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
+        lappend tracks $net [list [lindex $xs 0] [lindex $xs end] $y]
+        set y [expr {$y + 0.4}]
+    }
+    return $tracks
+}
+
+# Through lines from the array, at their x in the column
+set wblb_x [expr {2 * $axis - $bl_x}]
+set vssr_x [expr {2 * $axis - $vss_x}]
+set vddp_x 2.3
+set periphery_x 6.6
+
+# PRECHARGE AND WRITE DRIVER
+# Drawn with its row at y = 0; the lines from the array arrive at the channel's top.
+load sram_precharge_write_core
+set terminals {}
+set row_top [device_row $precharge_write $periphery_x]
+set pw_order {VSS nfoot DN DL ndfb pdfb DB ndin pdin LATDB WDE D LATD PCH_EN PCH_N VDDP VDDA WBLB WBL RBL}
+set pw_base [expr {$row_top + 0.4}]
+set pw_top [expr {$pw_base + 0.4 * [llength $pw_order] + 0.2}]
+foreach {net x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x VSS $vssr_x VDDP $vddp_x] {
+    terminal $net $x $pw_top
+}
+foreach {net x} [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {
+    set pw_drop($net) $x
+}
+set pw_tracks [channel $pw_order $pw_base]
+
+# SENSE
+load sram_sense_core
+set terminals {}
+set row_top [device_row $sense $periphery_x]
+set sense_order {VSS nlfb nlin SCLKB plfb plin QL QB SO Q HDR_N SCLK VDDP RBL}
+set sense_base [expr {$row_top + 0.4}]
+set sense_top [expr {$sense_base + 0.4 * [llength $sense_order] + 0.2}]
+foreach {net x} [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {
+    terminal $net $x $sense_top
+}
+set sense_tracks [channel $sense_order $sense_base]
+
+# Labels at the right end of each port's track
+proc track_pins {tracks ports {dy 0}} {
+    foreach {net span} $tracks {
+        if {[lsearch -exact $ports $net] < 0} continue
+        lassign $span x1 x2 y
+        pin $net m2 [expr {$x2 - 0.16}] [expr {$dy + $y - 0.13}] [expr {$x2 + 0.16}] [expr {$dy + $y + 0.13}]
+    }
+}
+
+load sram_precharge_write
+place sram_precharge_write_core 0 0
+track_pins $pw_tracks {RBL WBL WBLB D LATD PCH_N WDE PCH_EN VDDP VDDA VSS}
+gds write $out/sram_precharge_write.gds
+
+load sram_sense
+place sram_sense_core 0 0
+track_pins $sense_tracks {RBL SCLK HDR_N Q VDDP VSS}
+gds write $out/sram_sense.gds
+
+# COLUMN
+# The array's lines run down from its bottom tap row; RBL, VSS and VDDP go on to the sense channel.
+load sram_column
+place sram_array 0 0
+set pw_y [expr {-$tap_h - 0.3 - $pw_top}]
+place sram_precharge_write_core 0 $pw_y
+set sense_y [expr {$pw_y - 0.6 - $sense_top}]
+place sram_sense_core 0 $sense_y
+foreach x [list $bl_x $wblb_x $rbl_x $vdda_x $vss_x $vssr_x] {
+    rect m1 [expr {$x - 0.115}] [expr {$pw_y + $pw_top}] [expr {$x + 0.115}] [expr {-$tap_h + 0.2}]
+}
+foreach {net span} $pw_tracks {
+    if {![info exists pw_drop($net)]} continue
+    set y [expr {$pw_y + [lindex $span 2]}]
+    set x $pw_drop($net)
+    via1 $x $y
+    rect m1 [expr {$x - 0.115}] [expr {$sense_y + $sense_top - 0.2}] [expr {$x + 0.115}] $y
+}
+row_pins
+track_pins $pw_tracks {D LATD PCH_N WDE PCH_EN VDDA VSS} $pw_y
+track_pins $pw_tracks {VDDP} $pw_y
+track_pins $sense_tracks {SCLK HDR_N Q} $sense_y
+gds write $out/sram_column.gds
 
 puts [format "cell %.3f x %.3f um" $cell_w $cell_h]
 quit -noprompt
