@@ -12,6 +12,7 @@ set rd_l 0.35
 
 # Periphery, as in xschem/sram_precharge_write.sch and xschem/sram_sense.sch:
 # name model W L drain gate source, grouped by well (the group's net ties the well).
+set rbl_precharge {MPRER pfet_01v8_lvt 0.6 0.35 RBL PCH_N VDDP}
 set precharge_write {
     {nwell VDDA} {
         {MPREW    pfet_01v8_lvt 1.5  0.35 WBL   PCH_N  VDDA}
@@ -19,51 +20,52 @@ set precharge_write {
         {MHOLDW   pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
         {MHOLDWB  pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
     }
-    {nwell VDDP} {
-        {MPRER    pfet_01v8_lvt 0.6  0.35 RBL   PCH_N  VDDP}
-        {MPLATI   pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
-        {MPDIN1   pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
-        {MPDIN2   pfet_01v8_lvt 0.42 0.35 DB    LATDB  pdin}
-        {MPDFB2   pfet_01v8_lvt 0.42 0.35 DB    LATD   pdfb}
-        {MPDFB1   pfet_01v8_lvt 0.42 0.35 pdfb  DL     VDDP}
-        {MPDL     pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
-        {MPDN     pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
-    }
     {pwell VSS} {
-        {MNLATI   nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
-        {MNDIN1   nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
-        {MNDIN2   nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
-        {MNDFB2   nfet_01v8_lvt 0.42 0.5  DB    LATDB  ndfb}
-        {MNDFB1   nfet_01v8_lvt 0.42 0.5  ndfb  DL     VSS}
-        {MNDL     nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
-        {MNDN     nfet_01v8_lvt 0.65 0.5  DN    DL     VSS}
         {MWD      nfet_01v8_lvt 5.0  0.5  WBL   DN     nfoot}
         {MWDB     nfet_01v8_lvt 5.0  0.5  WBLB  DL     nfoot}
         {MWE      nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
+        {MNDN     nfet_01v8_lvt 0.65 0.5  DN    DL     VSS}
+        {MNDL     nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
+        {MNDFB1   nfet_01v8_lvt 0.42 0.5  ndfb  DL     VSS}
+        {MNDFB2   nfet_01v8_lvt 0.42 0.5  DB    LATDB  ndfb}
+        {MNDIN2   nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
+        {MNDIN1   nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
+        {MNLATI   nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
+    }
+    {nwell VDDP} {
+        {MPDN     pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
+        {MPDL     pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
+        {MPDFB1   pfet_01v8_lvt 0.42 0.35 pdfb  DL     VDDP}
+        {MPDFB2   pfet_01v8_lvt 0.42 0.35 DB    LATD   pdfb}
+        {MPDIN2   pfet_01v8_lvt 0.42 0.35 DB    LATDB  pdin}
+        {MPDIN1   pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
+        {MPLATI   pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
     }
 }
 set sense {
     {nwell VDDP} {
         {MSP      pfet_01v8_lvt 0.8  0.5  SO    RBL    VDDP}
-        {MPSCI    pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
-        {MPLIN1   pfet_01v8_lvt 1.0  0.35 plin  SO     VDDP}
-        {MPLIN2   pfet_01v8_lvt 1.0  0.35 QB    SCLKB  plin}
-        {MPLFB2   pfet_01v8_lvt 0.42 0.35 QB    SCLK   plfb}
-        {MPLFB1   pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
-        {MPQL     pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
-        {MPBUF    pfet_01v8_lvt 2.0  0.35 Q     QB     VDDP}
         {MKEEP1   pfet_01v8     0.42 0.45 RBL   SO     VDDP}
     }
     {pwell VSS} {
         {MSN      nfet_01v8_lvt 1.0  0.5  SO    RBL    VSS}
-        {MNSCI    nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
         {MNLIN1   nfet_01v8_lvt 0.42 0.5  nlin  SO     VSS}
         {MNLIN2   nfet_01v8_lvt 1.0  0.5  QB    SCLK   nlin}
+        {MNSCI    nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
         {MNLFB2   nfet_01v8_lvt 0.42 0.5  QB    SCLKB  nlfb}
         {MNLFB1   nfet_01v8_lvt 0.42 0.5  nlfb  QL     VSS}
         {MNQL     nfet_01v8_lvt 0.42 0.5  QL    QB     VSS}
         {MNBUF    nfet_01v8_lvt 1.0  0.5  Q     QB     VSS}
         {MCLAMP   nfet_01v8_lvt 0.84 0.5  Q     HDR_N  VSS}
+    }
+    {nwell VDDP} {
+        {MPLIN1   pfet_01v8_lvt 1.0  0.35 plin  SO     VDDP}
+        {MPLIN2   pfet_01v8_lvt 1.0  0.35 QB    SCLKB  plin}
+        {MPSCI    pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
+        {MPLFB2   pfet_01v8_lvt 0.42 0.35 QB    SCLK   plfb}
+        {MPLFB1   pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
+        {MPQL     pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
+        {MPBUF    pfet_01v8_lvt 2.0  0.35 Q     QB     VDDP}
     }
 }
 set finger_max 2.5  ;# wider devices are drawn as parallel fingers
@@ -456,39 +458,24 @@ proc channel {order y} {
     return $tracks
 }
 
-# Through lines from the array, at their x in the column
+# Lines from the array and between the blocks, at their x in the column
 set wblb_x [expr {2 * $axis - $bl_x}]
 set vssr_x [expr {2 * $axis - $vss_x}]
 set vddp_x 2.3
+set pchn_x 2.95
 set periphery_x 6.6
 
-# PRECHARGE AND WRITE DRIVER
-# Drawn with its row at y = 0; the lines from the array arrive at the channel's top.
-load sram_precharge_write_core
-set terminals {}
-set row_top [device_row $precharge_write $periphery_x]
-set pw_order {VSS nfoot DN DL ndfb pdfb DB ndin pdin LATDB WDE D LATD PCH_EN PCH_N VDDP VDDA WBLB WBL RBL}
-set pw_base [expr {$row_top + 0.4}]
-set pw_top [expr {$pw_base + 0.4 * [llength $pw_order] + 0.2}]
-foreach {net x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x VSS $vssr_x VDDP $vddp_x] {
-    terminal $net $x $pw_top
+# One row and its channel, with the row at y = 0. Lines listed in above enter at the channel's
+# top, those in below leave through the cell's bottom; returns the top and the tracks.
+proc block {cell groups order above below} {
+    load $cell
+    set ::terminals {}
+    set base [expr {[device_row $groups $::periphery_x] + 0.4}]
+    set top [expr {$base + 0.4 * [llength $order] + 0.2}]
+    foreach {net x} $above { terminal $net $x $top }
+    foreach {net x} $below { terminal $net $x -0.4 }
+    return [list $top [channel $order $base]]
 }
-foreach {net x} [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {
-    set pw_drop($net) $x
-}
-set pw_tracks [channel $pw_order $pw_base]
-
-# SENSE
-load sram_sense_core
-set terminals {}
-set row_top [device_row $sense $periphery_x]
-set sense_order {VSS nlfb nlin SCLKB plfb plin QL QB SO Q HDR_N SCLK VDDP RBL}
-set sense_base [expr {$row_top + 0.4}]
-set sense_top [expr {$sense_base + 0.4 * [llength $sense_order] + 0.2}]
-foreach {net x} [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {
-    terminal $net $x $sense_top
-}
-set sense_tracks [channel $sense_order $sense_base]
 
 # Labels at the right end of each port's track
 proc track_pins {tracks ports {dy 0}} {
@@ -499,38 +486,52 @@ proc track_pins {tracks ports {dy 0}} {
     }
 }
 
+# PRECHARGE, WRITE DRIVER AND SENSE ALONE
+set write_order {WBL WBLB nfoot DN DL DB ndfb pdfb ndin pdin LATDB LATD D WDE PCH_EN PCH_N VDDA VDDP VSS}
+set read_order {RBL SO QB Q QL SCLKB SCLK nlin plin nlfb plfb HDR_N PCH_N VDDP VSS}
+set sense_order [lsearch -all -inline -not -exact $read_order PCH_N]
+
+lassign [block sram_precharge_write_core [concat [list {nwell VDDP} [list $rbl_precharge]] $precharge_write] \
+    [concat $write_order RBL] \
+    [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x VSS $vssr_x VDDP $vddp_x] {}] top tracks
 load sram_precharge_write
 place sram_precharge_write_core 0 0
-track_pins $pw_tracks {RBL WBL WBLB D LATD PCH_N WDE PCH_EN VDDP VDDA VSS}
+track_pins $tracks {RBL WBL WBLB D LATD PCH_N WDE PCH_EN VDDP VDDA VSS}
 gds write $out/sram_precharge_write.gds
 
+lassign [block sram_sense_core $sense $sense_order [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {}] top tracks
 load sram_sense
 place sram_sense_core 0 0
-track_pins $sense_tracks {RBL SCLK HDR_N Q VDDP VSS}
+track_pins $tracks {RBL SCLK HDR_N Q VDDP VSS}
 gds write $out/sram_sense.gds
 
 # COLUMN
-# The array's lines run down from its bottom tap row; RBL, VSS and VDDP go on to the sense channel.
+# The read bitline's precharge device sits in the sense row, so that RBL ends in the first channel
+# under the array. The write lines pass the read block on their way to the write block.
+set read_groups [lreplace $sense 1 1 [concat [list $rbl_precharge] [lindex $sense 1]]]
+lassign [block sram_column_read $read_groups $read_order \
+    [list RBL $rbl_x VSS $vss_x] [list VDDP $vddp_x PCH_N $pchn_x]] read_top read_tracks
+lassign [block sram_column_write $precharge_write $write_order \
+    [list WBL $bl_x WBLB $wblb_x VDDA $vdda_x VSS $vssr_x VDDP $vddp_x PCH_N $pchn_x] {}] write_top write_tracks
+
 load sram_column
 place sram_array 0 0
-set pw_y [expr {-$tap_h - 0.3 - $pw_top}]
-place sram_precharge_write_core 0 $pw_y
-set sense_y [expr {$pw_y - 0.6 - $sense_top}]
-place sram_sense_core 0 $sense_y
-foreach x [list $bl_x $wblb_x $rbl_x $vdda_x $vss_x $vssr_x] {
-    rect m1 [expr {$x - 0.115}] [expr {$pw_y + $pw_top}] [expr {$x + 0.115}] [expr {-$tap_h + 0.2}]
+set read_y [expr {-$tap_h - 0.3 - $read_top}]
+place sram_column_read 0 $read_y
+set write_y [expr {$read_y - 0.6 - $write_top}]
+place sram_column_write 0 $write_y
+foreach x [list $rbl_x $vss_x] {
+    rect m1 [expr {$x - 0.115}] [expr {$read_y + $read_top - 0.2}] [expr {$x + 0.115}] [expr {-$tap_h + 0.2}]
 }
-foreach {net span} $pw_tracks {
-    if {![info exists pw_drop($net)]} continue
-    set y [expr {$pw_y + [lindex $span 2]}]
-    set x $pw_drop($net)
-    via1 $x $y
-    rect m1 [expr {$x - 0.115}] [expr {$sense_y + $sense_top - 0.2}] [expr {$x + 0.115}] $y
+foreach x [list $bl_x $wblb_x $vdda_x $vssr_x] {
+    rect m1 [expr {$x - 0.115}] [expr {$write_y + $write_top - 0.2}] [expr {$x + 0.115}] [expr {-$tap_h + 0.2}]
+}
+foreach x [list $vddp_x $pchn_x] {
+    rect m1 [expr {$x - 0.115}] [expr {$write_y + $write_top - 0.2}] [expr {$x + 0.115}] [expr {$read_y - 0.2}]
 }
 row_pins
-track_pins $pw_tracks {D LATD PCH_N WDE PCH_EN VDDA VSS} $pw_y
-track_pins $pw_tracks {VDDP} $pw_y
-track_pins $sense_tracks {SCLK HDR_N Q} $sense_y
+track_pins $read_tracks {SCLK HDR_N Q VDDP} $read_y
+track_pins $write_tracks {D LATD PCH_N WDE PCH_EN VDDA VSS} $write_y
 gds write $out/sram_column.gds
 
 puts [format "cell %.3f x %.3f um" $cell_w $cell_h]
