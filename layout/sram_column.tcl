@@ -1,6 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_column.tcl
-
-# DEVICE SIZES (um)
+# BIT CELL SIZES (um)
 set pu_w 0.42  ;# MPUL MPUR pfet_01v8
 set pu_l 0.3
 set pd_w 1.0   ;# MPDL MPDR nfet_01v8
@@ -10,8 +8,9 @@ set ax_l 0.35
 set rd_w 1.0   ;# MAB MNB nfet_01v8_lvt
 set rd_l 0.35
 
-# Periphery, as in xschem/sram_precharge_write.sch and xschem/sram_sense.sch:
-# name model W L drain gate source, grouped by well (the group's net ties the well).
+# PERIPHERY SIZES
+# As in xschem/sram_precharge_write.sch and xschem/sram_sense.sch: name model W L drain gate source,
+# grouped by well, the group's net tying its well.
 set rbl_precharge {MPRER pfet_01v8_lvt 0.6 0.35 RBL PCH_N VDDP}
 set precharge_write {
     {nwell VDDA} {
@@ -77,19 +76,29 @@ set rows 16
 # DRAWING HELPERS
 proc f {v} { return [format %.3fum $v] }
 
+# Rectangle, mirrored about x = $::axis while $::flip is set
+set flip 0
 proc rect {layer x1 y1 x2 y2} {
+    if {$::flip} {
+        lassign [list [expr {2 * $::axis - $x2}] [expr {2 * $::axis - $x1}]] x1 x2
+    }
     box [f $x1] [f $y1] [f $x2] [f $y2]
     paint $layer
 }
 
-# Mirrored rectangle, about the vertical line x = $::axis when $::flip is set
-proc hrect {layer x1 y1 x2 y2} {
-    if {$::flip} {
-        set t $x1
-        set x1 [expr {2 * $::axis - $x2}]
-        set x2 [expr {2 * $::axis - $t}]
-    }
-    rect $layer $x1 $y1 $x2 $y2
+# Rectangle of half sizes dx and dy about (x, y); contacts and vias are 0.17 squares
+proc at {layer x y {dx 0.085} {dy 0.085}} {
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc vline {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc via1 {x y} {
+    at m1 $x $y 0.13 0.16
+    at m2 $x $y 0.16 0.13
+    at via1 $x $y 0.13 0.13
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -100,207 +109,160 @@ proc pin {name layer x1 y1 x2 y2} {
 
 proc place {cell x y {orient ""}} {
     box 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [f $x] [f $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [f $x] [f $y]
-    }
+    getcell $cell {*}$orient child 0 0 parent [f $x] [f $y]
 }
 
 # BIT CELL GEOMETRY
-# y = 0 is the edge that a row pair shares (VSS, VDDA, VGND), y = cell_h the bitline edge.
-set g1b 0.14
-set g1t [expr {$g1b + max($pd_l, $pu_l)}]
-set pcy1 [expr {$g1b + 0.12}]
-set pcy2 [expr {$pcy1 + 0.17}]
-set qy1 [expr {max($pcy2 + 0.17, $g1t + 0.055)}]
-set qy2 [expr {$qy1 + 0.17}]
-set ptop [expr {$qy2 + 0.04}]
-set g2b [expr {max($qy2 + 0.055, $g1t + 0.415, $ptop + 0.075)}]
-set g2t [expr {$g2b + max($ax_l, $rd_l)}]
-set cell_h [expr {$g2t + 0.055 + 0.085}]
-set wpcy1 [expr {$ptop + 0.235}]
-set wpcy2 [expr {$wpcy1 + 0.17}]
-set wwl_y [expr {($wpcy1 + $wpcy2) / 2}]
-set rwl_y [expr {(0.13 + $wwl_y - 0.13) / 2}]
-
-set a 0.24
-set p1 [expr {$a + $pd_w + 0.52}]
-set pcx1 [expr {$p1 + $pu_w + 0.235}]
-set axis [expr {$pcx1 + 0.17 + 0.08 + 0.105}]
-set vss_x [expr {$a + $pd_w - 0.145}]
-set bl_x [expr {$a + $ax_w / 2}]
-set pc_x [expr {$p1 + $pu_w / 2}]
-set vdda_x [expr {2 * $axis - $pc_x}]
-set r [expr {2 * $axis - $a + 0.47}]
-set rbl_x [expr {$r + 0.185}]
-set vgnd_x [expr {$r + $rd_w - 0.185}]
-set rpcx1 [expr {$r + $rd_w + 0.19}]
-set rwl_x [expr {$rpcx1 + 0.085}]
-set cell_w [expr {ceil(($rpcx1 + 0.25 + 0.105) * 100) / 100.0}]
-set nw1 [expr {$p1 - 0.18}]
-set nw2 [expr {2 * $axis - $nw1}]
+# Rows: y = 0 is the edge that a row pair shares (VSS, VDDA, VGND), cell_h the bitline edge.
+set g1b 0.14                                                 ;# inverter gates and MNB
+set pcy [expr {$g1b + 0.205}]                                ;# cross-coupling contacts
+set qy [expr {max($pcy + 0.34, $g1b + max($pd_l, $pu_l) + 0.14)}]
+set ptop [expr {$qy + 0.125}]                                ;# top of the pull-ups
+set g2b [expr {max($qy + 0.14, $g1b + max($pd_l, $pu_l) + 0.415, $ptop + 0.075)}]
+set cell_h [expr {$g2b + max($ax_l, $rd_l) + 0.14}]
+set wwl_y [expr {$ptop + 0.32}]
+set rwl_y [expr {$wwl_y / 2}]
 set ybot -0.125
 set ytop [expr {$cell_h + 0.125}]
 set mbot -0.165
 set mtop [expr {$cell_h + 0.165}]
 
-proc contact {type x y {dir y}} {
-    rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$dir eq "y"} {
-        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
-}
-
-proc mcon {x y {dir y}} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$dir eq "y"} {
-        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    } else {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    }
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+# Columns: pull-down and access diffusion, pull-up, gate contact, then the mirrored half and the read stack
+set a 0.24
+set p1 [expr {$a + $pd_w + 0.52}]
+set pcx [expr {$p1 + $pu_w + 0.32}]
+set axis [expr {$pcx + 0.27}]
+set vss_x [expr {$a + $pd_w - 0.145}]
+set bl_x [expr {$a + $ax_w / 2}]
+set pc_x [expr {$p1 + $pu_w / 2}]
+set vdda_x [expr {2 * $axis - $pc_x}]
+set wblb_x [expr {2 * $axis - $bl_x}]
+set vssr_x [expr {2 * $axis - $vss_x}]
+set r [expr {2 * $axis - $a + 0.47}]
+set rbl_x [expr {$r + 0.185}]
+set vgnd_x [expr {$r + $rd_w - 0.185}]
+set rwl_x [expr {$r + $rd_w + 0.275}]
+set cell_w [expr {ceil(($rwl_x + 0.27) * 100) / 100.0}]
 
 # One half of the cross-coupled pair with its write access device
 proc half {} {
-    global a pd_w pd_l pu_w pu_l ax_w ax_l g1b g2b qy1 qy2 ptop pcx1 pcy1 pcy2 p1 ybot ytop
-    global vss_x bl_x pc_x cell_h
-    set qy [expr {($qy1 + $qy2) / 2}]
+    global a pd_w pd_l pu_w pu_l ax_w ax_l g1b g2b qy ptop pcx pcy p1 ybot ytop
+    global vss_x bl_x pc_x cell_h mbot mtop
     set jog [expr {$g1b + $pd_l + 0.25}]
-    hrect ndiff $a $ybot [expr {$a + $pd_w}] $jog
-    hrect ndiff $a $jog [expr {$a + $ax_w}] $ytop
-    hrect pdiff $p1 $ybot [expr {$p1 + $pu_w}] $ptop
-    hrect poly [expr {$a - 0.13}] $g1b [expr {$a + $pd_w + 0.13}] [expr {$g1b + $pd_l}]
-    hrect poly [expr {$p1 - 0.13}] $g1b [expr {$p1 + $pu_w + 0.13}] [expr {$g1b + $pu_l}]
-    hrect poly [expr {$a + $pd_w}] $g1b [expr {$pcx1 + 0.25}] [expr {$g1b + 0.15}]
-    hrect poly [expr {min($pcx1 - 0.08, $p1 + $pu_w + 0.13)}] [expr {$pcy1 - 0.05}] [expr {$pcx1 + 0.25}] [expr {$pcy2 + 0.05}]
-    hrect poly [expr {$a - 0.13}] $g2b [expr {$a + $ax_w + 0.13}] [expr {$g2b + $ax_l}]
-    hrect nfetlvt $a $g2b [expr {$a + $ax_w}] [expr {$g2b + $ax_l}]
-    hrect pc $pcx1 $pcy1 [expr {$pcx1 + 0.17}] $pcy2
-    hrect li [expr {$pcx1 - 0.08}] $pcy1 [expr {$pcx1 + 0.25}] $pcy2
+    rect ndiff $a $ybot [expr {$a + $pd_w}] $jog
+    rect ndiff $a $jog [expr {$a + $ax_w}] $ytop
+    rect pdiff $p1 $ybot [expr {$p1 + $pu_w}] $ptop
+    rect poly [expr {$a - 0.13}] $g1b [expr {$a + $pd_w + 0.13}] [expr {$g1b + $pd_l}]
+    rect poly [expr {$p1 - 0.13}] $g1b [expr {$p1 + $pu_w + 0.13}] [expr {$g1b + $pu_l}]
+    rect poly [expr {$a + $pd_w}] $g1b [expr {$pcx + 0.165}] [expr {$g1b + 0.15}]
+    rect poly [expr {min($pcx - 0.165, $p1 + $pu_w + 0.13)}] [expr {$pcy - 0.135}] \
+        [expr {$pcx + 0.165}] [expr {$pcy + 0.135}]
+    rect poly [expr {$a - 0.13}] $g2b [expr {$a + $ax_w + 0.13}] [expr {$g2b + $ax_l}]
+    rect nfetlvt $a $g2b [expr {$a + $ax_w}] [expr {$g2b + $ax_l}]
+    at pc $pcx $pcy
+    at li $pcx $pcy 0.165
     foreach {x y type} [list $vss_x 0 ndc $bl_x $qy ndc $bl_x $cell_h ndc $pc_x 0 pdc $pc_x $qy pdc] {
-        hrect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        at $type $x $y
     }
-    hrect li [expr {$vss_x - 0.085}] -0.165 [expr {$vss_x + 0.085}] 0.165
-    hrect li [expr {$bl_x - 0.085}] [expr {$cell_h - 0.165}] [expr {$bl_x + 0.085}] [expr {$cell_h + 0.165}]
-    hrect li [expr {$bl_x - 0.165}] $qy1 [expr {$pc_x + 0.165}] $qy2
-    hrect mcon [expr {$vss_x - 0.085}] -0.085 [expr {$vss_x + 0.085}] 0.085
-    hrect mcon [expr {$bl_x - 0.085}] [expr {$cell_h - 0.085}] [expr {$bl_x + 0.085}] [expr {$cell_h + 0.085}]
-    hrect m1 [expr {$vss_x - 0.115}] $::mbot [expr {$vss_x + 0.115}] $::mtop
-    hrect m1 [expr {$bl_x - 0.115}] $::mbot [expr {$bl_x + 0.115}] $::mtop
+    at li $vss_x 0 0.085 0.165
+    at li $bl_x $cell_h 0.085 0.165
+    rect li [expr {$bl_x - 0.165}] [expr {$qy - 0.085}] [expr {$pc_x + 0.165}] [expr {$qy + 0.085}]
+    at mcon $vss_x 0
+    at mcon $bl_x $cell_h
+    vline $vss_x $mbot $mtop
+    vline $bl_x $mbot $mtop
 }
 
 # BIT CELL
 load sram_bitcell_core
-set flip 0
 half
 set flip 1
 half
 set flip 0
+rect nwell [expr {$p1 - 0.18}] [expr {$ybot - 0.3}] [expr {2 * $axis - $p1 + 0.18}] [expr {$ytop + 0.3}]
 
-# wells and the write word line
-rect nwell $nw1 [expr {$ybot - 0.3}] $nw2 [expr {$ytop + 0.3}]
+# write word line, contacted between the pull-ups
 rect poly [expr {$a + $ax_w}] $g2b [expr {2 * $axis - $a - $ax_w}] [expr {$g2b + 0.15}]
-rect poly [expr {$axis - 0.165}] [expr {$wpcy1 - 0.05}] [expr {$axis + 0.165}] [expr {$wpcy2 + 0.05}]
-rect pc [expr {$axis - 0.085}] $wpcy1 [expr {$axis + 0.085}] $wpcy2
-rect li [expr {$axis - 0.165}] $wpcy1 [expr {$axis + 0.165}] $wpcy2
-rect mcon [expr {$axis - 0.085}] $wpcy1 [expr {$axis + 0.085}] $wpcy2
+at poly $axis $wwl_y 0.165 0.135
+at pc $axis $wwl_y
+at li $axis $wwl_y 0.165
+at mcon $axis $wwl_y
 via1 $axis $wwl_y
-rect m1 [expr {$axis - 0.13}] [expr {$wpcy1 - 0.06}] [expr {$axis + 0.13}] [expr {$wpcy2 + 0.06}]
 
 # cross coupling: QB in li, Q in metal1
-set qy [expr {($qy1 + $qy2) / 2}]
-set rpc [expr {2 * $axis - $pcx1 - 0.17}]
-rect li [expr {$pcx1}] $pcy1 [expr {$pcx1 + 0.17}] $qy2
-rect li [expr {$pcx1}] $qy1 [expr {2 * $axis - $bl_x + 0.165}] $qy2
-rect mcon $rpc $pcy1 [expr {$rpc + 0.17}] $pcy2
-rect mcon [expr {$pc_x - 0.085}] $qy1 [expr {$pc_x + 0.085}] $qy2
-rect m1 [expr {$pc_x - 0.115}] [expr {$pcy1 - 0.06}] [expr {$rpc + 0.2}] [expr {$pcy2 + 0.06}]
-rect m1 [expr {$pc_x - 0.115}] [expr {$pcy1 - 0.06}] [expr {$pc_x + 0.115}] [expr {$qy2 + 0.06}]
+set qb_pc [expr {2 * $axis - $pcx}]
+rect li [expr {$pcx - 0.085}] [expr {$pcy - 0.085}] [expr {$pcx + 0.085}] [expr {$qy + 0.085}]
+rect li [expr {$pcx - 0.085}] [expr {$qy - 0.085}] [expr {$wblb_x + 0.165}] [expr {$qy + 0.085}]
+at mcon $qb_pc $pcy
+at mcon $pc_x $qy
+rect m1 [expr {$pc_x - 0.115}] [expr {$pcy - 0.145}] [expr {$qb_pc + 0.115}] [expr {$pcy + 0.145}]
+rect m1 [expr {$pc_x - 0.115}] [expr {$pcy - 0.145}] [expr {$pc_x + 0.115}] [expr {$qy + 0.145}]
 
 # VDDA: both pull-up sources in li, one metal1 line
 rect li [expr {$pc_x - 0.165}] -0.085 [expr {$vdda_x + 0.165}] 0.085
-rect mcon [expr {$vdda_x - 0.085}] -0.085 [expr {$vdda_x + 0.085}] 0.085
-rect m1 [expr {$vdda_x - 0.115}] $mbot [expr {$vdda_x + 0.115}] $mtop
+at mcon $vdda_x 0
+vline $vdda_x $mbot $mtop
 
-# read stack, its gate Q shares the right inverter's poly
+# read stack, its gate Q on the right inverter's poly
 rect ndiff $r $ybot [expr {$r + $rd_w}] $ytop
-set qpoly [expr {2 * $axis - $a}]
-rect poly [expr {$qpoly - 0.13}] $g1b [expr {$r - 0.13}] [expr {$g1b + 0.15}]
+rect poly [expr {2 * $axis - $a - 0.13}] $g1b [expr {$r - 0.13}] [expr {$g1b + 0.15}]
 rect poly [expr {$r - 0.13}] $g1b [expr {$r + $rd_w + 0.13}] [expr {$g1b + $rd_l}]
 rect nfetlvt $r $g1b [expr {$r + $rd_w}] [expr {$g1b + $rd_l}]
-rect poly [expr {$r - 0.13}] $g2b [expr {$rpcx1 + 0.25}] [expr {$g2b + $rd_l}]
+rect poly [expr {$r - 0.13}] $g2b [expr {$rwl_x + 0.165}] [expr {$g2b + $rd_l}]
 rect nfetlvt $r $g2b [expr {$r + $rd_w}] [expr {$g2b + $rd_l}]
-set rpcy1 [expr {$g2b + ($rd_l - 0.17) / 2}]
-rect pc $rpcx1 $rpcy1 [expr {$rpcx1 + 0.17}] [expr {$rpcy1 + 0.17}]
-rect li [expr {$rpcx1 - 0.08}] $rpcy1 [expr {$rpcx1 + 0.25}] [expr {$rpcy1 + 0.17}]
-rect mcon $rpcx1 $rpcy1 [expr {$rpcx1 + 0.17}] [expr {$rpcy1 + 0.17}]
-rect m1 [expr {$rwl_x - 0.13}] [expr {$rwl_y - 0.16}] [expr {$rwl_x + 0.13}] [expr {$rpcy1 + 0.17 + 0.06}]
+set rwl_pc [expr {$g2b + $rd_l / 2}]
+at pc $rwl_x $rwl_pc
+at li $rwl_x $rwl_pc 0.165
+at mcon $rwl_x $rwl_pc
+rect m1 [expr {$rwl_x - 0.13}] [expr {$rwl_y - 0.16}] [expr {$rwl_x + 0.13}] [expr {$rwl_pc + 0.145}]
 via1 $rwl_x $rwl_y
-rect ndc [expr {$rbl_x - 0.085}] [expr {$cell_h - 0.085}] [expr {$rbl_x + 0.085}] [expr {$cell_h + 0.085}]
-rect li [expr {$rbl_x - 0.085}] [expr {$cell_h - 0.165}] [expr {$rbl_x + 0.085}] [expr {$cell_h + 0.165}]
-rect mcon [expr {$rbl_x - 0.085}] [expr {$cell_h - 0.085}] [expr {$rbl_x + 0.085}] [expr {$cell_h + 0.085}]
-rect m1 [expr {$rbl_x - 0.115}] $mbot [expr {$rbl_x + 0.115}] $mtop
-rect ndc [expr {$vgnd_x - 0.085}] -0.085 [expr {$vgnd_x + 0.085}] 0.085
-rect li [expr {$vgnd_x - 0.085}] -0.165 [expr {$vgnd_x + 0.085}] 0.165
-rect mcon [expr {$vgnd_x - 0.085}] -0.085 [expr {$vgnd_x + 0.085}] 0.085
+foreach {x y} [list $rbl_x $cell_h $vgnd_x 0] {
+    at ndc $x $y
+    at li $x $y 0.085 0.165
+    at mcon $x $y
+}
+vline $rbl_x $mbot $mtop
 via1 $vgnd_x 0
 
 # row lines on metal2
-rect m2 0 -0.13 $cell_w 0.13
-rect m2 0 [expr {$rwl_y - 0.13}] $cell_w [expr {$rwl_y + 0.13}]
-rect m2 0 [expr {$wwl_y - 0.13}] $cell_w [expr {$wwl_y + 0.13}]
-
+foreach y [list 0 $rwl_y $wwl_y] {
+    rect m2 0 [expr {$y - 0.1}] $cell_w [expr {$y + 0.1}]
+}
 
 # TAP ROW
-# Substrate taps either side of the n-well, an n-well tap, and a metal2 strap that joins the two VSS lines.
+# Substrate taps either side of the n-well and an n-well tap; metal2 joins the two VSS lines.
 set tap_h 1.2
 set tap_y 0.6
 load sram_tap
 rect psd $a [expr {$tap_y - 0.205}] [expr {$a + $pd_w}] [expr {$tap_y + 0.205}]
 rect nsd $p1 [expr {$tap_y - 0.205}] [expr {2 * $axis - $p1}] [expr {$tap_y + 0.205}]
 rect psd [expr {2 * $axis - $a - $pd_w}] [expr {$tap_y - 0.205}] [expr {$r + $rd_w}] [expr {$tap_y + 0.205}]
-rect nwell $nw1 -0.2 $nw2 $tap_h
-set vssr_x [expr {2 * $axis - $vss_x}]
+rect nwell [expr {$p1 - 0.18}] -0.2 [expr {2 * $axis - $p1 + 0.18}] $tap_h
 foreach {x type} [list $vss_x psc $vdda_x nsc $vssr_x psc [expr {$r + 0.5}] psc] {
-    rect $type [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
-    rect li [expr {$x - 0.165}] [expr {$tap_y - 0.085}] [expr {$x + 0.165}] [expr {$tap_y + 0.085}]
+    at $type $x $tap_y
+    at li $x $tap_y 0.165
 }
 rect li $vssr_x [expr {$tap_y - 0.085}] [expr {$r + 0.5}] [expr {$tap_y + 0.085}]
 foreach x [list $vss_x $vdda_x $vssr_x] {
-    rect mcon [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
-    rect m1 [expr {$x - 0.115}] -0.2 [expr {$x + 0.115}] $tap_h
+    at mcon $x $tap_y
 }
-foreach x [list $bl_x [expr {2 * $axis - $bl_x}] $rbl_x] {
-    rect m1 [expr {$x - 0.115}] -0.2 [expr {$x + 0.115}] $tap_h
+foreach x [list $bl_x $vss_x $vdda_x $vssr_x $wblb_x $rbl_x] {
+    vline $x -0.2 $tap_h
 }
 rect m2 [expr {$vss_x - 0.16}] [expr {$tap_y - 0.13}] [expr {$vssr_x + 0.16}] [expr {$tap_y + 0.13}]
 via1 $vss_x $tap_y
 via1 $vssr_x $tap_y
 
-
 # LONE BIT CELL WITH ITS TAPS
 load sram_bitcell
 place sram_bitcell_core 0 0
 place sram_tap 0 $cell_h
-set qy [expr {($qy1 + $qy2) / 2}]
-pin WBL m1 [expr {$bl_x - 0.115}] $ybot [expr {$bl_x + 0.115}] [expr {$ybot + 0.3}]
-pin WBLB m1 [expr {2 * $axis - $bl_x - 0.115}] $ybot [expr {2 * $axis - $bl_x + 0.115}] [expr {$ybot + 0.3}]
-pin RBL m1 [expr {$rbl_x - 0.115}] $ybot [expr {$rbl_x + 0.115}] [expr {$ybot + 0.3}]
-pin VDDA m1 [expr {$vdda_x - 0.115}] $ybot [expr {$vdda_x + 0.115}] [expr {$ybot + 0.3}]
-pin VSS m1 [expr {$vss_x - 0.115}] $ybot [expr {$vss_x + 0.115}] [expr {$ybot + 0.3}]
-pin WWL m2 0 [expr {$wwl_y - 0.13}] 0.3 [expr {$wwl_y + 0.13}]
-pin RWL m2 0 [expr {$rwl_y - 0.13}] 0.3 [expr {$rwl_y + 0.13}]
-pin VGND m2 0 -0.13 0.3 0.13
-
+foreach {name x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x] {
+    pin $name m1 [expr {$x - 0.115}] $ybot [expr {$x + 0.115}] [expr {$ybot + 0.3}]
+}
+foreach {name y} [list WWL $wwl_y RWL $rwl_y VGND 0] {
+    pin $name m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+}
 gds write $out/sram_bitcell.gds
 
 # ARRAY
@@ -309,14 +271,9 @@ load sram_array
 place sram_tap 0 0 v
 for {set i 0} {$i < $rows} {incr i} {
     set y [expr {(2 * ($i / 2) + 1) * $cell_h}]
-    if {$i % 2} {
-        place sram_bitcell_core 0 $y
-    } else {
-        place sram_bitcell_core 0 $y v
-    }
+    place sram_bitcell_core 0 $y [expr {$i % 2 ? "" : "v"}]
 }
-set array_h [expr {$rows * $cell_h}]
-place sram_tap 0 $array_h
+place sram_tap 0 [expr {$rows * $cell_h}]
 
 proc row_pins {} {
     global rows cell_h wwl_y rwl_y
@@ -324,8 +281,10 @@ proc row_pins {} {
         set pair [expr {$i / 2}]
         set y [expr {(2 * $pair + 1) * $cell_h}]
         set sign [expr {$i % 2 ? 1 : -1}]
-        pin WWL$i m2 0 [expr {$y + $sign * $wwl_y - 0.13}] 0.3 [expr {$y + $sign * $wwl_y + 0.13}]
-        pin RWL$i m2 0 [expr {$y + $sign * $rwl_y - 0.13}] 0.3 [expr {$y + $sign * $rwl_y + 0.13}]
+        foreach {name dy} [list WWL$i $wwl_y RWL$i $rwl_y] {
+            set yl [expr {$y + $sign * $dy}]
+            pin $name m2 0 [expr {$yl - 0.13}] 0.3 [expr {$yl + 0.13}]
+        }
         if {$i % 2} {
             pin VGND$pair m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
         }
@@ -335,7 +294,7 @@ proc row_pins {} {
 load sram_array16
 place sram_array 0 0
 row_pins
-foreach {name x} [list WBL $bl_x WBLB [expr {2 * $axis - $bl_x}] RBL $rbl_x VDDA $vdda_x VSS $vss_x] {
+foreach {name x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x] {
     pin $name m1 [expr {$x - 0.115}] [expr {-$tap_h}] [expr {$x + 0.115}] [expr {0.3 - $tap_h}]
 }
 gds write $out/sram_array16.gds
@@ -348,15 +307,14 @@ proc terminal {net x y} {
 }
 
 proc device {model w l drain gate source x} {
-    global finger_max
     set nf 1
-    while {$w / $nf > $finger_max} { incr nf }
+    while {$w / $nf > $::finger_max} { incr nf }
     set wf [expr {$w / $nf}]
     switch $model {
-        nfet_01v8     { set diff ndiff; set fet nfet;    set cont ndc }
-        nfet_01v8_lvt { set diff ndiff; set fet nfetlvt; set cont ndc }
-        pfet_01v8     { set diff pdiff; set fet pfet;    set cont pdc }
-        pfet_01v8_lvt { set diff pdiff; set fet pfetlvt; set cont pdc }
+        nfet_01v8     { lassign {ndiff nfet ndc} diff fet cont }
+        nfet_01v8_lvt { lassign {ndiff nfetlvt ndc} diff fet cont }
+        pfet_01v8     { lassign {pdiff pfet pdc} diff fet cont }
+        pfet_01v8_lvt { lassign {pdiff pfetlvt pdc} diff fet cont }
     }
     set pitch [expr {0.25 + $l / 2}]
     set x0 [expr {$x + 0.145}]
@@ -368,23 +326,22 @@ proc device {model w l drain gate source x} {
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$x0 + 2 * $j * $pitch}]
         for {set k 0} {$k < $count} {incr k} {
-            set cy [expr {$ylow + 0.34 * $k}]
-            rect $cont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+            at $cont $cx [expr {$ylow + 0.34 * $k}]
         }
         rect li [expr {$cx - 0.085}] [expr {$ylow - 0.165}] [expr {$cx + 0.085}] [expr {$yhigh + 0.165}]
-        rect mcon [expr {$cx - 0.085}] [expr {$yhigh - 0.085}] [expr {$cx + 0.085}] [expr {$yhigh + 0.085}]
+        at mcon $cx $yhigh
         terminal [expr {$j % 2 ? $drain : $source}] $cx [expr {$yhigh - 0.145}]
     }
     for {set j 0} {$j < $nf} {incr j} {
         set gx [expr {$x0 + (2 * $j + 1) * $pitch}]
-        set half [expr {max($l, 0.27) / 2}]
-        rect poly [expr {$gx - $l / 2}] -0.13 [expr {$gx + $l / 2}] [expr {$wf + 0.405}]
-        rect poly [expr {$gx - $half}] [expr {$wf + 0.185}] [expr {$gx + $half}] [expr {$wf + 0.485}]
+        set gy [expr {$wf + 0.32}]
+        rect poly [expr {$gx - $l / 2}] -0.13 [expr {$gx + $l / 2}] $gy
+        at poly $gx $gy [expr {max($l, 0.27) / 2}] 0.165
         rect $fet [expr {$gx - $l / 2}] 0 [expr {$gx + $l / 2}] $wf
-        rect pc [expr {$gx - 0.085}] [expr {$wf + 0.235}] [expr {$gx + 0.085}] [expr {$wf + 0.405}]
-        rect li [expr {$gx - 0.085}] [expr {$wf + 0.155}] [expr {$gx + 0.085}] [expr {$wf + 0.485}]
-        rect mcon [expr {$gx - 0.085}] [expr {$wf + 0.235}] [expr {$gx + 0.085}] [expr {$wf + 0.405}]
-        terminal $gate $gx [expr {$wf + 0.175}]
+        at pc $gx $gy
+        at li $gx $gy 0.085 0.165
+        at mcon $gx $gy
+        terminal $gate $gx [expr {$gy - 0.145}]
     }
     return $right
 }
@@ -392,9 +349,9 @@ proc device {model w l drain gate source x} {
 proc well_tap {type net x} {
     rect $type $x 0 [expr {$x + 0.41}] 0.42
     set cx [expr {$x + 0.205}]
-    rect [expr {$type eq "psd" ? "psc" : "nsc"}] [expr {$cx - 0.085}] 0.125 [expr {$cx + 0.085}] 0.295
-    rect li [expr {$cx - 0.085}] 0.045 [expr {$cx + 0.085}] 0.375
-    rect mcon [expr {$cx - 0.085}] 0.125 [expr {$cx + 0.085}] 0.295
+    at [expr {$type eq "psd" ? "psc" : "nsc"}] $cx 0.21
+    at li $cx 0.21 0.085 0.165
+    at mcon $cx 0.21
     terminal $net $cx 0.065
     return [expr {$x + 0.41}]
 }
@@ -408,7 +365,7 @@ proc device_row {groups x} {
         if {$last eq "nwell"} {
             set x [expr {$x + ($well eq "nwell" ? 1.27 : 0.34)}]
         } elseif {$last eq "pwell"} {
-            set x [expr {$x + ($well eq "nwell" ? 0.34 : 0.27)}]
+            set x [expr {$x + 0.34}]
         }
         set start $x
         set wmax 0.42
@@ -419,15 +376,16 @@ proc device_row {groups x} {
         }
         foreach dev $devices {
             lassign $dev name model w l drain gate source
+            # keep the one standard-threshold device clear of the lvt implant
             if {$model eq "pfet_01v8"} { set x [expr {$x + 0.5}] }
             set x [expr {[device $model $w $l $drain $gate $source $x] + 0.34}]
             set wmax [expr {max($wmax, min($w, $::finger_max))}]
         }
         if {$well eq "nwell"} {
-            set x [expr {$x - 0.34 + 0.18}]
+            set x [expr {$x - 0.16}]
             rect nwell $start -0.25 $x [expr {$wmax + 0.25}]
         } else {
-            set x [expr {[well_tap psd $net $x]}]
+            set x [well_tap psd $net $x]
         }
         set top [expr {max($top, $wmax + 0.485)}]
         set last $well
@@ -435,7 +393,7 @@ proc device_row {groups x} {
     return $top
 }
 
-# Tracks in the given order from y upward; returns net and track height pairs
+# Tracks in the given order from y upward; returns each net with its span and height
 proc channel {order y} {
     set tracks {}
     foreach net $order {
@@ -444,12 +402,10 @@ proc channel {order y} {
             lassign $t tnet tx ty
             if {$tnet ne $net} continue
             lappend xs $tx
-            set y1 [expr {min($ty, $y - 0.16)}]
-            set y2 [expr {max($ty, $y + 0.16)}]
-            rect m1 [expr {$tx - 0.115}] $y1 [expr {$tx + 0.115}] $y2
+            vline $tx [expr {min($ty, $y - 0.16)}] [expr {max($ty, $y + 0.16)}]
             via1 $tx $y
         }
-        if {[llength $xs] == 0} { error "no terminal on $net" }
+        if {$xs eq ""} { error "no terminal on $net" }
         set xs [lsort -real $xs]
         rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
         lappend tracks $net [list [lindex $xs 0] [lindex $xs end] $y]
@@ -458,15 +414,9 @@ proc channel {order y} {
     return $tracks
 }
 
-# Lines from the array and between the blocks, at their x in the column
-set wblb_x [expr {2 * $axis - $bl_x}]
-set vssr_x [expr {2 * $axis - $vss_x}]
-set vddp_x 2.3
-set pchn_x 2.95
+# One row and its channel, the row at y = 0. Lines in above enter at the channel's top, those in
+# below leave through the cell's bottom; returns the top and the tracks.
 set periphery_x 6.6
-
-# One row and its channel, with the row at y = 0. Lines listed in above enter at the channel's
-# top, those in below leave through the cell's bottom; returns the top and the tracks.
 proc block {cell groups order above below} {
     load $cell
     set ::terminals {}
@@ -480,26 +430,28 @@ proc block {cell groups order above below} {
 # Labels at the right end of each port's track
 proc track_pins {tracks ports {dy 0}} {
     foreach {net span} $tracks {
-        if {[lsearch -exact $ports $net] < 0} continue
+        if {$net ni $ports} continue
         lassign $span x1 x2 y
         pin $net m2 [expr {$x2 - 0.16}] [expr {$dy + $y - 0.13}] [expr {$x2 + 0.16}] [expr {$dy + $y + 0.13}]
     }
 }
 
 # PRECHARGE, WRITE DRIVER AND SENSE ALONE
+set vddp_x 2.3
+set pchn_x 2.95
 set write_order {WBL WBLB nfoot DN DL DB ndfb pdfb ndin pdin LATDB LATD D WDE PCH_EN PCH_N VDDA VDDP VSS}
 set read_order {RBL SO QB Q QL SCLKB SCLK nlin plin nlfb plfb HDR_N PCH_N VDDP VSS}
-set sense_order [lsearch -all -inline -not -exact $read_order PCH_N]
 
 lassign [block sram_precharge_write_core [concat [list {nwell VDDP} [list $rbl_precharge]] $precharge_write] \
-    [concat $write_order RBL] \
+    [linsert $write_order 0 RBL] \
     [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x VSS $vssr_x VDDP $vddp_x] {}] top tracks
 load sram_precharge_write
 place sram_precharge_write_core 0 0
 track_pins $tracks {RBL WBL WBLB D LATD PCH_N WDE PCH_EN VDDP VDDA VSS}
 gds write $out/sram_precharge_write.gds
 
-lassign [block sram_sense_core $sense $sense_order [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {}] top tracks
+lassign [block sram_sense_core $sense [lsearch -all -inline -not -exact $read_order PCH_N] \
+    [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {}] top tracks
 load sram_sense
 place sram_sense_core 0 0
 track_pins $tracks {RBL SCLK HDR_N Q VDDP VSS}
@@ -508,7 +460,7 @@ gds write $out/sram_sense.gds
 # COLUMN
 # The read bitline's precharge device sits in the sense row, so that RBL ends in the first channel
 # under the array. The write lines pass the read block on their way to the write block.
-set read_groups [lreplace $sense 1 1 [concat [list $rbl_precharge] [lindex $sense 1]]]
+set read_groups [lreplace $sense 1 1 [linsert [lindex $sense 1] 0 $rbl_precharge]]
 lassign [block sram_column_read $read_groups $read_order \
     [list RBL $rbl_x VSS $vss_x] [list VDDP $vddp_x PCH_N $pchn_x]] read_top read_tracks
 lassign [block sram_column_write $precharge_write $write_order \
@@ -521,18 +473,19 @@ place sram_column_read 0 $read_y
 set write_y [expr {$read_y - 0.6 - $write_top}]
 place sram_column_write 0 $write_y
 foreach x [list $rbl_x $vss_x] {
-    rect m1 [expr {$x - 0.115}] [expr {$read_y + $read_top - 0.2}] [expr {$x + 0.115}] [expr {-$tap_h + 0.2}]
+    vline $x [expr {$read_y + $read_top - 0.2}] [expr {-$tap_h + 0.2}]
 }
 foreach x [list $bl_x $wblb_x $vdda_x $vssr_x] {
-    rect m1 [expr {$x - 0.115}] [expr {$write_y + $write_top - 0.2}] [expr {$x + 0.115}] [expr {-$tap_h + 0.2}]
+    vline $x [expr {$write_y + $write_top - 0.2}] [expr {-$tap_h + 0.2}]
 }
 foreach x [list $vddp_x $pchn_x] {
-    rect m1 [expr {$x - 0.115}] [expr {$write_y + $write_top - 0.2}] [expr {$x + 0.115}] [expr {$read_y - 0.2}]
+    vline $x [expr {$write_y + $write_top - 0.2}] [expr {$read_y - 0.2}]
 }
 row_pins
 track_pins $read_tracks {SCLK HDR_N Q VDDP} $read_y
 track_pins $write_tracks {D LATD PCH_N WDE PCH_EN VDDA VSS} $write_y
 gds write $out/sram_column.gds
 
-puts [format "cell %.3f x %.3f um" $cell_w $cell_h]
+puts [format "bit cell %.3f x %.3f um, column %.3f um tall" $cell_w $cell_h \
+    [expr {$rows * $cell_h + $tap_h - $write_y}]]
 quit -noprompt
