@@ -393,10 +393,15 @@ proc device_row {groups x} {
     return $top
 }
 
-# Tracks in the given order from y upward; returns each net with its span and height
+# Tracks in the given order from y upward, "-" leaving a track empty; returns each net with its
+# span and height
 proc channel {order y} {
     set tracks {}
     foreach net $order {
+        if {$net eq "-"} {
+            set y [expr {$y + 0.4}]
+            continue
+        }
         set xs {}
         foreach t $::terminals {
             lassign $t tnet tx ty
@@ -439,8 +444,10 @@ proc track_pins {tracks ports {dy 0}} {
 # PRECHARGE, WRITE DRIVER AND SENSE ALONE
 set vddp_x 2.3
 set pchn_x 2.95
-set write_order {WBL WBLB nfoot DN DL DB ndfb pdfb ndin pdin LATDB LATD D WDE PCH_EN PCH_N VDDA VDDP VSS}
-set read_order {RBL SO QB Q QL SCLKB SCLK nlin plin nlfb plfb HDR_N PCH_N VDDP VSS}
+
+# Empty tracks keep the bitlines apart from each other and from the sense node.
+set write_order {WBL - WBLB - nfoot DN DL DB ndfb pdfb ndin pdin LATDB LATD D WDE PCH_EN PCH_N VDDA VDDP VSS}
+set read_order {RBL - SO QB Q QL SCLKB SCLK nlin plin nlfb plfb HDR_N PCH_N VDDP VSS}
 
 lassign [block sram_precharge_write_core [concat [list {nwell VDDP} [list $rbl_precharge]] $precharge_write] \
     [linsert $write_order 0 RBL] \
