@@ -9,65 +9,80 @@ set rd_w 1.0   ;# MAB MNB nfet_01v8_lvt
 set rd_l 0.35
 
 # PERIPHERY SIZES
-# As in xschem/sram_precharge_write.sch and xschem/sram_sense.sch: name model W L drain gate source,
-# grouped by well, the group's net tying its well.
-set rbl_precharge {MPRER pfet_01v8_lvt 0.6 0.35 RBL PCH_N VDDP}
-set precharge_write {
-    {nwell VDDA} {
-        {MPREW    pfet_01v8_lvt 1.5  0.35 WBL   PCH_N  VDDA}
-        {MPREWB   pfet_01v8_lvt 1.5  0.35 WBLB  PCH_N  VDDA}
-        {MHOLDW   pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
-        {MHOLDWB  pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
-    }
-    {pwell VSS} {
-        {MWD      nfet_01v8_lvt 5.0  0.5  WBL   DN     nfoot}
-        {MWDB     nfet_01v8_lvt 5.0  0.5  WBLB  DL     nfoot}
-        {MWE      nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
-        {MNDN     nfet_01v8_lvt 0.65 0.5  DN    DL     VSS}
-        {MNDL     nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
-        {MNDFB1   nfet_01v8_lvt 0.42 0.5  ndfb  DL     VSS}
-        {MNDFB2   nfet_01v8_lvt 0.42 0.5  DB    LATDB  ndfb}
-        {MNDIN2   nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
-        {MNDIN1   nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
-        {MNLATI   nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
-    }
-    {nwell VDDP} {
-        {MPDN     pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
-        {MPDL     pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
-        {MPDFB1   pfet_01v8_lvt 0.42 0.35 pdfb  DL     VDDP}
-        {MPDFB2   pfet_01v8_lvt 0.42 0.35 DB    LATD   pdfb}
-        {MPDIN2   pfet_01v8_lvt 0.42 0.35 DB    LATDB  pdin}
-        {MPDIN1   pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
-        {MPLATI   pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
-    }
-}
-set sense {
-    {nwell VDDP} {
-        {MSP      pfet_01v8_lvt 0.8  0.5  SO    RBL    VDDP}
-        {MKEEP1   pfet_01v8     0.42 0.45 RBL   SO     VDDP}
-    }
-    {pwell VSS} {
-        {MSN      nfet_01v8_lvt 1.0  0.5  SO    RBL    VSS}
-        {MNLIN1   nfet_01v8_lvt 0.42 0.5  nlin  SO     VSS}
-        {MNLIN2   nfet_01v8_lvt 1.0  0.5  QB    SCLK   nlin}
-        {MNSCI    nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
-        {MNLFB2   nfet_01v8_lvt 0.42 0.5  QB    SCLKB  nlfb}
-        {MNLFB1   nfet_01v8_lvt 0.42 0.5  nlfb  QL     VSS}
-        {MNQL     nfet_01v8_lvt 0.42 0.5  QL    QB     VSS}
-        {MNBUF    nfet_01v8_lvt 1.0  0.5  Q     QB     VSS}
-        {MCLAMP   nfet_01v8_lvt 0.84 0.5  Q     HDR_N  VSS}
-    }
-    {nwell VDDP} {
-        {MPLIN1   pfet_01v8_lvt 1.0  0.35 plin  SO     VDDP}
-        {MPLIN2   pfet_01v8_lvt 1.0  0.35 QB    SCLKB  plin}
-        {MPSCI    pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
-        {MPLFB2   pfet_01v8_lvt 0.42 0.35 QB    SCLK   plfb}
-        {MPLFB1   pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
-        {MPQL     pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
-        {MPBUF    pfet_01v8_lvt 2.0  0.35 Q     QB     VDDP}
-    }
+# As in xschem/sram_precharge_write.sch and xschem/sram_sense.sch: model W L drain gate source
+set devices {
+    MPREW    {pfet_01v8_lvt 1.5  0.35 WBL   PCH_N  VDDA}
+    MPREWB   {pfet_01v8_lvt 1.5  0.35 WBLB  PCH_N  VDDA}
+    MHOLDW   {pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
+    MHOLDWB  {pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
+    MPRER    {pfet_01v8_lvt 0.6  0.35 RBL   PCH_N  VDDP}
+    MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
+    MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
+    MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
+    MPDIN2   {pfet_01v8_lvt 0.42 0.35 DB    LATDB  pdin}
+    MNDIN2   {nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
+    MNDIN1   {nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
+    MPDL     {pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
+    MNDL     {nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
+    MPDN     {pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
+    MNDN     {nfet_01v8_lvt 0.65 0.5  DN    DL     VSS}
+    MPDFB1   {pfet_01v8_lvt 0.42 0.35 pdfb  DL     VDDP}
+    MPDFB2   {pfet_01v8_lvt 0.42 0.35 DB    LATD   pdfb}
+    MNDFB2   {nfet_01v8_lvt 0.42 0.5  DB    LATDB  ndfb}
+    MNDFB1   {nfet_01v8_lvt 0.42 0.5  ndfb  DL     VSS}
+    MWD      {nfet_01v8_lvt 5.0  0.5  WBL   DN     nfoot}
+    MWDB     {nfet_01v8_lvt 5.0  0.5  WBLB  DL     nfoot}
+    MWE      {nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
+    MSP      {pfet_01v8_lvt 0.8  0.5  SO    RBL    VDDP}
+    MSN      {nfet_01v8_lvt 1.0  0.5  SO    RBL    VSS}
+    MKEEP1   {pfet_01v8     0.42 0.45 RBL   SO     VDDP}
+    MPSCI    {pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
+    MNSCI    {nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
+    MPLIN1   {pfet_01v8_lvt 1.0  0.35 plin  SO     VDDP}
+    MPLIN2   {pfet_01v8_lvt 1.0  0.35 QB    SCLKB  plin}
+    MNLIN2   {nfet_01v8_lvt 1.0  0.5  QB    SCLK   nlin}
+    MNLIN1   {nfet_01v8_lvt 0.42 0.5  nlin  SO     VSS}
+    MPQL     {pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
+    MNQL     {nfet_01v8_lvt 0.42 0.5  QL    QB     VSS}
+    MPLFB1   {pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
+    MPLFB2   {pfet_01v8_lvt 0.42 0.35 QB    SCLK   plfb}
+    MNLFB2   {nfet_01v8_lvt 0.42 0.5  QB    SCLKB  nlfb}
+    MNLFB1   {nfet_01v8_lvt 0.42 0.5  nlfb  QL     VSS}
+    MPBUF    {pfet_01v8_lvt 2.0  0.35 Q     QB     VDDP}
+    MNBUF    {nfet_01v8_lvt 1.0  0.5  Q     QB     VSS}
+    MCLAMP   {nfet_01v8_lvt 0.84 0.5  Q     HDR_N  VSS}
 }
 set finger_max 2.5  ;# wider devices are drawn as parallel fingers
+
+# PERIPHERY PLACEMENT
+# Rows from the array down, each a list of well groups: well, its net, devices. The sense and the read
+# precharge come first, so that RBL stays short.
+set periphery_rows {
+    {{nwell VDDP MPRER MSP MPBUF}}
+    {{nwell VDDP MKEEP1} {pwell VSS MSN}}
+    {{pwell VSS MNLIN1 MNLIN2 MNSCI}}
+    {{nwell VDDP MPLIN1 MPLIN2 MPSCI}}
+    {{pwell VSS MNLFB2 MNLFB1 MNQL}}
+    {{nwell VDDP MPLFB2 MPLFB1 MPQL}}
+    {{pwell VSS MNBUF MCLAMP}}
+    {{nwell VDDA MPREW MPREWB}}
+    {{nwell VDDA MHOLDW MHOLDWB}}
+    {{pwell VSS MWD MWDB}}
+    {{pwell VSS MWE}}
+    {{pwell VSS MNDFB1 MNDFB2 MNDN}}
+    {{pwell VSS MNDIN1 MNDIN2 MNDL}}
+    {{nwell VDDP MPDFB1 MPDFB2 MPDN}}
+    {{nwell VDDP MPDIN1 MPDIN2 MPDL}}
+    {{nwell VDDP MPLATI} {pwell VSS MNLATI}}
+}
+
+# Nets that join rows run down in metal3 at these x; nets of the sense and of the write logic share
+# x where they never meet.
+set spines {
+    WBL 0.35 PCH_N 1.01 SO 1.67 nfoot 1.67 QB 2.33 DN 2.33 Q 2.99 DL 2.99 QL 3.65 DB 3.65
+    SCLKB 4.31 LATDB 4.31 WBLB 4.97 SCLK 5.63 D 5.63 RBL 6.29 LATD 6.29
+}
+set rails {VSS 6.39 VDDP 6.775 VDDA 7.16}  ;# supplies in metal1 at the right edge
 
 set out build/layout
 file mkdir $out
@@ -360,8 +375,8 @@ proc well_tap {type net x} {
 proc device_row {groups x} {
     set top 0
     set last ""
-    foreach {head devices} $groups {
-        lassign $head well net
+    foreach group $groups {
+        set names [lassign $group well net]
         if {$last eq "nwell"} {
             set x [expr {$x + ($well eq "nwell" ? 1.27 : 0.34)}]
         } elseif {$last eq "pwell"} {
@@ -374,18 +389,17 @@ proc device_row {groups x} {
         } else {
             set x [expr {[well_tap psd $net $x] + 0.34}]
         }
-        foreach dev $devices {
-            lassign $dev name model w l drain gate source
+        foreach name $names {
+            lassign [dict get $::devices $name] model w l drain gate source
             # keep the one standard-threshold device clear of the lvt implant
             if {$model eq "pfet_01v8"} { set x [expr {$x + 0.5}] }
             set x [expr {[device $model $w $l $drain $gate $source $x] + 0.34}]
             set wmax [expr {max($wmax, min($w, $::finger_max))}]
         }
+        set x [expr {$x - 0.34}]
         if {$well eq "nwell"} {
-            set x [expr {$x - 0.16}]
+            set x [expr {$x + 0.18}]
             rect nwell $start -0.25 $x [expr {$wmax + 0.25}]
-        } else {
-            set x [well_tap psd $net $x]
         }
         set top [expr {max($top, $wmax + 0.485)}]
         set last $well
@@ -393,15 +407,22 @@ proc device_row {groups x} {
     return $top
 }
 
-# Tracks in the given order from y upward, "-" leaving a track empty; returns each net with its
-# span and height
-proc channel {order y} {
+proc via2 {x y} {
+    at m2 $x $y 0.185 0.14
+    at via2 $x $y 0.14 0.14
+    at m3 $x $y 0.165 0.165
+}
+
+# A track for every net of the row, stacked from y in the order the nets first appear. A track
+# reaches its net's metal3 spine or metal1 rail; returns each net with its height.
+proc channel {y} {
+    set order {}
+    foreach t $::terminals {
+        set net [lindex $t 0]
+        if {$net ni $order} { lappend order $net }
+    }
     set tracks {}
     foreach net $order {
-        if {$net eq "-"} {
-            set y [expr {$y + 0.4}]
-            continue
-        }
         set xs {}
         foreach t $::terminals {
             lassign $t tnet tx ty
@@ -410,89 +431,86 @@ proc channel {order y} {
             vline $tx [expr {min($ty, $y - 0.16)}] [expr {max($ty, $y + 0.16)}]
             via1 $tx $y
         }
-        if {$xs eq ""} { error "no terminal on $net" }
+        if {[dict exists $::spines $net]} {
+            set sx [dict get $::spines $net]
+            lappend xs $sx
+            via2 $sx $y
+        } elseif {[dict exists $::rails $net]} {
+            set sx [dict get $::rails $net]
+            lappend xs $sx
+            via1 $sx $y
+        }
         set xs [lsort -real $xs]
         rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
-        lappend tracks $net [list [lindex $xs 0] [lindex $xs end] $y]
-        set y [expr {$y + 0.4}]
+        lappend tracks $net [list $y [lindex $xs 0]]
+        set y [expr {$y + 0.42}]
     }
-    return $tracks
+    return [list $y $tracks]
 }
-
-# One row and its channel, the row at y = 0. Lines in above enter at the channel's top, those in
-# below leave through the cell's bottom; returns the top and the tracks.
-set periphery_x 6.6
-proc block {cell groups order above below} {
-    load $cell
-    set ::terminals {}
-    set base [expr {[device_row $groups $::periphery_x] + 0.4}]
-    set top [expr {$base + 0.4 * [llength $order] + 0.2}]
-    foreach {net x} $above { terminal $net $x $top }
-    foreach {net x} $below { terminal $net $x -0.4 }
-    return [list $top [channel $order $base]]
-}
-
-# Labels at the right end of each port's track
-proc track_pins {tracks ports {dy 0}} {
-    foreach {net span} $tracks {
-        if {$net ni $ports} continue
-        lassign $span x1 x2 y
-        pin $net m2 [expr {$x2 - 0.16}] [expr {$dy + $y - 0.13}] [expr {$x2 + 0.16}] [expr {$dy + $y + 0.13}]
-    }
-}
-
-# PRECHARGE, WRITE DRIVER AND SENSE ALONE
-set vddp_x 2.3
-set pchn_x 2.95
-
-# Empty tracks keep the bitlines apart from each other and from the sense node.
-set write_order {WBL - WBLB - nfoot DN DL DB ndfb pdfb ndin pdin LATDB LATD D WDE PCH_EN PCH_N VDDA VDDP VSS}
-set read_order {RBL - SO QB Q QL SCLKB SCLK nlin plin nlfb plfb HDR_N PCH_N VDDP VSS}
-
-lassign [block sram_precharge_write_core [concat [list {nwell VDDP} [list $rbl_precharge]] $precharge_write] \
-    [linsert $write_order 0 RBL] \
-    [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x VSS $vssr_x VDDP $vddp_x] {}] top tracks
-load sram_precharge_write
-place sram_precharge_write_core 0 0
-track_pins $tracks {RBL WBL WBLB D LATD PCH_N WDE PCH_EN VDDP VDDA VSS}
-gds write $out/sram_precharge_write.gds
-
-lassign [block sram_sense_core $sense [lsearch -all -inline -not -exact $read_order PCH_N] \
-    [list RBL $rbl_x VSS $vss_x VDDP $vddp_x] {}] top tracks
-load sram_sense
-place sram_sense_core 0 0
-track_pins $tracks {RBL SCLK HDR_N Q VDDP VSS}
-gds write $out/sram_sense.gds
 
 # COLUMN
-# The read bitline's precharge device sits in the sense row, so that RBL ends in the first channel
-# under the array. The write lines pass the read block on their way to the write block.
-set read_groups [lreplace $sense 1 1 [linsert [lindex $sense 1] 0 $rbl_precharge]]
-lassign [block sram_column_read $read_groups $read_order \
-    [list RBL $rbl_x VSS $vss_x] [list VDDP $vddp_x PCH_N $pchn_x]] read_top read_tracks
-lassign [block sram_column_write $precharge_write $write_order \
-    [list WBL $bl_x WBLB $wblb_x VDDA $vdda_x VSS $vssr_x VDDP $vddp_x PCH_N $pchn_x] {}] write_top write_tracks
-
+# Under the array the bitlines step over to their spines and the supplies to their rails.
 load sram_column
 place sram_array 0 0
-set read_y [expr {-$tap_h - 0.3 - $read_top}]
-place sram_column_read 0 $read_y
-set write_y [expr {$read_y - 0.6 - $write_top}]
-place sram_column_write 0 $write_y
-foreach x [list $rbl_x $vss_x] {
-    vline $x [expr {$read_y + $read_top - 0.2}] [expr {-$tap_h + 0.2}]
+set y [expr {-$tap_h - 0.3}]
+foreach {net x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x] {
+    set sx [dict get $spines $net]
+    vline $x [expr {$y - 0.16}] [expr {-$tap_h + 0.2}]
+    via1 $x $y
+    rect m2 [expr {min($x, $sx) - 0.185}] [expr {$y - 0.59}] [expr {max($x, $sx) + 0.185}] [expr {$y + 0.13}]
+    via2 $sx [expr {$y - 0.45}]
+    set top($net) [expr {$y - 0.45}]
 }
-foreach x [list $bl_x $wblb_x $vdda_x $vssr_x] {
-    vline $x [expr {$write_y + $write_top - 0.2}] [expr {-$tap_h + 0.2}]
+foreach {net x} [list VSS $vssr_x VDDA $vdda_x] {
+    set y [expr {$y - 0.9}]
+    set rx [dict get $rails $net]
+    vline $x [expr {$y - 0.16}] [expr {-$tap_h + 0.2}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$rx + 0.16}] [expr {$y + 0.13}]
+    via1 $rx $y
+    set top($net) [expr {$y + 0.16}]
 }
-foreach x [list $vddp_x $pchn_x] {
-    vline $x [expr {$write_y + $write_top - 0.2}] [expr {$read_y - 0.2}]
+set y [expr {$y - 0.6}]
+
+# rows, each with its channel above it
+set index 0
+foreach groups $periphery_rows {
+    load sram_periphery_row$index
+    set terminals {}
+    lassign [channel [expr {[device_row $groups 0.25] + 0.4}]] row_top tracks
+    load sram_column
+    set row_y [expr {$y - $row_top}]
+    place sram_periphery_row$index 0 $row_y
+    foreach {net track} $tracks {
+        lassign $track track x
+        set track [expr {$row_y + $track}]
+        if {![info exists top($net)]} { set top($net) $track }
+        set bottom($net) $track
+        if {![info exists port($net)]} { set port($net) [list $x $track] }
+    }
+    set y [expr {$row_y - 0.45}]
+    incr index
 }
+
+foreach {net x} $spines {
+    if {![info exists top($net)] || $top($net) == $bottom($net)} continue
+    rect m3 [expr {$x - 0.15}] [expr {$bottom($net) - 0.165}] [expr {$x + 0.15}] [expr {$top($net) + 0.165}]
+}
+foreach {net x} $rails {
+    vline $x [expr {$bottom($net) - 0.16}] [expr {$top($net) + 0.16}]
+}
+
+# PORTS
 row_pins
-track_pins $read_tracks {SCLK HDR_N Q VDDP} $read_y
-track_pins $write_tracks {D LATD PCH_N WDE PCH_EN VDDA VSS} $write_y
+foreach net {D LATD PCH_N WDE PCH_EN SCLK HDR_N Q} {
+    lassign $port($net) px py
+    pin $net m2 [expr {$px - 0.16}] [expr {$py - 0.13}] [expr {$px + 0.16}] [expr {$py + 0.13}]
+}
+foreach {net x} $rails {
+    pin $net m1 [expr {$x - 0.115}] [expr {$bottom($net) - 0.16}] [expr {$x + 0.115}] [expr {$bottom($net) + 0.16}]
+}
 gds write $out/sram_column.gds
 
-puts [format "bit cell %.3f x %.3f um, column %.3f um tall" $cell_w $cell_h \
-    [expr {$rows * $cell_h + $tap_h - $write_y}]]
+puts [format "bit cell %.3f x %.3f um, column %.3f x %.3f um" $cell_w $cell_h $cell_w \
+    [expr {$rows * $cell_h + $tap_h - $y - 0.2}]]
 quit -noprompt
