@@ -60,20 +60,18 @@ set finger_max 2.5  ;# wider devices are drawn as parallel fingers
 set periphery_rows {
     {{nwell VDDP MPRER MSP MPBUF}}
     {{nwell VDDP MKEEP1} {pwell VSS MSN}}
-    {{pwell VSS MNLIN1 MNLIN2 MNSCI}}
-    {{nwell VDDP MPLIN1 MPLIN2 MPSCI}}
-    {{pwell VSS MNLFB2 MNLFB1 MNQL}}
-    {{nwell VDDP MPLFB2 MPLFB1 MPQL}}
-    {{pwell VSS MNBUF MCLAMP}}
-    {{nwell VDDA MPREW MPREWB}}
-    {{nwell VDDA MHOLDW MHOLDWB}}
+    {{pwell VSS MNSCI+MNLIN1 MNLIN2}}
+    {{nwell VDDP MPLIN1+MPLIN2 MPSCI}}
+    {{pwell VSS MNLFB2+MNLFB1+MNQL MNBUF}}
+    {{nwell VDDP MPLFB2+MPLFB1+MPQL}}
+    {{pwell VSS MCLAMP}}
+    {{nwell VDDA MPREW+MPREWB MHOLDW+MHOLDWB}}
     {{pwell VSS MWD MWDB}}
     {{pwell VSS MWE}}
-    {{pwell VSS MNDFB1 MNDFB2 MNDN}}
-    {{pwell VSS MNDIN1 MNDIN2 MNDL}}
-    {{nwell VDDP MPDFB1 MPDFB2 MPDN}}
-    {{nwell VDDP MPDIN1 MPDIN2 MPDL}}
-    {{nwell VDDP MPLATI} {pwell VSS MNLATI}}
+    {{pwell VSS MNDFB1+MNDFB2 MNDN+MNDL}}
+    {{pwell VSS MNLATI+MNDIN1+MNDIN2}}
+    {{nwell VDDP MPDFB1+MPDFB2 MPDN+MPDL}}
+    {{nwell VDDP MPLATI+MPDIN1+MPDIN2}}
 }
 
 # Nets that join rows run down in metal3 at these x; nets of the sense and of the write logic share
@@ -361,6 +359,66 @@ proc device {model w l drain gate source x} {
     return $right
 }
 
+# Devices of one size in series or sharing a source, joined by "+" in the rows. A node that only
+# the two neighbours use gets no contact, and their gates sit at poly spacing.
+proc chain {names x} {
+    set devs {}
+    foreach name [split $names +] { lappend devs [dict get $::devices $name] }
+    lassign [lindex $devs 0] model w l
+    switch $model {
+        nfet_01v8     { lassign {ndiff nfet ndc} diff fet cont }
+        nfet_01v8_lvt { lassign {ndiff nfetlvt ndc} diff fet cont }
+        pfet_01v8     { lassign {pdiff pfet pdc} diff fet cont }
+        pfet_01v8_lvt { lassign {pdiff pfetlvt pdc} diff fet cont }
+    }
+    # column nets left to right, each device turned to share a column with the next
+    lassign [lindex $devs 0] - - - d0 - s0
+    lassign [lindex $devs 1] - - - d1 - s1
+    set cols [list [expr {$d0 in [list $d1 $s1] ? $s0 : $d0}]]
+    set gates {}
+    foreach dev $devs {
+        lassign $dev - - - drain gate source
+        lappend cols [expr {[lindex $cols end] eq $drain ? $source : $drain}]
+        lappend gates $gate
+    }
+    set count [expr {max(1, int(($w - 0.25) / 0.34 + 1e-6) + 1)}]
+    set ylow [expr {$w / 2 - ($count - 1) * 0.17}]
+    set yhigh [expr {$w / 2 + ($count - 1) * 0.17}]
+    set gy [expr {$w + 0.32}]
+    set cx [expr {$x + 0.145}]
+    set gx ""
+    foreach net $cols gate [concat $gates [list {}]] {
+        set users 0
+        dict for {name dev} $::devices {
+            if {$net in [list [lindex $dev 3] [lindex $dev 5]]} { incr users }
+        }
+        set open [expr {$gx ne "" && $gate ne "" && $users == 2 && [string is lower $net]}]
+        if {$open} {
+            set gx [expr {$gx + $l + 0.21}]
+        } else {
+            if {$gx ne ""} { set cx [expr {$gx + $l / 2 + 0.25}] }
+            for {set k 0} {$k < $count} {incr k} {
+                at $cont $cx [expr {$ylow + 0.34 * $k}]
+            }
+            rect li [expr {$cx - 0.085}] [expr {$ylow - 0.165}] [expr {$cx + 0.085}] [expr {$yhigh + 0.165}]
+            at mcon $cx $yhigh
+            terminal $net $cx [expr {$yhigh - 0.145}]
+            if {$gate eq ""} break
+            set gx [expr {$cx + 0.25 + $l / 2}]
+        }
+        rect poly [expr {$gx - $l / 2}] -0.13 [expr {$gx + $l / 2}] $gy
+        at poly $gx $gy [expr {max($l, 0.27) / 2}] 0.165
+        rect $fet [expr {$gx - $l / 2}] 0 [expr {$gx + $l / 2}] $w
+        at pc $gx $gy
+        at li $gx $gy 0.085 0.165
+        at mcon $gx $gy
+        terminal $gate $gx [expr {$gy - 0.145}]
+    }
+    set right [expr {$cx + 0.145}]
+    rect $diff $x 0 $right $w
+    return $right
+}
+
 proc well_tap {type net x} {
     rect $type $x 0 [expr {$x + 0.41}] 0.42
     set cx [expr {$x + 0.205}]
@@ -390,10 +448,14 @@ proc device_row {groups x} {
             set x [expr {[well_tap psd $net $x] + 0.34}]
         }
         foreach name $names {
-            lassign [dict get $::devices $name] model w l drain gate source
+            lassign [dict get $::devices [lindex [split $name +] 0]] model w l drain gate source
             # keep the one standard-threshold device clear of the lvt implant
             if {$model eq "pfet_01v8"} { set x [expr {$x + 0.5}] }
-            set x [expr {[device $model $w $l $drain $gate $source $x] + 0.34}]
+            if {[string match *+* $name]} {
+                set x [expr {[chain $name $x] + 0.34}]
+            } else {
+                set x [expr {[device $model $w $l $drain $gate $source $x] + 0.34}]
+            }
             set wmax [expr {max($wmax, min($w, $::finger_max))}]
         }
         set x [expr {$x - 0.34}]
