@@ -58,12 +58,12 @@ set finger_max 2.5  ;# wider devices are drawn as parallel fingers
 # Rows from the array down, each a list of well groups: well, its net, devices. The sense and the read
 # precharge come first, so that RBL stays short.
 set periphery_rows {
-    {{nwell VDDP MPRER MSP MPBUF}}
+    {{nwell VDDP MPRER MSP}}
     {{nwell VDDP MKEEP1} {pwell VSS MSN}}
     {{pwell VSS MNSCI+MNLIN1 MNLIN2}}
     {{nwell VDDP MPLIN1+MPLIN2 MPSCI}}
     {{pwell VSS MNLFB2+MNLFB1+MNQL MNBUF}}
-    {{nwell VDDP MPLFB2+MPLFB1+MPQL}}
+    {{nwell VDDP MPLFB2+MPLFB1+MPQL MPBUF}}
     {{pwell VSS MCLAMP}}
     {{nwell VDDA MPREW+MPREWB MHOLDW+MHOLDWB}}
     {{pwell VSS MWD MWDB}}
