@@ -28,9 +28,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 # DRAWN COLUMN
 .PHONY: layout
 layout:
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/sram_column.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@tail -n 1 build/layout/magic.log
+	@mkdir -p build/layout && rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/sram_column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep '^bit cell' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 
 # GENERATED NETLISTS AND BENCHES
 generate:

@@ -313,97 +313,60 @@ foreach {name x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x
 gds write $out/sram_array16.gds
 
 # PERIPHERY DRAWING
-# Every device stands alone in one row with its gates contacted above the diffusion. Each source,
-# drain and gate rises in metal1 to its own net's metal2 track in the channel above the row.
+# Devices stand in rows with their gates contacted above the diffusion. Each source, drain and gate
+# rises in metal1 to its net's metal2 track in the channel above the row.
 proc terminal {net x y} {
     lappend ::terminals [list $net $x $y]
 }
 
-proc device {model w l drain gate source x} {
-    set nf 1
-    while {$w / $nf > $::finger_max} { incr nf }
-    set wf [expr {$w / $nf}]
+# One diffusion from x: a device's fingers, or devices of one size in series or sharing a source
+# (joined by "+" in the rows). A node that only two neighbouring devices use gets no contact, and
+# their gates sit at poly spacing. Parts are name model W L drain gate source.
+proc chain {parts x} {
+    lassign [lindex $parts 0] - model w l
     switch $model {
         nfet_01v8     { lassign {ndiff nfet ndc} diff fet cont }
         nfet_01v8_lvt { lassign {ndiff nfetlvt ndc} diff fet cont }
         pfet_01v8     { lassign {pdiff pfet pdc} diff fet cont }
         pfet_01v8_lvt { lassign {pdiff pfetlvt pdc} diff fet cont }
     }
-    set pitch [expr {0.25 + $l / 2}]
-    set x0 [expr {$x + 0.145}]
-    set right [expr {$x0 + 2 * $nf * $pitch + 0.145}]
-    rect $diff $x 0 $right $wf
-    set count [expr {max(1, int(($wf - 0.25) / 0.34 + 1e-6) + 1)}]
-    set ylow [expr {$wf / 2 - ($count - 1) * 0.17}]
-    set yhigh [expr {$wf / 2 + ($count - 1) * 0.17}]
-    for {set j 0} {$j <= $nf} {incr j} {
-        set cx [expr {$x0 + 2 * $j * $pitch}]
-        for {set k 0} {$k < $count} {incr k} {
-            at $cont $cx [expr {$ylow + 0.34 * $k}]
-        }
-        rect li [expr {$cx - 0.085}] [expr {$ylow - 0.165}] [expr {$cx + 0.085}] [expr {$yhigh + 0.165}]
-        at mcon $cx $yhigh
-        terminal [expr {$j % 2 ? $drain : $source}] $cx [expr {$yhigh - 0.145}]
-    }
-    for {set j 0} {$j < $nf} {incr j} {
-        set gx [expr {$x0 + (2 * $j + 1) * $pitch}]
-        set gy [expr {$wf + 0.32}]
-        rect poly [expr {$gx - $l / 2}] -0.13 [expr {$gx + $l / 2}] $gy
-        at poly $gx $gy [expr {max($l, 0.27) / 2}] 0.165
-        rect $fet [expr {$gx - $l / 2}] 0 [expr {$gx + $l / 2}] $wf
-        at pc $gx $gy
-        at li $gx $gy 0.085 0.165
-        at mcon $gx $gy
-        terminal $gate $gx [expr {$gy - 0.145}]
-    }
-    return $right
-}
 
-# Devices of one size in series or sharing a source, joined by "+" in the rows. A node that only
-# the two neighbours use gets no contact, and their gates sit at poly spacing.
-proc chain {names x} {
-    set devs {}
-    foreach name [split $names +] { lappend devs [dict get $::devices $name] }
-    lassign [lindex $devs 0] model w l
-    switch $model {
-        nfet_01v8     { lassign {ndiff nfet ndc} diff fet cont }
-        nfet_01v8_lvt { lassign {ndiff nfetlvt ndc} diff fet cont }
-        pfet_01v8     { lassign {pdiff pfet pdc} diff fet cont }
-        pfet_01v8_lvt { lassign {pdiff pfetlvt pdc} diff fet cont }
-    }
-    # column nets left to right, each device turned to share a column with the next
-    lassign [lindex $devs 0] - - - d0 - s0
-    lassign [lindex $devs 1] - - - d1 - s1
-    set cols [list [expr {$d0 in [list $d1 $s1] ? $s0 : $d0}]]
+    # column nets left to right, each part turned to share a column with the next
+    lassign [lindex $parts 0] - - - - d0 - s0
+    lassign [lindex $parts 1] - - - - d1 - s1
+    set cols [list [expr {$d0 in [list $d1 $s1] || [llength $parts] == 1 ? $s0 : $d0}]]
+    set names {}
     set gates {}
-    foreach dev $devs {
-        lassign $dev - - - drain gate source
+    foreach part $parts {
+        lassign $part name - - - drain gate source
         lappend cols [expr {[lindex $cols end] eq $drain ? $source : $drain}]
+        lappend names $name
         lappend gates $gate
     }
+
     set count [expr {max(1, int(($w - 0.25) / 0.34 + 1e-6) + 1)}]
     set ylow [expr {$w / 2 - ($count - 1) * 0.17}]
     set yhigh [expr {$w / 2 + ($count - 1) * 0.17}]
     set gy [expr {$w + 0.32}]
     set cx [expr {$x + 0.145}]
-    set gx ""
-    foreach net $cols gate [concat $gates [list {}]] {
+    for {set i 0} {$i < [llength $cols]} {incr i} {
+        set net [lindex $cols $i]
         set users 0
         dict for {name dev} $::devices {
             if {$net in [list [lindex $dev 3] [lindex $dev 5]]} { incr users }
         }
-        set open [expr {$gx ne "" && $gate ne "" && $users == 2 && [string is lower $net]}]
-        if {$open} {
+        if {$i > 0 && $i < [llength $gates] && [lindex $names [expr {$i - 1}]] ne [lindex $names $i]
+                && $users == 2 && [string is lower $net]} {
             set gx [expr {$gx + $l + 0.21}]
         } else {
-            if {$gx ne ""} { set cx [expr {$gx + $l / 2 + 0.25}] }
+            if {$i > 0} { set cx [expr {$gx + $l / 2 + 0.25}] }
             for {set k 0} {$k < $count} {incr k} {
                 at $cont $cx [expr {$ylow + 0.34 * $k}]
             }
             rect li [expr {$cx - 0.085}] [expr {$ylow - 0.165}] [expr {$cx + 0.085}] [expr {$yhigh + 0.165}]
             at mcon $cx $yhigh
             terminal $net $cx [expr {$yhigh - 0.145}]
-            if {$gate eq ""} break
+            if {$i == [llength $gates]} break
             set gx [expr {$cx + 0.25 + $l / 2}]
         }
         rect poly [expr {$gx - $l / 2}] -0.13 [expr {$gx + $l / 2}] $gy
@@ -412,11 +375,10 @@ proc chain {names x} {
         at pc $gx $gy
         at li $gx $gy 0.085 0.165
         at mcon $gx $gy
-        terminal $gate $gx [expr {$gy - 0.145}]
+        terminal [lindex $gates $i] $gx [expr {$gy - 0.145}]
     }
-    set right [expr {$cx + 0.145}]
-    rect $diff $x 0 $right $w
-    return $right
+    rect $diff $x 0 [expr {$cx + 0.145}] $w
+    return [expr {$cx + 0.145}]
 }
 
 proc well_tap {type net x} {
@@ -448,15 +410,18 @@ proc device_row {groups x} {
             set x [expr {[well_tap psd $net $x] + 0.34}]
         }
         foreach name $names {
-            lassign [dict get $::devices [lindex [split $name +] 0]] model w l drain gate source
+            set parts {}
+            foreach part [split $name +] {
+                lassign [dict get $::devices $part] model w l drain gate source
+                set nf [expr {int(ceil($w / $::finger_max - 1e-6))}]
+                for {set j 0} {$j < $nf} {incr j} {
+                    lappend parts [list $part $model [expr {$w / $nf}] $l $drain $gate $source]
+                }
+            }
             # keep the one standard-threshold device clear of the lvt implant
             if {$model eq "pfet_01v8"} { set x [expr {$x + 0.5}] }
-            if {[string match *+* $name]} {
-                set x [expr {[chain $name $x] + 0.34}]
-            } else {
-                set x [expr {[device $model $w $l $drain $gate $source $x] + 0.34}]
-            }
-            set wmax [expr {max($wmax, min($w, $::finger_max))}]
+            set x [expr {[chain $parts $x] + 0.34}]
+            set wmax [expr {max($wmax, $w / $nf)}]
         }
         set x [expr {$x - 0.34}]
         if {$well eq "nwell"} {
