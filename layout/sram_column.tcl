@@ -274,7 +274,7 @@ foreach {name x} [list WBL $bl_x WBLB $wblb_x RBL $rbl_x VDDA $vdda_x VSS $vss_x
     pin $name m1 [expr {$x - 0.115}] $ybot [expr {$x + 0.115}] [expr {$ybot + 0.3}]
 }
 foreach {name y} [list WWL $wwl_y RWL $rwl_y VGND 0] {
-    pin $name m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+    pin $name m2 0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}]
 }
 gds write $out/sram_bitcell.gds
 
@@ -296,10 +296,10 @@ proc row_pins {} {
         set sign [expr {$i % 2 ? 1 : -1}]
         foreach {name dy} [list WWL$i $wwl_y RWL$i $rwl_y] {
             set yl [expr {$y + $sign * $dy}]
-            pin $name m2 0 [expr {$yl - 0.13}] 0.3 [expr {$yl + 0.13}]
+            pin $name m2 0 [expr {$yl - 0.1}] 0.3 [expr {$yl + 0.1}]
         }
         if {$i % 2} {
-            pin VGND$pair m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+            pin VGND$pair m2 0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}]
         }
     }
 }
