@@ -99,7 +99,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Rectangle of half sizes dx and dy about (x, y); contacts and vias are 0.17 squares
+# Rectangle of half sizes dx and dy about (x, y), by default a 0.17 um contact
 proc at {layer x y {dx 0.085} {dy 0.085}} {
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
