@@ -13,41 +13,44 @@ vreference vref 0 {vdd}
 * sram_control, and pair 1 (rows 2 and 3) stays selected. PCH_N is held high 4 ns past the falling
 * CLK, as WLOFF holds it in the macro, so precharge gets 46 ns of the low phase.
 vin_clk clk_in 0 PWL(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd} 350n {vdd} 351n 0)
-vin_wr wr_in 0 0
-vin_rd rd_in 0 PWL(0 0 102n 0 103n {vdd} 150n {vdd} 151n 0 202n 0 203n {vdd} 250n {vdd} 251n 0 302n 0 303n {vdd} 350n {vdd} 351n 0)
-vin_pla pla_in 0 PWL(0 {vdd} 155n {vdd} 156n 0 255n 0 256n {vdd})
-vin_plb plb_in 0 PWL(0 0 155n 0 156n {vdd} 255n {vdd} 256n 0)
 vin_wde wde_in 0 0
 vin_pch pch_in 0 PWL(0 0 100n 0 101n {vdd} 154n {vdd} 155n 0 200n 0 201n {vdd} 254n {vdd} 255n 0 300n 0 301n {vdd} 354n {vdd} 355n 0)
 vin_latd latd_in 0 PWL(0 {vdd} 99n {vdd} 100n 0 155n 0 156n {vdd} 199n {vdd} 200n 0 255n 0 256n {vdd} 299n {vdd} 300n 0 355n 0 356n {vdd})
 vin_d d_in 0 0
 
 xdrive_clk clk_in sclk vddp 0 bench_buffer
-xdrive_wr wr_in wr vddp 0 bench_buffer
-xdrive_rd rd_in rd vddp 0 bench_buffer
-xdrive_pla pla_in pla vddp 0 bench_buffer
-xdrive_plb plb_in plb vddp 0 bench_buffer
 xdrive_wde wde_in wde vddp 0 bench_buffer
 xdrive_pch pch_in pch_n vddp 0 bench_buffer
 xdrive_latd latd_in latd vddp 0 bench_buffer
 xdrive_d d_in d vddp 0 bench_buffer
 
 * ROW DRIVERS
-* Pair 1 has its own driver. The other word lines are held low and the other VGND lines at VDDP.
-xrow rowsel pla plb rd rowsel 0 0 0 0 0 0 rwl2 wwl2 rwl3 wwl3 vgnd1 vddp vddao 0 sram_row_driver
-vrowsel rowsel 0 {vdd}
+* The last stages of sram_row_driver for pair 1: an RWL inverter for each row and the VGND pull-down.
+* Their inputs come from bench buffers in place of the decode. The other word lines are held low and
+* the other VGND lines at VDDP.
+.subckt row_stage RWLN RWL VDDP VSS
+XMPR RWL RWLN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0
+XMNR RWL RWLN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
+.ends row_stage
+vin_rwln2 rwln2_in 0 PWL(0 {vdd} 102n {vdd} 103n 0 150n 0 151n {vdd} 302n {vdd} 303n 0 350n 0 351n {vdd})
+vin_rwln3 rwln3_in 0 PWL(0 {vdd} 202n {vdd} 203n 0 250n 0 251n {vdd})
+xdrive_rwln2 rwln2_in rwln2 vddp 0 bench_buffer
+xdrive_rwln3 rwln3_in rwln3 vddp 0 bench_buffer
+xrow2 rwln2 rwl2 vddp 0 row_stage
+xrow3 rwln3 rwl3 vddp 0 row_stage
+xvgnd1 vgnd1 vddp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xlow0 0 wl_low vddp 0 bench_buffer
 xhigh0 vddp vgnd_high vddp 0 bench_buffer
-* The other fifteen columns load the selected word lines
-crwl2 rwl2 0 30f
-cwwl2 wwl2 0 20f
-crwl3 rwl3 0 30f
-cwwl3 wwl3 0 20f
+vwwl_low wwl_low 0 0
+* The other fifteen columns load the selected word lines: per column, the extracted 1.85 fF of RWL wire
+* and about 3.2 fF of read access gate
+crwl2 rwl2 0 75f
+crwl3 rwl3 0 75f
 
 * COLUMN
 xcolumn d q
 + wl_low wl_low rwl2 rwl3 wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low
-+ wl_low wl_low wwl2 wwl3 wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low
++ wl_low wl_low wwl_low wwl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low wl_low
 + vgnd_high vgnd1 vgnd_high vgnd_high vgnd_high vgnd_high vgnd_high vgnd_high
 + latd pch_n wde sclk vddao 0 vddp vdda 0 sram_column
 

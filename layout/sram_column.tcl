@@ -2,9 +2,9 @@
 set pu_w 0.42  ;# MPUL MPUR pfet_01v8
 set pu_l 0.3
 set pd_w 1.0   ;# MPDL MPDR nfet_01v8
-set pd_l 0.3
+set pd_l 0.25
 set ax_w 0.42  ;# MAL MAR nfet_01v8_lvt
-set ax_l 0.35
+set ax_l 0.7
 set rd_w 1.0   ;# MAB MNB nfet_01v8_lvt
 set rd_l 0.35
 

@@ -6,13 +6,13 @@ COLUMNS = 16
 PAIRS = ROWS // 2
 
 # WIRE LOADS
-# Estimated until the column is drawn: 3.6 um x 2.4 um cell pitch, 0.1 fF/um of metal.
-CELL_WIDTH_UM = 3.6
-CELL_HEIGHT_UM = 2.4
+# Macro-level wires between the drawn columns and the periphery, estimated from the drawn column's
+# pitch (7.32 um by 1.725 um a cell) and 0.1 fF/um of metal. The column's own wires come from its
+# extraction.
+CELL_WIDTH_UM = 7.32
+CELL_HEIGHT_UM = 1.725
 WIRE_FF_PER_UM = 0.1
 
-BITLINE_FF = ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
-ROW_SEGMENT_FF = CELL_WIDTH_UM * WIRE_FF_PER_UM
 COLUMN_BUS_FF = COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM
 ROW_BUS_FF = ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
 PORT_WIRE_FF = 2.0
@@ -37,16 +37,6 @@ def column():
     lines.append("xpw RBL WBL WBLB D LATD PCH_N WDE PCH_EN VDDP VDDA VSS sram_precharge_write")
     lines.append("xsense RBL SCLK HDR_N Q VDDP VSS sram_sense")
 
-    lines.append("* BITLINE WIRES")
-    for net in ("RBL", "WBL", "WBLB"):
-        lines.append(f"cw_{net.lower()} {net} VSS {BITLINE_FF:.3f}f")
-
-    lines.append("* ROW WIRE SEGMENTS ACROSS THIS COLUMN")
-    for row in range(ROWS):
-        lines.append(f"cw_rwl{row} RWL{row} VSS {ROW_SEGMENT_FF:.3f}f")
-        lines.append(f"cw_wwl{row} WWL{row} VSS {ROW_SEGMENT_FF:.3f}f")
-    for pair in range(PAIRS):
-        lines.append(f"cw_vgnd{pair} VGND{pair} VSS {ROW_SEGMENT_FF:.3f}f")
     lines.append(".ends sram_column")
     return "\n".join(lines) + "\n"
 
