@@ -25,6 +25,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
+build/xschem/sram_control.spice: xschem/sram_level_shifter.sym
+
 # GENERATED NETLISTS AND BENCHES
 generate:
 	python3 spice/gen_netlists.py

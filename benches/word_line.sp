@@ -14,8 +14,8 @@ vwrite_bitline_b wblb 0 {vdd}
 * Write row 1 at 100 ns, read row 1 at 200 ns, write row 0 at 300 ns, read row 0 at 400 ns.
 * Both write bitlines stay high, so the writes change no cell and only load the word lines.
 vin_clk clk_in 0 PWL(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 200n 0 200.2n {vdd} 250n {vdd} 250.2n 0 300n 0 300.2n {vdd} 350n {vdd} 350.2n 0 400n 0 400.2n {vdd} 450n {vdd} 450.2n 0)
-vin_a0 a0_in 0 PWL(0 0 50n 0 50.2n {vdd} 270n {vdd} 270.2n 0)
-vin_we we_in 0 PWL(0 0 50n 0 50.2n {vdd} 170n {vdd} 170.2n 0 270n 0 270.2n {vdd} 370n {vdd} 370.2n 0)
+vin_a0 a0_in 0 PWL(0 0 50n 0 50.2n {vdd} 230n {vdd} 230.2n 0)
+vin_we we_in 0 PWL(0 0 50n 0 50.2n {vdd} 130n {vdd} 130.2n 0 230n 0 230.2n {vdd} 330n {vdd} 330.2n 0)
 xdrive_clk clk_in clk vdrv 0 bench_buffer
 xdrive_a0 a0_in a0 vdrv 0 bench_buffer
 xdrive_a1 0 a1 vdrv 0 bench_buffer
@@ -28,17 +28,18 @@ xdrive_vgnd_en enable_in 0 0 vddao vddao vgnd_en sky130_fd_sc_hd__buf_2
 xdrive_pch_en enable_in 0 0 vddao vddao pch_en sky130_fd_sc_hd__buf_2
 
 * CONTROL AND DECODE
-xcontrol clk a0 a1 a2 a3 we wl_en vgnd_en pch_en al0 al1 al2 al3 aw0 aw0_n aw1 aw1_n aw2 aw2_n aw3 aw3_n rd wr_ao rm latd pch_n wde sclk wlclamp vgnd_en_n vddp vddao 0 sram_control
-xpredecode_low al0 al1 aw0 aw0_n aw1 aw1_n pl0 pl1 pl2 pl3 wpl0 wpl1 wpl2 wpl3 vddp vddao 0 sram_predecoder
-xpredecode_high al2 al3 aw2 aw2_n aw3 aw3_n ph0 ph1 ph2 ph3 wph0 wph1 wph2 wph3 vddp vddao 0 sram_predecoder
-xrow0 ph0 pl0 pl1 rd rm wph0 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl0 wwl0 rwl1 wwl1 vgnd0 vddp vddao 0 sram_row_driver
-xrow1 ph0 pl2 pl3 rd rm wph0 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl2 wwl2 rwl3 wwl3 vgnd1 vddp vddao 0 sram_row_driver
-xrow2 ph1 pl0 pl1 rd rm wph1 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl4 wwl4 rwl5 wwl5 vgnd2 vddp vddao 0 sram_row_driver
-xrow3 ph1 pl2 pl3 rd rm wph1 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl6 wwl6 rwl7 wwl7 vgnd3 vddp vddao 0 sram_row_driver
-xrow4 ph2 pl0 pl1 rd rm wph2 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl8 wwl8 rwl9 wwl9 vgnd4 vddp vddao 0 sram_row_driver
-xrow5 ph2 pl2 pl3 rd rm wph2 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl10 wwl10 rwl11 wwl11 vgnd5 vddp vddao 0 sram_row_driver
-xrow6 ph3 pl0 pl1 rd rm wph3 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl12 wwl12 rwl13 wwl13 vgnd6 vddp vddao 0 sram_row_driver
-xrow7 ph3 pl2 pl3 rd rm wph3 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl14 wwl14 rwl15 wwl15 vgnd7 vddp vddao 0 sram_row_driver
+xcontrol clk a0 a1 a2 a3 we wl_en vgnd_en pch_en aw0 aw0_n aw1 aw1_n aw2 aw2_n aw3 aw3_n
++ rd rd_n rden_n latn lat wr_ao latd pch_n wde sclk wlclamp vgnd_en_n vddp vddao 0 sram_control
+xpredecode_low a0 a1 rden_n aw0 aw0_n aw1 aw1_n pl0 pl1 pl2 pl3 wpl0 wpl1 wpl2 wpl3 vddp vddao 0 sram_predecoder
+xpredecode_high a2 a3 0 aw2 aw2_n aw3 aw3_n ph0 ph1 ph2 ph3 wph0 wph1 wph2 wph3 vddp vddao 0 sram_predecoder
+xrow0 ph0 pl0 pl1 latn lat rd rd_n wph0 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl0 wwl0 rwl1 wwl1 vgnd0 vddp vddao 0 sram_row_driver
+xrow1 ph0 pl2 pl3 latn lat rd rd_n wph0 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl2 wwl2 rwl3 wwl3 vgnd1 vddp vddao 0 sram_row_driver
+xrow2 ph1 pl0 pl1 latn lat rd rd_n wph1 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl4 wwl4 rwl5 wwl5 vgnd2 vddp vddao 0 sram_row_driver
+xrow3 ph1 pl2 pl3 latn lat rd rd_n wph1 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl6 wwl6 rwl7 wwl7 vgnd3 vddp vddao 0 sram_row_driver
+xrow4 ph2 pl0 pl1 latn lat rd rd_n wph2 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl8 wwl8 rwl9 wwl9 vgnd4 vddp vddao 0 sram_row_driver
+xrow5 ph2 pl2 pl3 latn lat rd rd_n wph2 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl10 wwl10 rwl11 wwl11 vgnd5 vddp vddao 0 sram_row_driver
+xrow6 ph3 pl0 pl1 latn lat rd rd_n wph3 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl12 wwl12 rwl13 wwl13 vgnd6 vddp vddao 0 sram_row_driver
+xrow7 ph3 pl2 pl3 latn lat rd rd_n wph3 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl14 wwl14 rwl15 wwl15 vgnd7 vddp vddao 0 sram_row_driver
 
 * LOADS
 * Rows 0 and 1 carry 16 cells each and their wire across 16 columns (0.36 fF a column).
@@ -123,7 +124,9 @@ cload_sclk sclk 0 65f
 * Row bus wires.
 cwire_rd rd 0 3.84f
 cwire_wr_ao wr_ao 0 3.84f
-cwire_rm rm 0 3.84f
+cwire_rd_n rd_n 0 3.84f
+cwire_latn latn 0 3.84f
+cwire_lat lat 0 3.84f
 cwire_wlclamp wlclamp 0 3.84f
 cwire_vgnd_en_n vgnd_en_n 0 3.84f
 cwire_ph0 ph0 0 3.84f
@@ -144,6 +147,7 @@ cwire_wpl2 wpl2 0 3.84f
 cwire_wpl3 wpl3 0 3.84f
 
 .save v(clk) v(xcontrol.wr) v(wr_ao) v(rwl0) v(rwl1) v(wwl0) v(wwl1) v(vgnd0) v(xcontrol.wloff) v(xcontrol.repl_rwl) v(xcontrol.repl_wwl) v(vddp) v(vddao) v(sclk)
+.save v(pch_n) v(rd) v(rd_n) v(rden_n) v(pl0) v(pl1) v(latn) v(xrow0.seln0) v(xrow0.seln1) v(xrow0.x) v(lat)
 .options klu
 .tran 0.1n 500n 0 0.5n
 
@@ -159,9 +163,34 @@ let off = 0.05*v(vddp)[0]
 * READ WORD LINE
 meas tran clk_rwl_s trig v(clk) val=$&half rise=2 targ v(rwl1) val=$&rwl_top rise=1
 meas tran clk_rwl_b_s trig v(clk) val=$&half rise=4 targ v(rwl0) val=$&rwl_top rise=1
-meas tran vgnd_at_clk find v(vgnd0) at=200n
+meas tran vgnd_at_clk find v(vgnd0) when v(clk)=$&half rise=2
+meas tran vgnd_b_at_clk find v(vgnd0) when v(clk)=$&half rise=4
 let clk_to_rwl_ns = 1e9*max(clk_rwl_s, clk_rwl_b_s)
-let vgnd_at_clk_mv = 1000*vgnd_at_clk
+let vgnd_at_clk_mv = 1000*max(vgnd_at_clk, vgnd_b_at_clk)
+
+* PRECHARGE OFF BEFORE THE READ WORD LINE
+* PCH_N as the far read word line passes a tenth of VDDP; precharge is off once it is well above half VDDP.
+let rwl_start = 0.1*v(vddp)[0]
+meas tran pch_at_rwl find v(pch_n) when v(rwl1)=$&rwl_start rise=1 td=150n
+meas tran pch_at_rwl_b find v(pch_n) when v(rwl0)=$&rwl_start rise=1 td=350n
+let pch_n_at_rwl_v = min(pch_at_rwl, pch_at_rwl_b)
+
+* HOLD
+* The input latches stay open until LATN rises after the rising CLK, so A and WE must hold that long.
+meas tran latch_close_s trig v(clk) val=$&half rise=2 targ v(latn) val=$&half rise=2
+meas tran latch_close_b_s trig v(clk) val=$&half rise=3 targ v(latn) val=$&half rise=3
+let hold_needed_ns = 1e9*max(latch_close_s, latch_close_b_s)
+
+* LOW PHASE BEFORE A READ
+* From the falling CLK after a write to the selected VGND within 5 mV of ground.
+let vgnd_low = 0.005
+meas tran latch_open_s trig v(clk) val=$&half fall=1 targ v(latn) val=$&half fall=1 td=150n
+meas tran seln_s trig v(clk) val=$&half fall=1 targ v(xrow0.seln1) val=$&half fall=1 td=150n
+meas tran vgnd_down_s trig v(clk) val=$&half fall=1 targ v(vgnd0) val=$&vgnd_low fall=1 td=150n
+meas tran vgnd_down_b_s trig v(clk) val=$&half fall=3 targ v(vgnd0) val=$&vgnd_low fall=1 td=350n
+let latch_open_ns = 1e9*latch_open_s
+let seln_ns = 1e9*seln_s
+let vgnd_down_ns = 1e9*max(vgnd_down_s, vgnd_down_b_s)
 
 * WRITE WORD LINE
 meas tran wr_wwl_s trig v(xcontrol.wr) val=$&half rise=1 targ v(wwl1) val=$&wwl_top rise=1
@@ -196,5 +225,6 @@ let clk_to_sclk_fall_ns = 1e9*sclk_fall_s
 print clk_to_rwl_ns vgnd_at_clk_mv strobe_to_wwl_ns clk_to_wwl_ns wwl_high_v wwl_unselected_peak_mv
 print clk_to_wloff_fall_ns wloff_after_rwl_ns wloff_after_wwl_ns wwl_fall_after_clk_ns
 print clk_to_sclk_rise_ns clk_to_sclk_fall_ns
+print pch_n_at_rwl_v hold_needed_ns latch_open_ns seln_ns vgnd_down_ns
 .endc
 .end

@@ -59,13 +59,14 @@ def macro():
     lines.append("* HEADER AND CONTROL")
     lines.append("xheader VDD VDDP HDR_N VSS sram_header")
     shifted = " ".join(f"AW{bit} AW{bit}_N" for bit in range(4))
-    lines.append(f"xcontrol CLK A0 A1 A2 A3 WE WL_EN VGND_EN PCH_EN AL0 AL1 AL2 AL3 {shifted} RD WR_AO RM LATD PCH_N"
-                 " WDE SCLK WLCLAMP VGND_EN_N VDDP VDDAO VSS sram_control")
+    lines.append(f"xcontrol CLK A0 A1 A2 A3 WE WL_EN VGND_EN PCH_EN {shifted} RD RD_N RDEN_N LATN LAT WR_AO LATD"
+                 " PCH_N WDE SCLK WLCLAMP VGND_EN_N VDDP VDDAO VSS sram_control")
 
     lines.append("* PREDECODERS")
-    lines.append("xpredecode_low AL0 AL1 AW0 AW0_N AW1 AW1_N PL0 PL1 PL2 PL3 WPL0 WPL1 WPL2 WPL3 VDDP VDDAO VSS"
+    # The read half decodes the raw address and only the low half takes the read enable.
+    lines.append("xpredecode_low A0 A1 RDEN_N AW0 AW0_N AW1 AW1_N PL0 PL1 PL2 PL3 WPL0 WPL1 WPL2 WPL3 VDDP VDDAO VSS"
                  " sram_predecoder")
-    lines.append("xpredecode_high AL2 AL3 AW2 AW2_N AW3 AW3_N PH0 PH1 PH2 PH3 WPH0 WPH1 WPH2 WPH3 VDDP VDDAO VSS"
+    lines.append("xpredecode_high A2 A3 VSS AW2 AW2_N AW3 AW3_N PH0 PH1 PH2 PH3 WPH0 WPH1 WPH2 WPH3 VDDP VDDAO VSS"
                  " sram_predecoder")
 
     # Row 4*h + l is selected by PH<h> and PL<l>, so pair k holds PL<2(k%2)> and PL<2(k%2)+1>.
@@ -74,7 +75,7 @@ def macro():
         high = pair // 2
         low_a = 2 * (pair % 2)
         low_b = low_a + 1
-        lines.append(f"xrow{pair} PH{high} PL{low_a} PL{low_b} RD RM WPH{high} WPL{low_a} WPL{low_b} WR_AO"
+        lines.append(f"xrow{pair} PH{high} PL{low_a} PL{low_b} LATN LAT RD RD_N WPH{high} WPL{low_a} WPL{low_b} WR_AO"
                      f" WLCLAMP VGND_EN_N RWL{2 * pair} WWL{2 * pair} RWL{2 * pair + 1} WWL{2 * pair + 1}"
                      f" VGND{pair} VDDP VDDAO VSS sram_row_driver")
 
@@ -87,7 +88,7 @@ def macro():
     lines.append("* CONTROL WIRES")
     for net in ("LATD", "PCH_N", "WDE", "SCLK"):
         lines.append(f"cw_{net.lower()} {net} VSS {COLUMN_BUS_FF:.3f}f")
-    row_bus = ("RD", "WR_AO", "RM", "WLCLAMP", "VGND_EN_N") + tuple(names("PH", 4)) + tuple(names("PL", 4))
+    row_bus = ("RD", "RD_N", "LATN", "LAT", "WR_AO", "WLCLAMP", "VGND_EN_N") + tuple(names("PH", 4)) + tuple(names("PL", 4))
     for net in row_bus + tuple(names("WPH", 4)) + tuple(names("WPL", 4)):
         lines.append(f"cw_{net.lower()} {net} VSS {ROW_BUS_FF:.3f}f")
     for net in names("D", COLUMNS) + names("Q", COLUMNS):

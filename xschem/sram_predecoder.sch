@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Every nfet on VDDP is drawn at L 0.35, where nfet_01v8_lvt carries 3.8 times the current per um of L 0.15 at ss_cold.} -700 -230 0 0 0.25 0.25 {}
-T {Outputs settle while CLK is low, inside the address setup time.} -700 -200 0 0 0.25 0.25 {}
+T {The read half decodes the raw address in the setup time, and the row drivers latch it. EN_N holds every read output low in a write.} -700 -200 0 0 0.25 0.25 {}
 T {The write half runs on VDDAO from the level-shifted address and its complement, so it needs no input inverters.} -700 -170 0 0 0.25 0.25 {}
 T {INPUT INVERTERS} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA0
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A0}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=A0B}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {two NAND loads} -20 45 0 0 0.2 0.2 {}
+T {four NOR loads} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MNA0
 L=0.35
 W=1.0
@@ -45,7 +45,7 @@ C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=A0B}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=A0}
 C {lab_pin.sym} 360 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
-T {two NAND loads} 320 45 0 0 0.2 0.2 {}
+T {four NOR loads} 320 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 0 0 0 {name=MPA1
 L=0.35
 W=1.0
@@ -64,7 +64,7 @@ C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=VDDP}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=A1}
 C {lab_pin.sym} 700 30 0 1 {name=l11 lab=A1B}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VDDP}
-T {two NAND loads} 660 45 0 0 0.2 0.2 {}
+T {four NOR loads} 660 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=MNA1
 L=0.35
 W=1.0
@@ -83,11 +83,11 @@ C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=A1B}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=A1}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=VSS}
-T {two NAND loads} 1000 45 0 0 0.2 0.2 {}
+T {four NOR loads} 1000 45 0 0 0.2 0.2 {}
 T {OUTPUT 0} -40 140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MPN0A
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,12 +100,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDDP}
-C {lab_pin.sym} -20 260 0 0 {name=l18 lab=A0B}
-C {lab_pin.sym} 20 290 0 1 {name=l19 lab=PN0}
+C {lab_pin.sym} -20 260 0 0 {name=l18 lab=EN_N}
+C {lab_pin.sym} 20 290 0 1 {name=l19 lab=n0_p0}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDDP}
+T {three-high, settles in the setup time} -20 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=MPN0B
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -117,48 +118,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 360 230 0 1 {name=l21 lab=VDDP}
-C {lab_pin.sym} 320 260 0 0 {name=l22 lab=A1B}
-C {lab_pin.sym} 360 290 0 1 {name=l23 lab=PN0}
+C {lab_pin.sym} 360 230 0 1 {name=l21 lab=n0_p0}
+C {lab_pin.sym} 320 260 0 0 {name=l22 lab=A1}
+C {lab_pin.sym} 360 290 0 1 {name=l23 lab=n0_p1}
 C {lab_pin.sym} 360 260 0 1 {name=l24 lab=VDDP}
+T {three-high} 320 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=MNN0A
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 230 0 1 {name=l25 lab=PN0}
-C {lab_pin.sym} 660 260 0 0 {name=l26 lab=A0B}
-C {lab_pin.sym} 700 290 0 1 {name=l27 lab=n0_n0}
-C {lab_pin.sym} 700 260 0 1 {name=l28 lab=VSS}
-T {series pair at ss_cold} 660 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 260 0 0 {name=MNN0B
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 230 0 1 {name=l29 lab=n0_n0}
-C {lab_pin.sym} 1000 260 0 0 {name=l30 lab=A1B}
-C {lab_pin.sym} 1040 290 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1040 260 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MPP0
 L=0.35
 W=3.0
 nf=1
@@ -169,17 +134,55 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 700 230 0 1 {name=l25 lab=P0}
+C {lab_pin.sym} 660 260 0 0 {name=l26 lab=A0}
+C {lab_pin.sym} 700 290 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 700 260 0 1 {name=l28 lab=VSS}
+T {deselect} 660 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 260 0 0 {name=MNN0B
+L=0.35
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 230 0 1 {name=l29 lab=P0}
+C {lab_pin.sym} 1000 260 0 0 {name=l30 lab=A1}
+C {lab_pin.sym} 1040 290 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1040 260 0 1 {name=l32 lab=VSS}
+T {deselect} 1000 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MPN0C
+L=0.35
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 230 0 1 {name=l33 lab=VDDP}
-C {lab_pin.sym} 1340 260 0 0 {name=l34 lab=PN0}
+C {lab_pin.sym} 1380 230 0 1 {name=l33 lab=n0_p1}
+C {lab_pin.sym} 1340 260 0 0 {name=l34 lab=A0}
 C {lab_pin.sym} 1380 290 0 1 {name=l35 lab=P0}
 C {lab_pin.sym} 1380 260 0 1 {name=l36 lab=VDDP}
-T {45 fF load at sf_cold} 1340 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNP0
+T {four row-select loads} 1340 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNN0C
 L=0.35
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,14 +195,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 230 0 1 {name=l37 lab=P0}
-C {lab_pin.sym} 1680 260 0 0 {name=l38 lab=PN0}
+C {lab_pin.sym} 1680 260 0 0 {name=l38 lab=EN_N}
 C {lab_pin.sym} 1720 290 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1720 260 0 1 {name=l40 lab=VSS}
-T {45 fF load at ss_cold} 1680 305 0 0 0.2 0.2 {}
+T {read disabled} 1680 305 0 0 0.2 0.2 {}
 T {OUTPUT 1} -40 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPN1A
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,12 +215,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 490 0 1 {name=l41 lab=VDDP}
-C {lab_pin.sym} -20 520 0 0 {name=l42 lab=A0}
-C {lab_pin.sym} 20 550 0 1 {name=l43 lab=PN1}
+C {lab_pin.sym} -20 520 0 0 {name=l42 lab=EN_N}
+C {lab_pin.sym} 20 550 0 1 {name=l43 lab=n1_p0}
 C {lab_pin.sym} 20 520 0 1 {name=l44 lab=VDDP}
+T {three-high, settles in the setup time} -20 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MPN1B
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,48 +233,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 360 490 0 1 {name=l45 lab=VDDP}
-C {lab_pin.sym} 320 520 0 0 {name=l46 lab=A1B}
-C {lab_pin.sym} 360 550 0 1 {name=l47 lab=PN1}
+C {lab_pin.sym} 360 490 0 1 {name=l45 lab=n1_p0}
+C {lab_pin.sym} 320 520 0 0 {name=l46 lab=A1}
+C {lab_pin.sym} 360 550 0 1 {name=l47 lab=n1_p1}
 C {lab_pin.sym} 360 520 0 1 {name=l48 lab=VDDP}
+T {three-high} 320 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 520 0 0 {name=MNN1A
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 490 0 1 {name=l49 lab=PN1}
-C {lab_pin.sym} 660 520 0 0 {name=l50 lab=A0}
-C {lab_pin.sym} 700 550 0 1 {name=l51 lab=n1_n0}
-C {lab_pin.sym} 700 520 0 1 {name=l52 lab=VSS}
-T {series pair at ss_cold} 660 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 520 0 0 {name=MNN1B
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 490 0 1 {name=l53 lab=n1_n0}
-C {lab_pin.sym} 1000 520 0 0 {name=l54 lab=A1B}
-C {lab_pin.sym} 1040 550 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 1040 520 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=MPP1
 L=0.35
 W=3.0
 nf=1
@@ -281,17 +249,55 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 700 490 0 1 {name=l49 lab=P1}
+C {lab_pin.sym} 660 520 0 0 {name=l50 lab=A0B}
+C {lab_pin.sym} 700 550 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 700 520 0 1 {name=l52 lab=VSS}
+T {deselect} 660 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 520 0 0 {name=MNN1B
+L=0.35
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 490 0 1 {name=l53 lab=P1}
+C {lab_pin.sym} 1000 520 0 0 {name=l54 lab=A1}
+C {lab_pin.sym} 1040 550 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1040 520 0 1 {name=l56 lab=VSS}
+T {deselect} 1000 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=MPN1C
+L=0.35
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 490 0 1 {name=l57 lab=VDDP}
-C {lab_pin.sym} 1340 520 0 0 {name=l58 lab=PN1}
+C {lab_pin.sym} 1380 490 0 1 {name=l57 lab=n1_p1}
+C {lab_pin.sym} 1340 520 0 0 {name=l58 lab=A0B}
 C {lab_pin.sym} 1380 550 0 1 {name=l59 lab=P1}
 C {lab_pin.sym} 1380 520 0 1 {name=l60 lab=VDDP}
-T {45 fF load at sf_cold} 1340 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNP1
+T {four row-select loads} 1340 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNN1C
 L=0.35
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,14 +310,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 490 0 1 {name=l61 lab=P1}
-C {lab_pin.sym} 1680 520 0 0 {name=l62 lab=PN1}
+C {lab_pin.sym} 1680 520 0 0 {name=l62 lab=EN_N}
 C {lab_pin.sym} 1720 550 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1720 520 0 1 {name=l64 lab=VSS}
-T {45 fF load at ss_cold} 1680 565 0 0 0.2 0.2 {}
+T {read disabled} 1680 565 0 0 0.2 0.2 {}
 T {OUTPUT 2} -40 660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPN2A
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -324,12 +330,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 750 0 1 {name=l65 lab=VDDP}
-C {lab_pin.sym} -20 780 0 0 {name=l66 lab=A0B}
-C {lab_pin.sym} 20 810 0 1 {name=l67 lab=PN2}
+C {lab_pin.sym} -20 780 0 0 {name=l66 lab=EN_N}
+C {lab_pin.sym} 20 810 0 1 {name=l67 lab=n2_p0}
 C {lab_pin.sym} 20 780 0 1 {name=l68 lab=VDDP}
+T {three-high, settles in the setup time} -20 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 780 0 0 {name=MPN2B
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -341,48 +348,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 360 750 0 1 {name=l69 lab=VDDP}
-C {lab_pin.sym} 320 780 0 0 {name=l70 lab=A1}
-C {lab_pin.sym} 360 810 0 1 {name=l71 lab=PN2}
+C {lab_pin.sym} 360 750 0 1 {name=l69 lab=n2_p0}
+C {lab_pin.sym} 320 780 0 0 {name=l70 lab=A1B}
+C {lab_pin.sym} 360 810 0 1 {name=l71 lab=n2_p1}
 C {lab_pin.sym} 360 780 0 1 {name=l72 lab=VDDP}
+T {three-high} 320 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 780 0 0 {name=MNN2A
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 750 0 1 {name=l73 lab=PN2}
-C {lab_pin.sym} 660 780 0 0 {name=l74 lab=A0B}
-C {lab_pin.sym} 700 810 0 1 {name=l75 lab=n2_n0}
-C {lab_pin.sym} 700 780 0 1 {name=l76 lab=VSS}
-T {series pair at ss_cold} 660 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 780 0 0 {name=MNN2B
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 750 0 1 {name=l77 lab=n2_n0}
-C {lab_pin.sym} 1000 780 0 0 {name=l78 lab=A1}
-C {lab_pin.sym} 1040 810 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1040 780 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MPP2
 L=0.35
 W=3.0
 nf=1
@@ -393,17 +364,55 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 700 750 0 1 {name=l73 lab=P2}
+C {lab_pin.sym} 660 780 0 0 {name=l74 lab=A0}
+C {lab_pin.sym} 700 810 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 700 780 0 1 {name=l76 lab=VSS}
+T {deselect} 660 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 780 0 0 {name=MNN2B
+L=0.35
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 750 0 1 {name=l77 lab=P2}
+C {lab_pin.sym} 1000 780 0 0 {name=l78 lab=A1B}
+C {lab_pin.sym} 1040 810 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1040 780 0 1 {name=l80 lab=VSS}
+T {deselect} 1000 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=MPN2C
+L=0.35
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 750 0 1 {name=l81 lab=VDDP}
-C {lab_pin.sym} 1340 780 0 0 {name=l82 lab=PN2}
+C {lab_pin.sym} 1380 750 0 1 {name=l81 lab=n2_p1}
+C {lab_pin.sym} 1340 780 0 0 {name=l82 lab=A0}
 C {lab_pin.sym} 1380 810 0 1 {name=l83 lab=P2}
 C {lab_pin.sym} 1380 780 0 1 {name=l84 lab=VDDP}
-T {45 fF load at sf_cold} 1340 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MNP2
+T {four row-select loads} 1340 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 780 0 0 {name=MNN2C
 L=0.35
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -416,14 +425,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 750 0 1 {name=l85 lab=P2}
-C {lab_pin.sym} 1680 780 0 0 {name=l86 lab=PN2}
+C {lab_pin.sym} 1680 780 0 0 {name=l86 lab=EN_N}
 C {lab_pin.sym} 1720 810 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1720 780 0 1 {name=l88 lab=VSS}
-T {45 fF load at ss_cold} 1680 825 0 0 0.2 0.2 {}
+T {read disabled} 1680 825 0 0 0.2 0.2 {}
 T {OUTPUT 3} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPN3A
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,12 +445,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1010 0 1 {name=l89 lab=VDDP}
-C {lab_pin.sym} -20 1040 0 0 {name=l90 lab=A0}
-C {lab_pin.sym} 20 1070 0 1 {name=l91 lab=PN3}
+C {lab_pin.sym} -20 1040 0 0 {name=l90 lab=EN_N}
+C {lab_pin.sym} 20 1070 0 1 {name=l91 lab=n3_p0}
 C {lab_pin.sym} 20 1040 0 1 {name=l92 lab=VDDP}
+T {three-high, settles in the setup time} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MPN3B
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -453,48 +463,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 360 1010 0 1 {name=l93 lab=VDDP}
-C {lab_pin.sym} 320 1040 0 0 {name=l94 lab=A1}
-C {lab_pin.sym} 360 1070 0 1 {name=l95 lab=PN3}
+C {lab_pin.sym} 360 1010 0 1 {name=l93 lab=n3_p0}
+C {lab_pin.sym} 320 1040 0 0 {name=l94 lab=A1B}
+C {lab_pin.sym} 360 1070 0 1 {name=l95 lab=n3_p1}
 C {lab_pin.sym} 360 1040 0 1 {name=l96 lab=VDDP}
+T {three-high} 320 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MNN3A
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 1010 0 1 {name=l97 lab=PN3}
-C {lab_pin.sym} 660 1040 0 0 {name=l98 lab=A0}
-C {lab_pin.sym} 700 1070 0 1 {name=l99 lab=n3_n0}
-C {lab_pin.sym} 700 1040 0 1 {name=l100 lab=VSS}
-T {series pair at ss_cold} 660 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MNN3B
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1010 0 1 {name=l101 lab=n3_n0}
-C {lab_pin.sym} 1000 1040 0 0 {name=l102 lab=A1}
-C {lab_pin.sym} 1040 1070 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1040 1040 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MPP3
 L=0.35
 W=3.0
 nf=1
@@ -505,17 +479,55 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1010 0 1 {name=l97 lab=P3}
+C {lab_pin.sym} 660 1040 0 0 {name=l98 lab=A0B}
+C {lab_pin.sym} 700 1070 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 700 1040 0 1 {name=l100 lab=VSS}
+T {deselect} 660 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MNN3B
+L=0.35
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1010 0 1 {name=l101 lab=P3}
+C {lab_pin.sym} 1000 1040 0 0 {name=l102 lab=A1B}
+C {lab_pin.sym} 1040 1070 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1040 1040 0 1 {name=l104 lab=VSS}
+T {deselect} 1000 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MPN3C
+L=0.35
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 1010 0 1 {name=l105 lab=VDDP}
-C {lab_pin.sym} 1340 1040 0 0 {name=l106 lab=PN3}
+C {lab_pin.sym} 1380 1010 0 1 {name=l105 lab=n3_p1}
+C {lab_pin.sym} 1340 1040 0 0 {name=l106 lab=A0B}
 C {lab_pin.sym} 1380 1070 0 1 {name=l107 lab=P3}
 C {lab_pin.sym} 1380 1040 0 1 {name=l108 lab=VDDP}
-T {45 fF load at sf_cold} 1340 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MNP3
+T {four row-select loads} 1340 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MNN3C
 L=0.35
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -528,10 +540,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 1010 0 1 {name=l109 lab=P3}
-C {lab_pin.sym} 1680 1040 0 0 {name=l110 lab=PN3}
+C {lab_pin.sym} 1680 1040 0 0 {name=l110 lab=EN_N}
 C {lab_pin.sym} 1720 1070 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1720 1040 0 1 {name=l112 lab=VSS}
-T {45 fF load at ss_cold} 1680 1085 0 0 0.2 0.2 {}
+T {read disabled} 1680 1085 0 0 0.2 0.2 {}
 T {WRITE OUTPUT 0 AT VDDAO} -40 1180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPWN0A
 L=0.15
@@ -994,6 +1006,7 @@ C {lab_pin.sym} 1720 2080 0 1 {name=l1096 lab=VSS}
 T {static} 1680 2125 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=A0}
 C {ipin.sym} -700 20 0 0 {name=p2 lab=A1}
+C {ipin.sym} -700 340 0 0 {name=p18 lab=EN_N}
 C {ipin.sym} -700 40 0 0 {name=p3 lab=WA0}
 C {ipin.sym} -700 60 0 0 {name=p4 lab=WA0_N}
 C {ipin.sym} -700 80 0 0 {name=p5 lab=WA1}

@@ -7,12 +7,13 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -130 70 -130 {}
-L 4 70 -130 70 130 {}
+L 4 -70 -150 70 -150 {}
+L 4 70 -150 70 130 {}
 L 4 70 130 -70 130 {}
-L 4 -70 130 -70 -130 {}
+L 4 -70 130 -70 -150 {}
 B 5 -92.5 -112.5 -87.5 -107.5 {name=A0 dir=in}
 B 5 -92.5 -92.5 -87.5 -87.5 {name=A1 dir=in}
+B 5 -92.5 -132.5 -87.5 -127.5 {name=EN_N dir=in}
 B 5 -92.5 -72.5 -87.5 -67.5 {name=WA0 dir=in}
 B 5 -92.5 -52.5 -87.5 -47.5 {name=WA0_N dir=in}
 B 5 -92.5 -32.5 -87.5 -27.5 {name=WA1 dir=in}
@@ -28,6 +29,8 @@ B 5 87.5 27.5 92.5 32.5 {name=WP3 dir=out}
 B 5 87.5 47.5 92.5 52.5 {name=VDDP dir=inout}
 B 5 87.5 67.5 92.5 72.5 {name=VDDAO dir=inout}
 B 5 87.5 87.5 92.5 92.5 {name=VSS dir=inout}
+L 4 -70 -130 -90 -130 {}
+T {EN_N} -65 -135 0 0 0.2 0.2 {}
 L 4 -70 -110 -90 -110 {}
 T {A0} -65 -115 0 0 0.2 0.2 {}
 L 4 -70 -90 -90 -90 {}

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {Every nfet on VDDP is drawn at L 0.35, where nfet_01v8_lvt carries 3.8 times the current per um of L 0.15 at ss_cold.} -700 -320 0 0 0.25 0.25 {}
-T {Word lines follow the RD and WR_AO strobes of the selected row, so only the strobe edge is fast.} -700 -290 0 0 0.25 0.25 {}
+T {The row select is decoded in the setup time and latched here while LATN is low, so the rising CLK meets only the pass device on RD.} -700 -290 0 0 0.25 0.25 {}
 T {The clamps are fed from VDDAO through WLCLAMP and hold every word line while VDDP is collapsed.} -700 -320 0 0 0.25 0.25 {}
 T {Each write word line is a NOR of its NAND and WLCLAMP on VDDAO, so its clamp is the NOR pull-down and never fights a pull-up.} -700 -260 0 0 0.25 0.25 {}
-T {VGND is pulled down whenever either row is selected in read mode (RM), so it is low before the} -700 -230 0 0 0.25 0.25 {}
+T {VGND is pulled down whenever either latched select is high, which happens only in read mode, so it is low before the} -700 -230 0 0 0.25 0.25 {}
 T {read word line rises, and restored through the enabled pull-up otherwise.} -700 -200 0 0 0.25 0.25 {}
 T {ROW SELECT} -40 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS0A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD0A
 L=0.35
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -27,12 +27,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PH}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SELN0}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SD0}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {static, set up early} -20 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MPS0B
+T {static, settles in the setup time} -20 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MPD0B
 L=0.35
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,11 +46,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=PLA}
-C {lab_pin.sym} 360 30 0 1 {name=l7 lab=SELN0}
+C {lab_pin.sym} 360 30 0 1 {name=l7 lab=SD0}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=MNS0A
+T {static, settles in the setup time} 320 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 0 0 0 {name=MND0A
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,14 +63,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=SELN0}
+C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=SD0}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=PH}
-C {lab_pin.sym} 700 30 0 1 {name=l11 lab=s0_n0}
+C {lab_pin.sym} 700 30 0 1 {name=l11 lab=d0_n0}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=VSS}
-T {static} 660 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=MNS0B
+T {static, settles in the setup time} 660 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=MND0B
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,13 +82,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=s0_n0}
+C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=d0_n0}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=PLA}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MPSEL0
+T {static, settles in the setup time} 1000 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MPL0Q
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,13 +102,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 -30 0 1 {name=l17 lab=VDDP}
-C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=SELN0}
-C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=SEL0}
+C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=SEL0}
+C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=SELN0}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=VDDP}
-T {static} 1340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MNSEL0
+T {deselect, before the rising CLK} 1340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MNL0Q
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,14 +120,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -30 0 1 {name=l21 lab=SEL0}
-C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=SELN0}
+C {lab_pin.sym} 1720 -30 0 1 {name=l21 lab=SELN0}
+C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=SEL0}
 C {lab_pin.sym} 1720 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=VSS}
-T {static} 1680 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MPS1A
+T {pass-device gate low before the rising CLK} 1680 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MPD1A
 L=0.35
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,12 +141,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=VDDP}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=PH}
-C {lab_pin.sym} 20 290 0 1 {name=l27 lab=SELN1}
+C {lab_pin.sym} 20 290 0 1 {name=l27 lab=SD1}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VDDP}
-T {static, set up early} -20 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=MPS1B
+T {static, settles in the setup time} -20 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=MPD1B
 L=0.35
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,11 +160,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 360 230 0 1 {name=l29 lab=VDDP}
 C {lab_pin.sym} 320 260 0 0 {name=l30 lab=PLB}
-C {lab_pin.sym} 360 290 0 1 {name=l31 lab=SELN1}
+C {lab_pin.sym} 360 290 0 1 {name=l31 lab=SD1}
 C {lab_pin.sym} 360 260 0 1 {name=l32 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=MNS1A
+T {static, settles in the setup time} 320 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=MND1A
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,14 +177,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 700 230 0 1 {name=l33 lab=SELN1}
+C {lab_pin.sym} 700 230 0 1 {name=l33 lab=SD1}
 C {lab_pin.sym} 660 260 0 0 {name=l34 lab=PH}
-C {lab_pin.sym} 700 290 0 1 {name=l35 lab=s1_n0}
+C {lab_pin.sym} 700 290 0 1 {name=l35 lab=d1_n0}
 C {lab_pin.sym} 700 260 0 1 {name=l36 lab=VSS}
-T {static} 660 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 260 0 0 {name=MNS1B
+T {static, settles in the setup time} 660 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 260 0 0 {name=MND1B
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,13 +196,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 230 0 1 {name=l37 lab=s1_n0}
+C {lab_pin.sym} 1040 230 0 1 {name=l37 lab=d1_n0}
 C {lab_pin.sym} 1000 260 0 0 {name=l38 lab=PLB}
 C {lab_pin.sym} 1040 290 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1040 260 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MPSEL1
+T {static, settles in the setup time} 1000 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MPL1Q
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,13 +216,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 230 0 1 {name=l41 lab=VDDP}
-C {lab_pin.sym} 1340 260 0 0 {name=l42 lab=SELN1}
-C {lab_pin.sym} 1380 290 0 1 {name=l43 lab=SEL1}
+C {lab_pin.sym} 1340 260 0 0 {name=l42 lab=SEL1}
+C {lab_pin.sym} 1380 290 0 1 {name=l43 lab=SELN1}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 lab=VDDP}
-T {static} 1340 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNSEL1
+T {deselect, before the rising CLK} 1340 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNL1Q
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,15 +234,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 230 0 1 {name=l45 lab=SEL1}
-C {lab_pin.sym} 1680 260 0 0 {name=l46 lab=SELN1}
+C {lab_pin.sym} 1720 230 0 1 {name=l45 lab=SELN1}
+C {lab_pin.sym} 1680 260 0 0 {name=l46 lab=SEL1}
 C {lab_pin.sym} 1720 290 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1720 260 0 1 {name=l48 lab=VSS}
-T {static} 1680 305 0 0 0.2 0.2 {}
+T {pass-device gate low before the rising CLK} 1680 305 0 0 0.2 0.2 {}
 T {READ WORD LINE 0} -40 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPR0A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPL0IA
 L=0.35
-W=2.0
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,13 +255,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 490 0 1 {name=l49 lab=VDDP}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=RD}
-C {lab_pin.sym} 20 550 0 1 {name=l51 lab=RWLN0}
+C {lab_pin.sym} -20 520 0 0 {name=l50 lab=SD0}
+C {lab_pin.sym} 20 550 0 1 {name=l51 lab=l0i_p}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDDP}
-T {only the release edge} -20 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MPR0B
+T {select edge, SEL and XN in 5 ns at ss_cold} -20 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MPL0IB
 L=0.35
-W=2.0
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,13 +273,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 360 490 0 1 {name=l53 lab=VDDP}
-C {lab_pin.sym} 320 520 0 0 {name=l54 lab=SEL0}
-C {lab_pin.sym} 360 550 0 1 {name=l55 lab=RWLN0}
+C {lab_pin.sym} 360 490 0 1 {name=l53 lab=l0i_p}
+C {lab_pin.sym} 320 520 0 0 {name=l54 lab=LATN}
+C {lab_pin.sym} 360 550 0 1 {name=l55 lab=SEL0}
 C {lab_pin.sym} 360 520 0 1 {name=l56 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 520 0 0 {name=MNR0A
+T {LATN low opens after WLOFF} 320 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 520 0 0 {name=MNL0IB
 L=0.35
-W=8.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -287,14 +292,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 700 490 0 1 {name=l57 lab=RWLN0}
-C {lab_pin.sym} 660 520 0 0 {name=l58 lab=RD}
-C {lab_pin.sym} 700 550 0 1 {name=l59 lab=r0_n0}
+C {lab_pin.sym} 700 490 0 1 {name=l57 lab=SEL0}
+C {lab_pin.sym} 660 520 0 0 {name=l58 lab=LAT}
+C {lab_pin.sym} 700 550 0 1 {name=l59 lab=l0i_n}
 C {lab_pin.sym} 700 520 0 1 {name=l60 lab=VSS}
-T {RD on top, L 0.35 carries 3.8x per um at ss_cold} 660 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 520 0 0 {name=MNR0B
+T {deselect edge} 660 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 520 0 0 {name=MNL0IA
 L=0.35
-W=8.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,13 +311,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 490 0 1 {name=l61 lab=r0_n0}
-C {lab_pin.sym} 1000 520 0 0 {name=l62 lab=SEL0}
+C {lab_pin.sym} 1040 490 0 1 {name=l61 lab=l0i_n}
+C {lab_pin.sym} 1000 520 0 0 {name=l62 lab=SD0}
 C {lab_pin.sym} 1040 550 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1040 520 0 1 {name=l64 lab=VSS}
+T {deselect edge} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=MPR0
 L=0.35
-W=12.0
+W=16.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -324,14 +330,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 490 0 1 {name=l65 lab=VDDP}
-C {lab_pin.sym} 1340 520 0 0 {name=l66 lab=RWLN0}
+C {lab_pin.sym} 1380 490 0 1 {name=l65 lab=RD}
+C {lab_pin.sym} 1340 520 0 0 {name=l66 lab=SELN0}
 C {lab_pin.sym} 1380 550 0 1 {name=l67 lab=RWL0}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 lab=VDDP}
-T {30 fF to 90% in 5 ns at sf_cold} 1340 565 0 0 0.2 0.2 {}
+T {passes RD, the only row device on the rising edge} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNR0
 L=0.35
-W=6.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -344,15 +350,15 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 490 0 1 {name=l69 lab=RWL0}
-C {lab_pin.sym} 1680 520 0 0 {name=l70 lab=RWLN0}
+C {lab_pin.sym} 1680 520 0 0 {name=l70 lab=RD_N}
 C {lab_pin.sym} 1720 550 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1720 520 0 1 {name=l72 lab=VSS}
 T {off edge, tracked by the replica} 1680 565 0 0 0.2 0.2 {}
 T {WRITE WORD LINE 0 AT VDDAO} -40 660 0 0 0.3 0.3 {}
 T {READ WORD LINE 1} -40 920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPR1A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPL1IA
 L=0.35
-W=2.0
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -365,13 +371,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=VDDP}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=RD}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=RWLN1}
+C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=SD1}
+C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=l1i_p}
 C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VDDP}
-T {only the release edge} -20 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MPR1B
+T {select edge, SEL and XN in 5 ns at ss_cold} -20 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MPL1IB
 L=0.35
-W=2.0
+W=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,13 +389,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 360 1010 0 1 {name=l101 lab=VDDP}
-C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=SEL1}
-C {lab_pin.sym} 360 1070 0 1 {name=l103 lab=RWLN1}
+C {lab_pin.sym} 360 1010 0 1 {name=l101 lab=l1i_p}
+C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=LATN}
+C {lab_pin.sym} 360 1070 0 1 {name=l103 lab=SEL1}
 C {lab_pin.sym} 360 1040 0 1 {name=l104 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MNR1A
+T {LATN low opens after WLOFF} 320 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MNL1IB
 L=0.35
-W=8.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -401,14 +408,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1010 0 1 {name=l105 lab=RWLN1}
-C {lab_pin.sym} 660 1040 0 0 {name=l106 lab=RD}
-C {lab_pin.sym} 700 1070 0 1 {name=l107 lab=r1_n0}
+C {lab_pin.sym} 700 1010 0 1 {name=l105 lab=SEL1}
+C {lab_pin.sym} 660 1040 0 0 {name=l106 lab=LAT}
+C {lab_pin.sym} 700 1070 0 1 {name=l107 lab=l1i_n}
 C {lab_pin.sym} 700 1040 0 1 {name=l108 lab=VSS}
-T {RD on top, L 0.35 carries 3.8x per um at ss_cold} 660 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MNR1B
+T {deselect edge} 660 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1040 0 0 {name=MNL1IA
 L=0.35
-W=8.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -420,13 +427,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 1010 0 1 {name=l109 lab=r1_n0}
-C {lab_pin.sym} 1000 1040 0 0 {name=l110 lab=SEL1}
+C {lab_pin.sym} 1040 1010 0 1 {name=l109 lab=l1i_n}
+C {lab_pin.sym} 1000 1040 0 0 {name=l110 lab=SD1}
 C {lab_pin.sym} 1040 1070 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1040 1040 0 1 {name=l112 lab=VSS}
+T {deselect edge} 1000 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MPR1
 L=0.35
-W=12.0
+W=16.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -438,14 +446,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 1010 0 1 {name=l113 lab=VDDP}
-C {lab_pin.sym} 1340 1040 0 0 {name=l114 lab=RWLN1}
+C {lab_pin.sym} 1380 1010 0 1 {name=l113 lab=RD}
+C {lab_pin.sym} 1340 1040 0 0 {name=l114 lab=SELN1}
 C {lab_pin.sym} 1380 1070 0 1 {name=l115 lab=RWL1}
 C {lab_pin.sym} 1380 1040 0 1 {name=l116 lab=VDDP}
-T {30 fF to 90% in 5 ns at sf_cold} 1340 1085 0 0 0.2 0.2 {}
+T {passes RD, the only row device on the rising edge} 1340 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MNR1
 L=0.35
-W=6.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -458,7 +466,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 1010 0 1 {name=l117 lab=RWL1}
-C {lab_pin.sym} 1680 1040 0 0 {name=l118 lab=RWLN1}
+C {lab_pin.sym} 1680 1040 0 0 {name=l118 lab=RD_N}
 C {lab_pin.sym} 1720 1070 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1720 1040 0 1 {name=l120 lab=VSS}
 T {off edge, tracked by the replica} 1680 1085 0 0 0.2 0.2 {}
@@ -503,28 +511,9 @@ C {lab_pin.sym} 700 1590 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 700 1560 0 1 {name=l156 lab=VSS}
 T {1.8 V gate, minimum is ample} 660 1605 0 0 0.2 0.2 {}
 T {VGND SELECT} -40 1700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MPXR
-L=0.35
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1790 0 1 {name=l161 lab=VDDP}
-C {lab_pin.sym} -20 1820 0 0 {name=l162 lab=RM}
-C {lab_pin.sym} 20 1850 0 1 {name=l163 lab=XN}
-C {lab_pin.sym} 20 1820 0 1 {name=l164 lab=VDDP}
-T {release edge only} -20 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1820 0 0 {name=MPXA
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -540,10 +529,10 @@ C {lab_pin.sym} 360 1790 0 1 {name=l165 lab=VDDP}
 C {lab_pin.sym} 320 1820 0 0 {name=l166 lab=SEL0}
 C {lab_pin.sym} 360 1850 0 1 {name=l167 lab=xn_p}
 C {lab_pin.sym} 360 1820 0 1 {name=l168 lab=VDDP}
-T {static} 320 1865 0 0 0.2 0.2 {}
+T {series pair, deselect} 320 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1820 0 0 {name=MPXB
 L=0.35
-W=1.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -559,29 +548,10 @@ C {lab_pin.sym} 700 1790 0 1 {name=l169 lab=xn_p}
 C {lab_pin.sym} 660 1820 0 0 {name=l170 lab=SEL1}
 C {lab_pin.sym} 700 1850 0 1 {name=l171 lab=XN}
 C {lab_pin.sym} 700 1820 0 1 {name=l172 lab=VDDP}
-T {static} 660 1865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1820 0 0 {name=MNXR
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1790 0 1 {name=l173 lab=XN}
-C {lab_pin.sym} 1000 1820 0 0 {name=l174 lab=RM}
-C {lab_pin.sym} 1040 1850 0 1 {name=l175 lab=xn_n}
-C {lab_pin.sym} 1040 1820 0 1 {name=l176 lab=VSS}
-T {first taper stage, light RM load} 1000 1865 0 0 0.2 0.2 {}
+T {series pair, deselect} 660 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1820 0 0 {name=MNXA
 L=0.35
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -593,13 +563,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 1790 0 1 {name=l177 lab=xn_n}
+C {lab_pin.sym} 1380 1790 0 1 {name=l177 lab=XN}
 C {lab_pin.sym} 1340 1820 0 0 {name=l178 lab=SEL0}
 C {lab_pin.sym} 1380 1850 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1380 1820 0 1 {name=l180 lab=VSS}
+T {select edge} 1340 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1820 0 0 {name=MNXB
 L=0.35
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,89 +582,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 1790 0 1 {name=l181 lab=xn_n}
+C {lab_pin.sym} 1720 1790 0 1 {name=l181 lab=XN}
 C {lab_pin.sym} 1680 1820 0 0 {name=l182 lab=SEL1}
 C {lab_pin.sym} 1720 1850 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1720 1820 0 1 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2080 0 0 {name=MPX1
-L=0.35
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2050 0 1 {name=l185 lab=VDDP}
-C {lab_pin.sym} -20 2080 0 0 {name=l186 lab=XN}
-C {lab_pin.sym} 20 2110 0 1 {name=l187 lab=X1}
-C {lab_pin.sym} 20 2080 0 1 {name=l188 lab=VDDP}
-T {rising stage} -20 2125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 2080 0 0 {name=MNX1
-L=0.35
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 360 2050 0 1 {name=l189 lab=X1}
-C {lab_pin.sym} 320 2080 0 0 {name=l190 lab=XN}
-C {lab_pin.sym} 360 2110 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 360 2080 0 1 {name=l192 lab=VSS}
-T {release edge} 320 2125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 2080 0 0 {name=MPX2
-L=0.35
-W=6.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 700 2050 0 1 {name=l193 lab=VDDP}
-C {lab_pin.sym} 660 2080 0 0 {name=l194 lab=X1}
-C {lab_pin.sym} 700 2110 0 1 {name=l195 lab=X2}
-C {lab_pin.sym} 700 2080 0 1 {name=l196 lab=VDDP}
-T {release edge} 660 2125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 2080 0 0 {name=MNX2
-L=0.35
-W=6.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 2050 0 1 {name=l197 lab=X2}
-C {lab_pin.sym} 1000 2080 0 0 {name=l198 lab=X1}
-C {lab_pin.sym} 1040 2110 0 1 {name=l199 lab=VSS}
-C {lab_pin.sym} 1040 2080 0 1 {name=l200 lab=VSS}
-T {falling stage at ss_cold} 1000 2125 0 0 0.2 0.2 {}
+T {select edge} 1680 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2080 0 0 {name=MPX3
 L=0.35
-W=36.0
+W=16.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -706,13 +602,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 2050 0 1 {name=l201 lab=VDDP}
-C {lab_pin.sym} 1340 2080 0 0 {name=l202 lab=X2}
+C {lab_pin.sym} 1340 2080 0 0 {name=l202 lab=XN}
 C {lab_pin.sym} 1380 2110 0 1 {name=l203 lab=X}
 C {lab_pin.sym} 1380 2080 0 1 {name=l204 lab=VDDP}
-T {250 fF gate load at sf_cold} 1340 2125 0 0 0.2 0.2 {}
+T {300 fF of VGND gate in 3 ns at ss_cold} 1340 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2080 0 0 {name=MNX3
 L=0.35
-W=5.0
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -725,10 +621,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 2050 0 1 {name=l205 lab=X}
-C {lab_pin.sym} 1680 2080 0 0 {name=l206 lab=X2}
+C {lab_pin.sym} 1680 2080 0 0 {name=l206 lab=XN}
 C {lab_pin.sym} 1720 2110 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 1720 2080 0 1 {name=l208 lab=VSS}
-T {release edge} 1680 2125 0 0 0.2 0.2 {}
+T {deselect before the rising CLK} 1680 2125 0 0 0.2 0.2 {}
 T {VGND DRIVER} -40 2220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=MNVG
 L=0.35
@@ -1163,11 +1059,203 @@ C {lab_pin.sym} 3040 1300 0 0 {name=l2078 lab=WLCLAMP}
 C {lab_pin.sym} 3080 1330 0 1 {name=l2079 lab=VSS}
 C {lab_pin.sym} 3080 1300 0 1 {name=l2080 lab=VSS}
 T {clamp, 1.8 V gate} 3040 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 520 0 0 {name=MNR0S
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 490 0 1 {name=l1244 lab=RWL0}
+C {lab_pin.sym} 2020 520 0 0 {name=l1245 lab=SELN0}
+C {lab_pin.sym} 2060 550 0 1 {name=l1246 lab=VSS}
+C {lab_pin.sym} 2060 520 0 1 {name=l1247 lab=VSS}
+T {holds an unselected line while RD is high} 2020 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 520 0 0 {name=MPL0FA
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 490 0 1 {name=l1248 lab=VDDP}
+C {lab_pin.sym} 2360 520 0 0 {name=l1249 lab=SELN0}
+C {lab_pin.sym} 2400 550 0 1 {name=l1250 lab=l0f_p}
+C {lab_pin.sym} 2400 520 0 1 {name=l1251 lab=VDDP}
+T {keeper, minimum} 2360 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 520 0 0 {name=MPL0FB
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 490 0 1 {name=l1252 lab=l0f_p}
+C {lab_pin.sym} 2700 520 0 0 {name=l1253 lab=LAT}
+C {lab_pin.sym} 2740 550 0 1 {name=l1254 lab=SEL0}
+C {lab_pin.sym} 2740 520 0 1 {name=l1255 lab=VDDP}
+T {keeper, minimum} 2700 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 520 0 0 {name=MNL0FB
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 490 0 1 {name=l1256 lab=SEL0}
+C {lab_pin.sym} 3040 520 0 0 {name=l1257 lab=LATN}
+C {lab_pin.sym} 3080 550 0 1 {name=l1258 lab=l0f_n}
+C {lab_pin.sym} 3080 520 0 1 {name=l1259 lab=VSS}
+T {keeper, minimum} 3040 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 520 0 0 {name=MNL0FA
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 490 0 1 {name=l1260 lab=l0f_n}
+C {lab_pin.sym} 3380 520 0 0 {name=l1261 lab=SELN0}
+C {lab_pin.sym} 3420 550 0 1 {name=l1262 lab=VSS}
+C {lab_pin.sym} 3420 520 0 1 {name=l1263 lab=VSS}
+T {keeper, minimum} 3380 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 1040 0 0 {name=MNR1S
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1010 0 1 {name=l1264 lab=RWL1}
+C {lab_pin.sym} 2020 1040 0 0 {name=l1265 lab=SELN1}
+C {lab_pin.sym} 2060 1070 0 1 {name=l1266 lab=VSS}
+C {lab_pin.sym} 2060 1040 0 1 {name=l1267 lab=VSS}
+T {holds an unselected line while RD is high} 2020 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 1040 0 0 {name=MPL1FA
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 1010 0 1 {name=l1268 lab=VDDP}
+C {lab_pin.sym} 2360 1040 0 0 {name=l1269 lab=SELN1}
+C {lab_pin.sym} 2400 1070 0 1 {name=l1270 lab=l1f_p}
+C {lab_pin.sym} 2400 1040 0 1 {name=l1271 lab=VDDP}
+T {keeper, minimum} 2360 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1040 0 0 {name=MPL1FB
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2740 1010 0 1 {name=l1272 lab=l1f_p}
+C {lab_pin.sym} 2700 1040 0 0 {name=l1273 lab=LAT}
+C {lab_pin.sym} 2740 1070 0 1 {name=l1274 lab=SEL1}
+C {lab_pin.sym} 2740 1040 0 1 {name=l1275 lab=VDDP}
+T {keeper, minimum} 2700 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 1040 0 0 {name=MNL1FB
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 1010 0 1 {name=l1276 lab=SEL1}
+C {lab_pin.sym} 3040 1040 0 0 {name=l1277 lab=LATN}
+C {lab_pin.sym} 3080 1070 0 1 {name=l1278 lab=l1f_n}
+C {lab_pin.sym} 3080 1040 0 1 {name=l1279 lab=VSS}
+T {keeper, minimum} 3040 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 1040 0 0 {name=MNL1FA
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 1010 0 1 {name=l1280 lab=l1f_n}
+C {lab_pin.sym} 3380 1040 0 0 {name=l1281 lab=SELN1}
+C {lab_pin.sym} 3420 1070 0 1 {name=l1282 lab=VSS}
+C {lab_pin.sym} 3420 1040 0 1 {name=l1283 lab=VSS}
+T {keeper, minimum} 3380 1085 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=PH}
 C {ipin.sym} -700 20 0 0 {name=p2 lab=PLA}
 C {ipin.sym} -700 40 0 0 {name=p3 lab=PLB}
+C {ipin.sym} -700 380 0 0 {name=p20 lab=LATN}
+C {ipin.sym} -700 400 0 0 {name=p21 lab=LAT}
 C {ipin.sym} -700 60 0 0 {name=p4 lab=RD}
-C {ipin.sym} -700 80 0 0 {name=p5 lab=RM}
+C {ipin.sym} -700 80 0 0 {name=p5 lab=RD_N}
 C {ipin.sym} -700 100 0 0 {name=p6 lab=WPH}
 C {ipin.sym} -700 120 0 0 {name=p7 lab=WPLA}
 C {ipin.sym} -700 140 0 0 {name=p8 lab=WPLB}
