@@ -12,6 +12,7 @@ vwrite_bitline_b wblb 0 {vdd}
 
 * STIMULUS
 * Write row 1 at 100 ns, read row 1 at 200 ns, write row 0 at 300 ns, read row 0 at 400 ns.
+* A and WE change 30 ns after the rising CLK, the hold time of the port table.
 * Both write bitlines stay high, so the writes change no cell and only load the word lines.
 vin_clk clk_in 0 PWL(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 200n 0 200.2n {vdd} 250n {vdd} 250.2n 0 300n 0 300.2n {vdd} 350n {vdd} 350.2n 0 400n 0 400.2n {vdd} 450n {vdd} 450.2n 0)
 vin_a0 a0_in 0 PWL(0 0 50n 0 50.2n {vdd} 230n {vdd} 230.2n 0)
@@ -214,6 +215,9 @@ meas tran wloff_read_s when v(xcontrol.wloff)=$&half rise=1 td=250n
 meas tran wloff_write_s when v(xcontrol.wloff)=$&half rise=1 td=150n
 let clk_to_wloff_fall_ns = 1e9*wloff_fall_s
 let wloff_after_rwl_ns = 1e9*(wloff_read_s - rwl_off_s)
+* The latches open on LATN, one gate after WLOFF.
+meas tran latch_read_s when v(latn)=$&half fall=1 td=250n
+let latch_after_rwl_ns = 1e9*(latch_read_s - rwl_off_s)
 let wloff_after_wwl_ns = 1e9*(wloff_write_s - wwl_off_s)
 let wwl_fall_after_clk_ns = 1e9*(wwl_off_s - 150e-9)
 
@@ -223,7 +227,7 @@ meas tran sclk_fall_s trig v(clk) val=$&half fall=2 targ v(sclk) val=$&half fall
 let clk_to_sclk_rise_ns = 1e9*sclk_rise_s
 let clk_to_sclk_fall_ns = 1e9*sclk_fall_s
 print clk_to_rwl_ns vgnd_at_clk_mv strobe_to_wwl_ns clk_to_wwl_ns wwl_high_v wwl_unselected_peak_mv
-print clk_to_wloff_fall_ns wloff_after_rwl_ns wloff_after_wwl_ns wwl_fall_after_clk_ns
+print clk_to_wloff_fall_ns wloff_after_rwl_ns latch_after_rwl_ns wloff_after_wwl_ns wwl_fall_after_clk_ns
 print clk_to_sclk_rise_ns clk_to_sclk_fall_ns
 print pch_n_at_rwl_v hold_needed_ns latch_open_ns seln_ns vgnd_down_ns
 .endc

@@ -242,7 +242,7 @@ T {pass-device gate low before the rising CLK} 1680 305 0 0 0.2 0.2 {}
 T {READ WORD LINE 0} -40 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPL0IA
 L=0.35
-W=8.0
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -261,7 +261,7 @@ C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDDP}
 T {select edge, SEL and XN in 5 ns at ss_cold} -20 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MPL0IB
 L=0.35
-W=8.0
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,7 +318,7 @@ C {lab_pin.sym} 1040 520 0 1 {name=l64 lab=VSS}
 T {deselect edge} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=MPR0
 L=0.35
-W=16.0
+W=20.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -358,7 +358,7 @@ T {WRITE WORD LINE 0 AT VDDAO} -40 660 0 0 0.3 0.3 {}
 T {READ WORD LINE 1} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPL1IA
 L=0.35
-W=8.0
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -377,7 +377,7 @@ C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VDDP}
 T {select edge, SEL and XN in 5 ns at ss_cold} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MPL1IB
 L=0.35
-W=8.0
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -434,7 +434,7 @@ C {lab_pin.sym} 1040 1040 0 1 {name=l112 lab=VSS}
 T {deselect edge} 1000 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MPR1
 L=0.35
-W=16.0
+W=20.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -589,7 +589,7 @@ C {lab_pin.sym} 1720 1820 0 1 {name=l184 lab=VSS}
 T {select edge} 1680 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2080 0 0 {name=MPX3
 L=0.35
-W=16.0
+W=32.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -605,7 +605,7 @@ C {lab_pin.sym} 1380 2050 0 1 {name=l201 lab=VDDP}
 C {lab_pin.sym} 1340 2080 0 0 {name=l202 lab=XN}
 C {lab_pin.sym} 1380 2110 0 1 {name=l203 lab=X}
 C {lab_pin.sym} 1380 2080 0 1 {name=l204 lab=VDDP}
-T {300 fF of VGND gate in 3 ns at ss_cold} 1340 2125 0 0 0.2 0.2 {}
+T {300 fF of VGND gate within the low phase at sf_cold} 1340 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2080 0 0 {name=MNX3
 L=0.35
 W=12.0
