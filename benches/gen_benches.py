@@ -2,6 +2,7 @@
 import pathlib
 
 COLUMNS = 16
+# Nets inside the drawn column carry the extracted netlist's flat names (xcell0_q, xsense_so).
 ROWS = 16
 FAR = COLUMNS - 1
 
@@ -113,9 +114,9 @@ class Bench:
     def ic_array(self, rows_bits, level="{vdd}"):
         for row, bits in rows_bits.items():
             for col in range(COLUMNS):
-                node = f"xmacro.xcol{col}.xcell{row}"
+                node = f"xmacro.xcol{col}.xcell{row}_"
                 high, low = (level, "0") if bits[col] else ("0", level)
-                self.initial.append(f".ic v({node}.q)={high} v({node}.qb)={low}")
+                self.initial.append(f".ic v({node}q)={high} v({node}qb)={low}")
 
     def netlist(self):
         lines = [f"{self.title}", GENERATED]
@@ -210,7 +211,7 @@ class Bench:
 def far_read_figures(bench, rise_ns, column, tag):
     """Access, trip point and separation measures of one read of a far column."""
     rbl = f"v(xmacro.xcol{column}.rbl)"
-    bench.saves |= {rbl, f"v(xmacro.xcol{column}.xsense.so)"}
+    bench.saves |= {rbl, f"v(xmacro.xcol{column}.xsense_so)"}
     # A read that never comes leaves Q at zero time, so the access figure turns negative and fails
     return [
         f"let {tag}_q = 0",
@@ -219,8 +220,8 @@ def far_read_figures(bench, rise_ns, column, tag):
         f"meas tran {tag}_q when v(q{column})=vth rise=1 from={rise_ns:g}n to={rise_ns + bench.high:g}n",
         f"meas tran {tag}_clk when v(clk)=vth rise=1 from={rise_ns - 5:g}n",
         f"let {tag}_ns = ({tag}_q - {tag}_clk)*1e9",
-        f"meas tran {tag}_so when v(xmacro.xcol{column}.xsense.so)=vth rise=1 from={rise_ns:g}n",
-        f"meas tran {tag}_trip find {rbl} when v(xmacro.xcol{column}.xsense.so)=vth rise=1 from={rise_ns:g}n",
+        f"meas tran {tag}_so when v(xmacro.xcol{column}.xsense_so)=vth rise=1 from={rise_ns:g}n",
+        f"meas tran {tag}_trip find {rbl} when v(xmacro.xcol{column}.xsense_so)=vth rise=1 from={rise_ns:g}n",
     ]
 
 
@@ -266,7 +267,7 @@ def vgnd_figures(bench, pair, start_ns, stop_ns):
 
 def written_figures(bench, rise_ns, row, column):
     """Level of the 1.8 V write word line, and the written high node as the word line falls."""
-    node = f"v(xmacro.xcol{column}.xcell{row}.q)"
+    node = f"v(xmacro.xcol{column}.xcell{row}_q)"
     bench.saves |= {f"v(xmacro.wwl{row})", node}
     return [f"meas tran wwl_peak max v(xmacro.wwl{row}) from={rise_ns:g}n to={rise_ns + bench.period:g}n",
             "let wwl_half = 0.5*wwl_peak",

@@ -25,19 +25,26 @@ xdrive_latd latd_in latd vddp 0 bench_buffer
 xdrive_d d_in d vddp 0 bench_buffer
 
 * ROW DRIVERS
-* The last stages of sram_row_driver for pair 1: an RWL inverter for each row and the VGND pull-down.
-* Their inputs come from bench buffers in place of the decode. The other word lines are held low and
-* the other VGND lines at VDDP.
-.subckt row_stage RWLN RWL VDDP VSS
-XMPR RWL RWLN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0
-XMNR RWL RWLN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
+* The last stages of the read word-line path as in sram_control and sram_row_driver: the RD rail driver,
+* and for each row of pair 1 its pass pfet, pull-down and hold device, with the VGND pull-down. The row
+* selects and RD_N come from bench buffers in place of the decode and the CLK buffer.
+.subckt row_stage SELN RD RD_N RWL VDDP VSS
+XMPR RWL SELN RD VDDP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+XMNR RWL RD_N VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XMNRS RWL SELN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 .ends row_stage
-vin_rwln2 rwln2_in 0 PWL(0 {vdd} 102n {vdd} 103n 0 150n 0 151n {vdd} 302n {vdd} 303n 0 350n 0 351n {vdd})
-vin_rwln3 rwln3_in 0 PWL(0 {vdd} 202n {vdd} 203n 0 250n 0 251n {vdd})
-xdrive_rwln2 rwln2_in rwln2 vddp 0 bench_buffer
-xdrive_rwln3 rwln3_in rwln3 vddp 0 bench_buffer
-xrow2 rwln2 rwl2 vddp 0 row_stage
-xrow3 rwln3 rwl3 vddp 0 row_stage
+vin_rd_n rd_n_in 0 PWL(0 {vdd} 100n {vdd} 101n 0 150n 0 151n {vdd} 200n {vdd} 201n 0 250n 0 251n {vdd} 300n {vdd} 301n 0 350n 0 351n {vdd})
+vin_seln2 seln2_in 0 PWL(0 0 155n 0 156n {vdd} 255n {vdd} 256n 0)
+vin_seln3 seln3_in 0 PWL(0 {vdd} 155n {vdd} 156n 0 255n 0 256n {vdd})
+xdrive_rd_n rd_n_in rd_n vddp 0 bench_buffer
+xdrive_seln2 seln2_in seln2 vddp 0 bench_buffer
+xdrive_seln3 seln3_in seln3 vddp 0 bench_buffer
+xmprd rd rd_n vddp vddp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0
+xmnrd rd rd_n 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0
+* The fourteen other rows' pass devices load the RD rail with about 80 fF of junction
+crd rd 0 80f
+xrow2 seln2 rd rd_n rwl2 vddp 0 row_stage
+xrow3 seln3 rd rd_n rwl3 vddp 0 row_stage
 xvgnd1 vgnd1 vddp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xlow0 0 wl_low vddp 0 bench_buffer
 xhigh0 vddp vgnd_high vddp 0 bench_buffer
