@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design work by reading the requirements and the plan and working concrete cases
 through it. The table keeps each finding, how the design answers it and which bench covers it. Findings R1 to
 R12 came from the first reading; C1 to C4 came from a second reading of the plan and were checked here by the
-shortest simulation that shows them.
+shortest simulation that shows them. S1 to S6 came from the review of the revised plan, and L1 to L10 from
+the review of the first landing on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +87,10 @@ shortest simulation that shows them.
        must finish it; a read of that word one cycle later sees a weak read foot and fails. The read bench
        hid this by starting every cell from .ic.
      - serious
-     - Held. Short-channel roll-off makes the 0.25 um pull-up far stronger than a long pfet_01v8, but the
-       rising node still needs 223 ns at tt to come within 10% of VDD after a 20 ns word line, and never
-       finishes at sf_cold. No static pull-up serves both this and writing at fs_hot. A boosted write word
-       line from VDDAO is the candidate fix, which changes the architecture and needs its own review.
-       Still open and listed.
-     - read (fresh_errors: a word written one cycle earlier); write_margin (written_level_pct);
-       ``make sweeps`` restore table
+     - The write word lines swing to VDDAO through level shifters, so the access device passes the full
+       bitline level and the write and the restore finish while the word line is high.
+     - macro_rw fresh_read row (the first read of each pattern is of the word written in the cycle
+       before) at every corner; read fresh_errors; macro_rw written_high_pct
    * - C2
      - Read-bitline separation was held only with nominal devices; a slow read stack under mismatch at
        ss_cold falls short of 150 mV at sense time.
@@ -115,3 +113,97 @@ shortest simulation that shows them.
        READY has fallen and risen again. The sequencer and the macro's model, which must assert it, are not
        built yet and are listed.
      - not built (sequencer bench)
+   * - S1
+     - The first read after the ramp at ss_cold meets cells whose high node is still near 0.45 to 0.5 V, so
+       the lvt foot carries a seventh to a twenty-fifth of its full current.
+     - serious
+     - The ramp restore is measured (pull-up L 0.3: 0.5 V at 129.6 ns, 0.54 V at 372.3 ns after the ramp
+       starts) and the wake read is budgeted from it. The foot stays at W 1.0 until the wake bench
+       compares widths; a W 2.0 foot fits only with READY near 140 ns.
+     - wake and wake_settled at ss_cold; ``make sweeps`` ramp and foot tables
+   * - S2
+     - One pull-up length must serve hold SNM at sf_cold, writing at fs_hot and the ramp restore.
+     - serious
+     - Settled on 40-sample runs: L 0.3 holds 68.5 mV at sf_cold; the write margin at fs_hot is 91.4 mV,
+       short of 100 mV after three recorded attempts (``doc/sizing.rst``), and stays listed.
+     - hold_snm at every corner, write_margin at sf_cold and fs_hot, 40 samples
+   * - S3
+     - Bench budgets ignored the measured setup and the 0.45 s a simulated ns; the 0.1 ns print step is
+       also the largest time step.
+     - serious
+     - Every transient deck gives a largest step of 0.5 ns; the function benches run at 10 MHz.
+     - CPU table in the README, from the clean-clone CI run
+   * - S4
+     - The 1.8 V word-line stage and the clamps act on the raw WL_EN, so a WL_EN that falls while CLK is
+       high cuts a write.
+     - serious
+     - The port rule stands: CLK stays low from the rise of SLEEP until READY has fallen and risen again.
+     - sequencer bench (not built, listed); wake_clk_high
+   * - S5
+     - At ss 0 C and fs 0 C no sizing flips the cell at a 0.5 V word line.
+     - minor
+     - The cell is held to the row at its locked corners; the cold crossings are to be listed with their
+       best figures.
+     - crossings run (not built yet, listed)
+   * - S6
+     - The 1.8 V write energy was budgeted too low.
+     - minor
+     - The power bench counts VDDAO with VDD and VDDA. The L 0.7 access doubles the write word-line gate
+       load against the budget, so the power row carries it.
+     - power at tt (power_uw, always_uw)
+   * - L1
+     - Writes failed at ss 0 C, fs 0 C and fs 70 C with nfet_01v8 access devices and a 0.6 V word line.
+     - serious
+     - lvt write access at W 0.42 and L 0.7, and the write word lines at VDDAO.
+     - write_margin; macro_rw at every corner
+   * - L2
+     - A word read in the cycle after its write read wrong (C1).
+     - serious
+     - As C1.
+     - macro_rw fresh_read row
+   * - L3
+     - The read stack and every periphery nfet were at the kit's weakest lengths, so reads were too slow.
+     - serious
+     - lvt read stack at L 0.35; periphery nfets at L 0.35 or 0.5; the read word line driven through a
+       pass pfet from a shared RD rail with the row selects latched in the low phase (CLK to far RWL
+       8.2 ns at ss_cold, from 27.8 ns).
+     - word_line (rwl_rise, vgnd_ready); read at every corner
+   * - L4
+     - The function benches ran 140 ns cycles and the power bench read wrong bits, so the power figure was
+       not that of a working macro.
+     - serious
+     - Every function bench runs at 10 MHz with 50 ns of CLK high; a row holds the power bench's wrong
+       bits at 0.
+     - power_data, function_typical, function
+   * - L5
+     - The replica word line was loaded by SPICE capacitors.
+     - minor
+     - Both replicas are loaded by device gates and the kit's MIM capacitors.
+     - word_line (wloff_after_rwl, wloff_after_wwl)
+   * - L6
+     - The header and its decap were far larger than the 10 mV budget needs.
+     - minor
+     - One pfet_01v8_lvt of W 300 and a 2 pF MIM decap, 3.7 mV average drop at ss_cold in the header
+       bench.
+     - header_drop row (read at ss_cold); header_drop bench
+   * - L7
+     - The periphery leaf cells were typed out by a script.
+     - minor
+     - The script is gone; the schematics are the sources.
+     - ``make netlists``
+   * - L8
+     - CI took about two hours and the hot-corner reads stalled.
+     - serious
+     - Largest time step in every deck, 10 MHz function benches. The stall no longer shows with the
+       revised circuits; its cause was not isolated (``doc/failures.rst``).
+     - CPU table in the README
+   * - L9
+     - Rows held at tt hid failures at the other corners.
+     - serious
+     - The keeper, precharge, VGND, overlap and word-line rows run at every corner.
+     - keeper_over_leakage, read_over_keeper, precharge_complete, vgnd_rise, wloff_overlap
+   * - L10
+     - The CI record printed only the failing check.
+     - minor
+     - ``make signoff`` prints each configuration's spec table after its run.
+     - CI log
