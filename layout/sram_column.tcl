@@ -33,6 +33,8 @@ set devices {
     MWD      {nfet_01v8_lvt 5.0  0.5  WBL   DN     nfoot}
     MWDB     {nfet_01v8_lvt 5.0  0.5  WBLB  DL     nfoot}
     MWE      {nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
+    MWU      {pfet_01v8_lvt 2.0  0.35 WBL   DN     VDDA}
+    MWUB     {pfet_01v8_lvt 2.0  0.35 WBLB  DL     VDDA}
     MSP      {pfet_01v8_lvt 0.8  0.5  SO    RBL    VDDP}
     MSN      {nfet_01v8_lvt 1.0  0.5  SO    RBL    VSS}
     MKEEP1   {pfet_01v8     0.42 0.45 RBL   SO     VDDP}
@@ -66,6 +68,7 @@ set periphery_rows {
     {{nwell VDDP MPLFB2+MPLFB1+MPQL MPBUF}}
     {{pwell VSS MCLAMP}}
     {{nwell VDDA MPREW+MPREWB MHOLDW+MHOLDWB}}
+    {{nwell VDDA MWU MWUB}}
     {{pwell VSS MWD MWDB}}
     {{pwell VSS MWE}}
     {{pwell VSS MNDFB1+MNDFB2 MNDN+MNDL}}

@@ -423,6 +423,45 @@ C {lab_pin.sym} 660 1040 0 0 {name=l86 lab=WDE}
 C {lab_pin.sym} 700 1070 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 700 1040 0 1 {name=l88 lab=VSS}
 T {shared foot halves the WDE load} 660 1085 0 0 0.2 0.2 {}
+T {The high side is driven too. A 1.8 V word line on a floating high bitline lets the cell discharge it, so the written 1 would start far below VDDA.} -40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1040 0 0 {name=MWU
+L=0.35
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1010 0 1 {name=l401 lab=VDDA}
+C {lab_pin.sym} 1000 1040 0 0 {name=l402 lab=DN}
+C {lab_pin.sym} 1040 1070 0 1 {name=l403 lab=WBL}
+C {lab_pin.sym} 1040 1040 0 1 {name=l404 lab=VDDA}
+T {holds WBL while WBLB is pulled low} 1000 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MWUB
+L=0.35
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1010 0 1 {name=l405 lab=VDDA}
+C {lab_pin.sym} 1340 1040 0 0 {name=l406 lab=DL}
+C {lab_pin.sym} 1380 1070 0 1 {name=l407 lab=WBLB}
+C {lab_pin.sym} 1380 1040 0 1 {name=l408 lab=VDDA}
+T {holds WBLB while WBL is pulled low} 1340 1085 0 0 0.2 0.2 {}
 C {iopin.sym} -700 0 0 0 {name=p1 lab=RBL}
 C {iopin.sym} -700 20 0 0 {name=p2 lab=WBL}
 C {iopin.sym} -700 40 0 0 {name=p3 lab=WBLB}
