@@ -15,7 +15,7 @@ set devices {
     MPREWB   {pfet_01v8_lvt 1.5  0.35 WBLB  PCH_N  VDDA}
     MHOLDW   {pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
     MHOLDWB  {pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
-    MPRER    {pfet_01v8_lvt 0.6  0.35 RBL   PCH_N  VDDP}
+    MPRER    {pfet_01v8_lvt 1.5  0.35 RBL   PCH_N  VDDP}
     MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
     MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
     MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
@@ -33,22 +33,22 @@ set devices {
     MWD      {nfet_01v8_lvt 5.0  0.5  WBL   DN     nfoot}
     MWDB     {nfet_01v8_lvt 5.0  0.5  WBLB  DL     nfoot}
     MWE      {nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
-    MSP      {pfet_01v8_lvt 0.8  0.5  SO    RBL    VDDP}
-    MSN      {nfet_01v8_lvt 1.0  0.5  SO    RBL    VSS}
+    MSP      {pfet_01v8_lvt 1.6  0.45 SO     RBL    VDDP}
+    MSN      {nfet_01v8_lvt 0.6  0.5  SO    RBL    VSS}
     MKEEP1   {pfet_01v8     0.42 0.45 RBL   SO     VDDP}
     MPSCI    {pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
     MNSCI    {nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
-    MPLIN1   {pfet_01v8_lvt 1.0  0.35 plin  SO     VDDP}
-    MPLIN2   {pfet_01v8_lvt 1.0  0.35 QB    SCLKB  plin}
+    MPLIN1   {pfet_01v8_lvt 1.5  0.35 plin  SO     VDDP}
+    MPLIN2   {pfet_01v8_lvt 1.5  0.35 QB    SCLKB  plin}
     MNLIN2   {nfet_01v8_lvt 1.0  0.5  QB    SCLK   nlin}
-    MNLIN1   {nfet_01v8_lvt 0.42 0.5  nlin  SO     VSS}
+    MNLIN1   {nfet_01v8_lvt 1.0  0.5  nlin  SO     VSS}
     MPQL     {pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
     MNQL     {nfet_01v8_lvt 0.42 0.5  QL    QB     VSS}
     MPLFB1   {pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
     MPLFB2   {pfet_01v8_lvt 0.42 0.35 QB    SCLK   plfb}
     MNLFB2   {nfet_01v8_lvt 0.42 0.5  QB    SCLKB  nlfb}
     MNLFB1   {nfet_01v8_lvt 0.42 0.5  nlfb  QL     VSS}
-    MPBUF    {pfet_01v8_lvt 2.0  0.35 Q     QB     VDDP}
+    MPBUF    {pfet_01v8_lvt 3.0  0.35 Q     QB     VDDP}
     MNBUF    {nfet_01v8_lvt 1.0  0.5  Q     QB     VSS}
     MCLAMP   {nfet_01v8_lvt 0.84 0.5  Q     HDR_N  VSS}
 }
@@ -60,7 +60,7 @@ set finger_max 2.5  ;# wider devices are drawn as parallel fingers
 set periphery_rows {
     {{nwell VDDP MPRER MSP}}
     {{nwell VDDP MKEEP1} {pwell VSS MSN}}
-    {{pwell VSS MNSCI+MNLIN1 MNLIN2}}
+    {{pwell VSS MNSCI MNLIN1+MNLIN2}}
     {{nwell VDDP MPLIN1+MPLIN2 MPSCI}}
     {{pwell VSS MNLFB2+MNLFB1+MNQL MNBUF}}
     {{nwell VDDP MPLFB2+MPLFB1+MPQL MPBUF}}

@@ -10,7 +10,7 @@ T {PRECHARGE} -40 -120 0 0 0.3 0.3 {}
 T {The write bitlines precharge from VDDA, not VDDP. From VDDP, a write bitline held at VDDA in power-down would feed the collapsed VDDP through the precharge device (3.9 uA a column at ff_hot) and sag to 0.27 V.} -40 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPRER
 L=0.35
-W=0.6
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

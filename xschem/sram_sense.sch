@@ -7,8 +7,8 @@ E {}
 T {Skewed inverter with a long-channel half-keeper, Q latch, output buffer and Q clamp} -700 -200 0 0 0.25 0.25 {}
 T {SENSE INVERTER} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSP
-L=0.5
-W=0.8
+L=0.45
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
 T {L 0.5 keeps the fs_hot trip 115 mV below VDDP} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MSN
 L=0.5
-W=1.0
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 360 520 0 1 {name=l20 lab=VSS}
 T {minimum} 320 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=MPLIN1
 L=0.35
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,7 +125,7 @@ C {lab_pin.sym} 700 520 0 1 {name=l24 lab=VDDP}
 T {on the access path of a 0} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MPLIN2
 L=0.35
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1380 550 0 1 {name=l31 lab=nlin}
 C {lab_pin.sym} 1380 520 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNLIN1
 L=0.5
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1720 780 0 1 {name=l60 lab=VSS}
 T {OUTPUT} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPBUF
 L=0.35
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
