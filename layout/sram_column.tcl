@@ -15,7 +15,7 @@ set devices {
     MPREWB   {pfet_01v8_lvt 1.5  0.35 WBLB  PCH_N  VDDA}
     MHOLDW   {pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
     MHOLDWB  {pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
-    MPRER    {pfet_01v8_lvt 1.5  0.35 RBL   PCH_N  VDDP}
+    MPRER    {pfet_01v8_lvt 1.0  0.35 RBL   PCH_N  VDDP}
     MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
     MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
     MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}

@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SO}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {L 0.5 keeps the fs_hot trip 115 mV below VDDP} -20 45 0 0 0.2 0.2 {}
+T {L 0.45 puts the fs_hot trip 83 mV below VDDP} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MSN
 L=0.5
 W=0.6
@@ -43,7 +43,7 @@ C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=SO}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 360 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
-T {lvt, tracks the pull-up over corners} 320 45 0 0 0.2 0.2 {}
+T {lvt and narrow, its gate loads RBL} 320 45 0 0 0.2 0.2 {}
 T {KEEPER} -40 140 0 0 0.3 0.3 {}
 T {The keeper is a pfet_01v8, so its gate load on SO stays small. An lvt keeper weak enough for fs_hot would need tens of um of length.} -40 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MKEEP1
@@ -122,7 +122,7 @@ C {lab_pin.sym} 700 490 0 1 {name=l21 lab=VDDP}
 C {lab_pin.sym} 660 520 0 0 {name=l22 lab=SO}
 C {lab_pin.sym} 700 550 0 1 {name=l23 lab=plin}
 C {lab_pin.sym} 700 520 0 1 {name=l24 lab=VDDP}
-T {on the access path of a 0} 660 565 0 0 0.2 0.2 {}
+T {access path of a 0, QB rise at sf_cold} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MPLIN2
 L=0.35
 W=1.5
@@ -141,6 +141,7 @@ C {lab_pin.sym} 1040 490 0 1 {name=l25 lab=plin}
 C {lab_pin.sym} 1000 520 0 0 {name=l26 lab=SCLKB}
 C {lab_pin.sym} 1040 550 0 1 {name=l27 lab=QB}
 C {lab_pin.sym} 1040 520 0 1 {name=l28 lab=VDDP}
+T {in series with MPLIN1} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 520 0 0 {name=MNLIN2
 L=0.5
 W=1.0
@@ -159,6 +160,7 @@ C {lab_pin.sym} 1380 490 0 1 {name=l29 lab=QB}
 C {lab_pin.sym} 1340 520 0 0 {name=l30 lab=SCLK}
 C {lab_pin.sym} 1380 550 0 1 {name=l31 lab=nlin}
 C {lab_pin.sym} 1380 520 0 1 {name=l32 lab=VSS}
+T {access path of a 1, QB fall} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNLIN1
 L=0.5
 W=1.0
@@ -177,6 +179,7 @@ C {lab_pin.sym} 1720 490 0 1 {name=l33 lab=nlin}
 C {lab_pin.sym} 1680 520 0 0 {name=l34 lab=SO}
 C {lab_pin.sym} 1720 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1720 520 0 1 {name=l36 lab=VSS}
+T {matches MNLIN2, shares its diffusion} 1680 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPQL
 L=0.35
 W=0.42
@@ -307,7 +310,7 @@ C {lab_pin.sym} 20 1010 0 1 {name=l61 lab=VDDP}
 C {lab_pin.sym} -20 1040 0 0 {name=l62 lab=QB}
 C {lab_pin.sym} 20 1070 0 1 {name=l63 lab=Q}
 C {lab_pin.sym} 20 1040 0 1 {name=l64 lab=VDDP}
-T {drives an inv_1 plus 7 fF} -20 1085 0 0 0.2 0.2 {}
+T {Q rise at sf_cold into an inv_1, 7 fF and the Q wire} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 1040 0 0 {name=MNBUF
 L=0.5
 W=1.0
