@@ -132,6 +132,135 @@ Read bench times out at the hot corners
 - Failed: the read runs at ff_hot, fs_hot and sf_hot print their initial solution within 2 minutes and then
   give no figure within the bench's 45 minutes, so signoff ends them; the same bench finishes in 5 to 12
   minutes at tt, ss_cold and sf_cold.
-- Cause: not found yet; we have not profiled a hot-corner run.
-- Fix: none yet. The read access and separation rows are pending at every corner, with this reason.
+- Cause: not found then; see "Hot-corner read stall" below for the profile.
+- Fix: none in that landing; the revised circuits run through (below).
 - Run: the clean-clone CI run of this work (``.ci/run``), read at ff_hot, fs_hot and sf_hot.
+
+Write margin at fs_hot after three attempts
+-------------------------------------------
+
+- Failed: with lvt write access devices the cell writes at every corner, but the 40-sample write margin at
+  fs_hot stays below 100 mV: 84.4 mV (pull-up L 0.3, access L 0.5), 91.4 mV (pull-up L 0.3, access
+  L 0.7) and 93.8 mV (pull-up L 0.31, access L 0.7). One sample of 40 sets each figure.
+- Cause: one pull-up length sets both rows. Pull-ups of L 0.32 and longer lose hold SNM at sf_cold
+  (58.4 mV at L 0.32, limit 60 mV), and at L 0.3 to 0.31 a single mismatch draw holds the write figure
+  under 100 mV.
+- Fix: none within the cell. The sizing that holds data stays (pull-up L 0.3, access lvt W 0.42 L 0.7,
+  hold 68.5 mV at sf_cold, write 133.6 mV at sf_cold and 91.4 mV at fs_hot). The row stays pending with
+  these three attempts. The macro itself writes through the 1.8 V word line.
+- Run: ``signoff sim signoff/ebenrow.toml write_margin --corner fs_hot --samples 40`` on each candidate,
+  and ``hold_snm --corner sf_cold --samples 40`` (``doc/sizing.rst``, pull-up length).
+
+Replica load out of the model bins
+----------------------------------
+
+- Failed: the first word-line run at ss_cold stopped with "could not find a valid modelname" for the
+  replica word line's load, an nfet_01v8_lvt of W 16.8 in 40 fingers.
+- Cause: 0.42 um fingers round just below the bin's minimum width.
+- Fix: W 16.84, so each finger is 0.421 um.
+- Run: the word-line bench at ss_cold (``benches/word_line.sp``).
+
+xschem copied the level shifter into the control netlist
+--------------------------------------------------------
+
+- Failed: build/xschem/sram_control.spice held a second copy of the sram_level_shifter subcircuit.
+- Cause: xschem descends into a symbol of type subcircuit and writes its netlist inline.
+- Fix: the shifter's symbol is of type primitive with an explicit format line.
+- Run: ``make netlists``.
+
+Input latches too slow at ss_cold
+---------------------------------
+
+- Failed: in the first word-line run at ss_cold the write enable and the latched address took 40 to 50 ns
+  after their inputs, so a read cycle ran as a write.
+- Cause: the latch inputs were series nfet_01v8_lvt of W 1 at L 0.15, about 0.1 uA at ss_cold, and the
+  level shifters add about 30 fF to each latched address bit.
+- Fix: every 0.6 V nfet of the control, predecoders and row drivers at L 0.35, latch inputs widened.
+- Run: the word-line bench at ss_cold with the latch nodes saved.
+
+Wrong row written at ss_cold
+----------------------------
+
+- Failed: row 1 was written briefly in the cycle that writes row 0.
+- Cause: the address latch reopened only 5 ns before the rising CLK, behind the chain WR fall, level
+  shifter, write word line off, WLOFF and LATN, so the latched address moved after the rising CLK.
+- Fix: stronger RD and RWL off edges, latch outputs and WLOFF chain. The latch still reopens about 31 ns
+  after the falling CLK at ss_cold, which is in the open items of the row path.
+- Run: the word-line bench at ss_cold.
+
+Q latch at sf_cold under mismatch
+---------------------------------
+
+- Failed: in a first cut of the re-centred sense, sample 16 at sf_cold held Q at 0.54 V on reads of 0.
+- Cause: the Q latch input pfet had been narrowed to W 0.42 and the output buffer pfet widened to W 3.
+- Fix: the latch input back to W 1.0 and the buffer pfet to W 2.0. The 20-sample run at sf_cold then read
+  no bit wrong.
+- Run: ``signoff sim signoff/column.toml read_column --corner sf_cold --samples 20``.
+
+Read at ss_cold does not finish within CLK high
+-----------------------------------------------
+
+- Failed: in the column bench at ss_cold the read word line reaches half supply 13.7 ns after CLK and
+  the sense output rises 32.7 ns after that, so Q has not risen when CLK falls 50 ns after it rises; in
+  the word-line bench CLK to the far read word line at 90% is 27.8 ns against the 8 ns budget.
+- Cause: at ss_cold and 0.6 V both lvt devices of the sense inverter are below threshold near its trip
+  point (267.7 mV below VDDP), so the read bitline must fall far before SO moves; and the row path has
+  five stages of 0.6 V logic after the rising CLK (CLK buffer, LATN, a series NAND3, RD, RWLN).
+- Fix: none yet. The separation 40 ns after the rising CLK meets its row at ss_cold (338 mV minimum of
+  20 samples), but access and data at ss_cold stay pending.
+- Run: ``signoff sim signoff/column.toml read_column --corner ss_cold --samples 20 --at vdd=0.6``, the
+  word-line bench at ss_cold.
+
+Hot-corner read stall
+---------------------
+
+- Failed: the read bench at ff_hot, fs_hot and sf_hot gave no figure within 45 minutes. A copy of the
+  ff_hot deck on the previous netlists, run to 1.6 ns with every node saved, took 172 accepted points
+  and 10,253 Newton iterations (about 60 a point), with the step cut to 1 to 30 ps again and again. The
+  nodes that moved were the BSIM4 body nodes of the write-bitline precharge devices, the write drivers
+  and the control's precharge driver, and the write bitlines, all at 10 nV to 10 uV.
+- Cause: not isolated. A largest step of 0.05 ns, ``itl4=100``, ``bypass=0`` and ``cshunt=1e-18`` each
+  left the stall in place, and so did the re-sized header alone in the old netlist. The same deck run
+  only to 3 ns did not stall, so the step history matters.
+- Fix: with the revised cell, sense, header and row path the ff_hot read runs through in 11.5 minutes.
+  Which change removed the stall was not found.
+- Run: ngspice on copies of the ff_hot read deck in a scratch folder (``rusage``, ``write`` of all
+  nodes), then ``signoff sim signoff/ebenrow.toml read --corner tt,ff_hot``.
+
+Initial conditions on the extracted column
+------------------------------------------
+
+- Failed: the first read run on the extracted column stopped with ".ic syntax error" on
+  ``v(xmacro.xcol0.xcell0.q)``.
+- Cause: the extracted column is flat, so its nets are named ``xcell0_q`` and ``xsense_so``; signoff maps
+  schematic names only one level down, on the drawn cell itself.
+- Fix: the bench generator writes the extracted names for nets inside a column.
+- Run: ``signoff sim signoff/ebenrow.toml read --corner tt``.
+
+Column reads slower once extracted
+----------------------------------
+
+- Failed: on the extracted column the column bench reads at tt in 38.3 ns (schematic 27.0 ns), and
+  at sf_cold and ss_cold Q never rises within the 50 ns of CLK high. The read bitline is also 33 mV
+  short of VDDP after the precharge at sf_cold.
+- Cause: the drawn periphery is 65 um tall under a 24 um array, and its wiring loads the sense's inner
+  nets (QB 10.6 fF, SCLK 7.8 fF, SO 7.4 fF) and the read bitline (10.8 fF in all).
+- Fix: none yet. The locked separation row is met on the extracted column (257.8 mV minimum of 20
+  samples at ss_cold); the column's data row and the read access stay pending.
+- Run: ``signoff run signoff/column.toml``; ``signoff sim signoff/column.toml read_column --corner
+  tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at vdd=0.6``.
+
+Write through a 1.8 V word line on a floating bitline
+-----------------------------------------------------
+
+- Failed: with the latched-select read path, macro_rw at tt read 56 bits wrong and the read bench read a
+  freshly written word wrong in all 16 bits. The saved nodes showed the write word line rising at the
+  rising CLK, about 10 ns before the write driver enable, and both write bitlines ending near ground.
+- Cause: the 1.8 V word line turns the lvt access devices fully on, so the cell's own pull-down discharged
+  the precharged, floating high bitline (about 15 fF) before the driver pulled the other side low. With
+  the strobe fixed, the written high node still reached only 82% of VDD when the word line fell, because
+  the high bitline floated and shared its charge with the cell.
+- Fix: the write strobe waits for WDE, and the write driver gained two pfet_01v8_lvt pull-ups (W 2.0,
+  gates DN and DL) that hold the high bitline at VDDA while the other side is pulled low.
+- Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt`` and the read bench at tt with the
+  bitlines, the word line, WDE and the cell nodes saved (a copy of the deck in a scratch folder).

@@ -18,18 +18,24 @@ short-channel effect and the inverse narrow-width effect), as described in `doc/
  HDR_N VGND_EN PCH_EN WL_EN -> sram_header --VDDP--+---------------------|-------------+
    (from the wake-up sequencer)                    |                     |             |
                                                    v                     v             |
- A WE CLK -> sram_control (latches, WL_EN latch, replica word line, WLOFF)             |
-                 |            -> 2 x sram_predecoder -> 8 x sram_row_driver (RWL, WWL, VGND)
+ A WE CLK -> sram_control (latches, read strobe RD, 5 x sram_level_shifter, WLOFF from two replicas)
+                 |            -> 2 x sram_predecoder -> 8 x sram_row_driver (RWL, WWL at VDDAO, VGND)
                  v
- D -> 16 x sram_column = 16 x sram_bitcell + sram_precharge_write + sram_sense -> Q
+ D -> 16 x sram_column (drawn) = 16 x sram_bitcell + sram_precharge_write + sram_sense -> Q
 ```
+
+The read word lines run at VDDP. At the rising CLK a shared RD rail rises and each row passes it to its
+word line through one pfet, whose gate is the row select latched in the low phase, so VGND of the selected
+pair is already down when CLK rises. The write word lines swing to VDDAO through five level shifters and a
+1.8 V write predecode, and WL_EN gates their last stage. The write strobe waits for the write driver, which
+drives both bitlines.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
 | CLK | in | VDD | precharge while low, access while high |
-| A[3:0] | in | VDD | word address, set up before the rising CLK, held for 30 ns after it |
+| A[3:0] | in | VDD | word address, set up before the rising CLK, held for 30 ns after it (the row latches need 17.9 ns at ss_cold in the word_line bench, schematic) |
 | WE | in | VDD | 1 writes, 0 reads |
 | D[15:0] | in | VDD | write data, with the same setup and hold as A |
 | Q[15:0] | out | VDD | read data, valid from the access time until the next rising CLK; low in power-down |
@@ -70,8 +76,11 @@ wrong. The status of macro_full, macro_rw and the wake rows is in the CI output 
 
 `make` netlists the leaf cells and runs the main job, macro_full at the typical corner. `make test` is what CI
 runs (`.ci/run` installs what it needs and calls it): it rebuilds the netlists from source, checks that the
-generated column, top and benches are current, runs pytest, runs `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. `make bench-NAME CORNER=ss_cold` runs one bench at one corner, and
+generated column, top and benches are current, runs pytest, draws the column (`make layout`, Magic in batch),
+runs `signoff run` on each configuration in `signoff/` and prints its spec table, and prints
+`signoff/pending`. `signoff/column.toml` holds the drawn column (DRC in Magic and KLayout, LVS, extraction and
+the column read with mismatch); `signoff/ebenrow.toml` holds the macro, whose benches all simulate the
+extracted column. `make bench-NAME CORNER=ss_cold` runs one bench at one corner, and
 `make sweeps` runs the device and cell sweeps behind `doc/sizing.rst` (not part of CI).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It is not part of this
@@ -85,8 +94,10 @@ everything that failed is on the pending list.
 | `benches/` | ngspice benches; the macro benches are typed out by `gen_benches.py` |
 | `ebenrow/` | hold SNM by the largest-square butterfly method (`python3 -m ebenrow.snm`) |
 | `sweeps/` | device and cell sweeps (`make sweeps`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | sizing, design review table, design failures |
+| `layout/` | `sram_column.tcl`, the Magic script that draws the column (`make layout`) |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of the hold SNM measure; `faults/` holds the planted faults, each a patch that signoff applies to a copy |
+| `doc/` | sizing, design review table, design failures, layout picture |
 
 The kit's hd standard cells have hvt pull-ups that take over 100 ns for a rising edge at 0.6 V, so the 0.6 V
 inputs in the benches come from `bench_buffer` (two inverters of lvt devices, `benches/bench_cells.spice`)
