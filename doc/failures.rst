@@ -264,3 +264,17 @@ Write through a 1.8 V word line on a floating bitline
   gates DN and DL) that hold the high bitline at VDDA while the other side is pulled low.
 - Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt`` and the read bench at tt with the
   bitlines, the word line, WDE and the cell nodes saved (a copy of the deck in a scratch folder).
+
+Written high node kicked down by the falling 1.8 V word line
+------------------------------------------------------------
+
+- Failed: with both bitlines driven, the cell was fully written while the word line was high (Q 0.600 V,
+  QB 0.003 V at tt), but Q fell to 0.408 V within 2 ns of the word line's fall and the pfet_01v8 pull-up
+  brought it back only to 0.485 V in the next 90 ns, so the read of that word in the next cycle was wrong.
+- Cause: the word line fell from 1.8 V in well under a nanosecond through a W 2.0 nfet, so the channel
+  charge of the long (L 0.7) access device and its overlap capacitance were pushed into the cell node.
+- Fix: the word line's pull-down is a W 0.42, L 1.0 nfet_01v8, so the access device turns off slowly
+  while the bitline is still driven and its charge drains there; the replica write word line gets the
+  same device so WLOFF still follows the real line.
+- Run: the read bench at tt with the cell nodes, bitlines and WWL4 saved (a copy of the deck in a scratch
+  folder), then ``signoff sim signoff/ebenrow.toml read --corner tt``.

@@ -834,8 +834,8 @@ C {lab_pin.sym} 2400 810 0 1 {name=l2031 lab=WWL0}
 C {lab_pin.sym} 2400 780 0 1 {name=l2032 lab=VDDAO}
 T {60 fF to VDDAO in 1 ns at ss_cold} 2360 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 780 0 0 {name=MNW0
-L=0.15
-W=2.0
+L=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -851,7 +851,7 @@ C {lab_pin.sym} 2740 750 0 1 {name=l2033 lab=WWL0}
 C {lab_pin.sym} 2700 780 0 0 {name=l2034 lab=wwln0}
 C {lab_pin.sym} 2740 810 0 1 {name=l2035 lab=VSS}
 C {lab_pin.sym} 2740 780 0 1 {name=l2036 lab=VSS}
-T {off edge, tracked by the replica} 2700 825 0 0 0.2 0.2 {}
+T {slow off edge, so the access devices' channel charge drains to the driven bitlines and not into the cell} 2700 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 780 0 0 {name=MCWWL0
 L=0.15
 W=0.42
@@ -1022,8 +1022,8 @@ C {lab_pin.sym} 2400 1330 0 1 {name=l2071 lab=WWL1}
 C {lab_pin.sym} 2400 1300 0 1 {name=l2072 lab=VDDAO}
 T {60 fF to VDDAO in 1 ns at ss_cold} 2360 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 1300 0 0 {name=MNW1
-L=0.15
-W=2.0
+L=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1039,7 +1039,7 @@ C {lab_pin.sym} 2740 1270 0 1 {name=l2073 lab=WWL1}
 C {lab_pin.sym} 2700 1300 0 0 {name=l2074 lab=wwln1}
 C {lab_pin.sym} 2740 1330 0 1 {name=l2075 lab=VSS}
 C {lab_pin.sym} 2740 1300 0 1 {name=l2076 lab=VSS}
-T {off edge, tracked by the replica} 2700 1345 0 0 0.2 0.2 {}
+T {slow off edge, as WWL0} 2700 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 1300 0 0 {name=MCWWL1
 L=0.15
 W=0.42
