@@ -295,16 +295,17 @@ def cold_start(bench):
 
 
 # BENCHES
-def macro_pattern(title, rows):
+def macro_pattern(title, rows, fresh_first):
     bench = Bench(title)
     rise = cold_start(bench)
     first = rise
     for inverse in (False, True):
         for row in rows:
             rise = bench.cycle(rise, row, True, checkerboard(row, inverse))
-        # The first read is of the row written in the cycle before
-        for order, row in enumerate(reversed(rows)):
-            figure = ("bit_errors", "fresh_errors") if order == 0 else None
+        # With fresh_first the rows are read back in reverse, so the first read is of the row written in
+        # the cycle before
+        for order, row in enumerate(reversed(rows) if fresh_first else rows):
+            figure = ("bit_errors", "fresh_errors") if fresh_first and order == 0 else None
             rise = bench.cycle(rise, row, False, expected=checkerboard(row, inverse), figure=figure)
     bench.stop_ns = rise
     bench.measures += overlap_figures(bench, first, rise)
@@ -513,9 +514,9 @@ def main():
     here = pathlib.Path(__file__).resolve().parent
     benches = {
         "macro_full": macro_pattern("ebenrow_sram macro_full: wake-up, checkerboard and inverse in all words",
-                                    list(range(ROWS))),
+                                    list(range(ROWS)), fresh_first=False),
         "macro_rw": macro_pattern("ebenrow_sram macro_rw: wake-up, checkerboard and inverse in rows 0, 1, 14, 15",
-                                  [0, 1, 14, 15]),
+                                  [0, 1, 14, 15], fresh_first=True),
         "read": read_bench(),
         "power": power_bench(),
         "retention": retention_bench(),
