@@ -454,6 +454,15 @@ def wake_reads(bench, release_ns, rise, timed=True):
             bench.measures.append(f"  let first_q = first_q{col}")
             bench.measures.append("end")
     bench.measures.append(f"let first_read_ns = first_q*1e9 - {release_ns:g}")
+
+    # A first read with a wrong bit is no first correct read, so its time turns negative and fails
+    sample_ns = first + bench.period - SAMPLE_BEFORE_NS
+    for col in range(COLUMNS):
+        bench.measures.append(f"meas tran first_bit{col} find v(q{col}) at={sample_ns:g}n")
+    terms = " + ".join(f"((first_bit{col} gt vth) ne {word[col]})" for col in range(COLUMNS))
+    bench.measures += [f"let first_errors = {terms}",
+                       "if first_errors gt 0", "  let first_read_ns = -1", "end",
+                       "print first_errors first_read_ns"]
     return rise
 
 
@@ -470,6 +479,7 @@ def wake_bench():
                            (release, "{vret}"), (release + RAMP_NS, "{vdd}")]
     first = bench.wake(release)
     wake_reads(bench, release, first)
+    bench.saves.add("i(vload_sense)")
     bench.measures += [
         f"meas tran entry_current avg i(vsupply) from={entry:g}n to={ramp_down + 200:g}n",
         f"meas tran load_current avg i(vload_sense) from={ramp_down + 200:g}n to={release:g}n",
@@ -477,7 +487,6 @@ def wake_bench():
         "let load_current_ua = abs(1e6*load_current)",
         "print entry_current_ua load_current_ua",
     ]
-    bench.measures.append("print first_read_ns")
     return bench
 
 
@@ -486,7 +495,6 @@ def wake_settled_bench():
     release = settled_start(bench)
     first = bench.wake(release)
     wake_reads(bench, release, first)
-    bench.measures.append("print first_read_ns")
     return bench
 
 

@@ -121,8 +121,10 @@ Wake-up with CLK held high stops at ss_cold
   2 um devices and its load is the SCLK driver's 16 um and 12 um gates, a fanout of about 14, with the SCLK
   driver's gate-to-drain capacitance coupling SCLK's rise back onto it. This is our first suspect for the slow
   SCLK; we have not yet shown that it, or anything else, causes the stop.
-- Fix: none yet. Both rows of the bench are pending with this reason. Next step: taper the SCLK driver chain
-  (a wider first inverter) and run wake_clk_high and read at ss_cold again.
+- Fix: the SCLK driver chain was tapered (first inverter pfet W 6, nfet W 3) with the rest of the row path.
+  The clean-clone CI run of the revised design goes through to the end at ss_cold, and the word-line row is
+  met at 10.4 mV; its data row fails with the other ss_cold reads. Which change removed the stop was not
+  isolated.
 - Run: ``signoff sim signoff/ebenrow.toml wake_clk_high --corner ss_cold`` (trapezoidal), and the same deck
   with ``.options method=gear``, and with ``.save all`` up to 262 ns, in a scratch configuration.
 
@@ -278,3 +280,40 @@ Written high node kicked down by the falling 1.8 V word line
   same device so WLOFF still follows the real line.
 - Run: the read bench at tt with the cell nodes, bitlines and WWL4 saved (a copy of the deck in a scratch
   folder), then ``signoff sim signoff/ebenrow.toml read --corner tt``.
+
+Write word line never rose at ss_cold
+-------------------------------------
+
+- Failed: once the write strobe waited for WDE, the word-line bench at ss_cold gave no write word line at
+  all, so every figure of that run was void.
+- Cause: WDE rose about 50 ns after the rising CLK at ss_cold, after CLK had fallen: it waits for the row
+  latches to close (about 18 ns) and then passed a NAND3 of W 4 nfets in series and three stages of 2 to
+  16 um into 16 write-enable gates of W 8.
+- Fix: the NAND3 nfets at W 12 and the chain at 6/4, 12/12 and 48/16 um. The write word line now rises
+  45.9 ns after CLK at ss_cold, so the write there has only the last 4 ns of CLK high and the word line's
+  slow fall; this is tight and is to be reworked with the low-phase chain below.
+- Run: ``signoff sim signoff/ebenrow.toml word_line --corner ss_cold --at vdd=0.6`` and a copy of its deck
+  with WDE, LATN and the strobes saved.
+
+Precharge does not finish at the cold corners
+---------------------------------------------
+
+- Failed: in the CI run the far read bitline is 585.9 mV (sf_cold) and 261.8 mV (ss_cold) short of VDDP at
+  the rising CLK after a discharge (macro_rw), and the read bench's separation at ss_cold is 88.3 mV.
+- Cause: the latched-select row path runs a long chain in the low phase (word lines off, WLOFF, latches
+  open, row selects, VGND, then PCH_N), which the word-line bench puts at about 46 ns at ss_cold; the
+  slow write word-line fall and the wider write enable add to it, so precharge gets little or none of the
+  50 ns low phase.
+- Fix: none yet; the rows are pending. The candidates are to start the read bitline precharge from the
+  falling CLK for the read port alone (its word lines are off at once) and to shorten WLOFF for writes.
+- Run: the CI run (macro_rw, read at ss_cold and sf_cold).
+
+Active power over the limit with the 1.8 V write path
+-----------------------------------------------------
+
+- Failed: the power bench at tt gives 29.1 uW against 20 uW, with every bit read right.
+- Cause: 12.0 uW comes from VDDAO (level shifters, the 1.8 V predecode and the write word lines, including
+  the L 0.7 access gates), and 25.7 uA flows from VDD while CLK is low after a write; the source of the
+  latter is not found yet.
+- Fix: none yet; the row is pending with this figure.
+- Run: the CI run (power at tt).

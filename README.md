@@ -49,28 +49,38 @@ has fallen and risen again, so an access is never cut off by the word-line clamp
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from `signoff run signoff/ebenrow.toml`
-on a clean clone at the end of this work (run "CI"), unless the table names a `signoff sim` run instead. The
-model and the wake-up sequencer are not built, so no figure comes from a model.
+Every figure below comes from the clean-clone CI run of this work (`.ci/run`, started at 23:15 on
+2026-12-24, run "CI"), unless the row names a `signoff sim` run. The macro benches simulate the extracted
+column (Magic, capacitance only) inside schematic periphery; the cell rows are schematic. The model and the
+wake-up sequencer are not built, so no figure comes from a model.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| read access, clock to data, far column | at most 40 ns | 53.6 ns at tt; 58.8 ns at sf_cold; no data within the cycle at ss_cold | CI, read | missed, pending |
-| read-bitline separation at 40 ns | at least 150 mV | 208 mV at tt; 2 mV at sf_cold, 0 mV at ss_cold | CI, read | missed, pending |
-| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 88.7 mV at fs_hot, 91.1 mV at sf_cold, 132.7 mV at sf_hot (minimum of 300 samples each) | `signoff sim ... hold_snm --samples 300` | met |
-| write margin, 40 samples | at least 100 mV | 0 mV at fs_hot; up to 192 mV at sf_cold | CI, write_margin | missed, pending |
-| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.4 nA | CI, retention | met |
-| active power, 10 MHz, tt | at most 20 uW | 8.5 uW (48 bits read wrong at 10 MHz, see below) | CI, power | met |
-| VGND rise, all-discharge word, tt | at most 5 mV | 1.2 mV | CI, read | met |
-| header drop, ss_cold | at most 10 mV | 0.15 mV | CI, read | met |
-| sense trip below VDDP | at least 75 mV | 178 mV at tt, 65 mV at fs_hot | `signoff sim ... sense_trip` | missed at fs_hot, pending |
-| whole macro, wake-up, checkerboard and inverse in all 16 words, tt | no wrong bit | 0 bits | `signoff sim ... macro_full --corner tt` | met |
-| word lines with CLK held high through release, ss_cold | at most 60 mV | no figure: the run stops at 252 ns with a time step too small | `signoff sim ... wake_clk_high --corner ss_cold` | open, pending |
-| read after write, next cycle, tt | no wrong bit | 16 of 16 wrong | CI, read (fresh_errors) | open, listed |
+| read access, clock to data, far column | at most 40 ns | 41.3 ns at tt, 32.0 ns at fs_hot, 11.1 ns at ff_hot; no data within CLK high at ss_cold and sf_cold | CI, read | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | 88.3 mV at ss_cold; 346 to 612 mV at the other corners | CI, read | missed at ss_cold, pending |
+| column read separation, extracted column, 20 samples | at least 150 mV | 266.6 mV (ss_cold) | CI, column read_column | met |
+| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 68.5 mV at sf_cold; 122.7 mV at sf_hot | CI, hold_snm | met |
+| write margin, 40 samples | at least 100 mV | 86.7 mV at fs_hot (three recorded attempts, `doc/sizing.rst`); met at sf_cold | CI, write_margin | missed, pending |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 3.45 nA | CI, retention | met |
+| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | 128 bits read wrong after the ramp | CI, wake | missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 29.1 uW, of which 12.0 uW from VDDAO; every bit read right | CI, power | missed, pending |
+| whole macro, all 16 words, tt | no wrong bit | 0 bits | CI, macro_full | met |
+| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 0 at ff_hot, fs_hot and sf_hot; 16 at tt (read after write); 64 at ss_cold, 56 at sf_cold | CI, macro_rw | missed, pending |
+| read of the word written in the cycle before | no wrong bit | 16 bits at tt, ss_cold and sf_cold; 0 at the hot corners | CI, macro_rw | missed, pending |
+| keeper window, 40 samples, six corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 26.0x (fs_hot) | CI, keeper | met |
+| sense trip below VDDP | at least 75 mV | 82.8 mV at fs_hot | CI, sense_trip | met |
+| VGND rise, all-discharge word | at most 5 mV | 5.67 mV at sf_hot, 5.04 mV at ff_hot | CI, read | missed, pending |
+| read bitline precharged after a discharge | within 10 mV | 585.9 mV short at sf_cold, 261.8 mV at ss_cold | CI, macro_rw | missed, pending |
+| CLK to far read word line | at most 8 ns | 9.35 ns at sf_cold | CI, word_line | missed, pending |
+| write strobe to write word line at VDDAO | at most 5 ns | 3.80 ns at ss_cold | CI, word_line | met |
+| header drop, ss_cold | at most 10 mV | 5.57 mV | CI, read | met |
 
-The function benches (macro_full, macro_rw, wake) run a 140 ns cycle with 70 ns of CLK high, because a read
-at tt takes about 54 ns from CLK to Q. At 10 MHz with 50 ns high the power bench reads 48 of its 96 bits
-wrong. The status of macro_full, macro_rw and the wake rows is in the CI output and in `signoff/pending`.
+The cell writes at every corner through the 1.8 V word line, and the macro reads and writes every bit right at
+tt (all 16 words) and at the three hot corners. The open faults are three. At the cold corners the low-phase
+chain of the row path (WLOFF, latches, precharge) is too slow, so the read bitline is not precharged before
+the next rising CLK. The sense on the extracted column is too slow at ss_cold and sf_cold. A written high node
+is kicked down when the 1.8 V word line falls, so the read in the next cycle fails at tt and the cold corners.
+Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
 
 ## Build and test
 
@@ -106,24 +116,29 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-Wall time of one run of each bench in the clean-clone CI run of this work (`.ci/run`, started at 14:11 on
-2026-12-24), one ngspice thread a run, with eight runs sharing eight cores, unless the row names another run.
-About 5.5 minutes of each macro run is ngspice setting up the kit's device subcircuits before the transient
-starts: ngspice run by hand on that CI run's read deck at tt, with `rusage all`, spent 256 s on subcircuit and
-parameter expansion and 64 s on parsing, then 344 s on the 760 ns transient.
+Wall time of the runs in the clean-clone CI run (run "CI" above), one ngspice thread a run, with up to eight
+runs sharing eight cores, from the run folders' file times. The whole `.ci/run` took 32 minutes. The macro
+runs start in seconds now: the extracted column is one flat subcircuit, where the schematic column expanded
+about 170 kit device subcircuits for each of its 16 instances (about 4 minutes of setup before).
 
 | bench | runs | time of one run |
 |---|---|---|
-| hold_snm | 240 | under 1 s |
-| write_margin | 80 | 13 s at most |
-| read | 6 | 10 to 12 min at tt and the cold corners; at ff_hot, fs_hot and sf_hot the run gives no figure within the bench's 45 minutes and times out |
-| retention | 1 | 15 min |
-| power | 1 | 17 min |
-| macro_rw | 6 | 24 to 26 min at tt, ss_cold and sf_cold; the hot corners had not finished when this table was written |
-| wake | 1 | 53 min |
-| macro_full | 1 | about 60 min at tt, from `signoff sim ... macro_full --corner tt` with two runs sharing eight cores |
-| wake_clk_high | 1 | stops at 252 ns after 12 to 46 min at ss_cold (`signoff sim`, trapezoidal and Gear) |
+| hold_snm | 240 | about 1 s |
+| write_margin | 80 | 3 to 6 s |
+| keeper | 240 | 9 to 22 s |
+| sense_trip, level_shifter | 6 each | under 3 s |
+| word_line | 12 | 17 to 34 s |
+| read | 6 | 3.2 to 6.0 min |
+| retention | 1 | 4.9 min |
+| power | 1 | 7.5 min |
+| macro_rw | 6 | 6.9 to 8.7 min |
+| wake_settled, wake_clk_high | 1 each | 7.8 min |
+| wake | 1 | 15.5 min |
+| macro_full | 1 | 25.9 min |
 
-The plan's table put the whole CI at about 235 CPU minutes. These runs are slower than it assumed, mostly
-from the device expansion and from the longer 140 ns cycle, so a CI run takes about two hours of wall time
-(the last CI run on record took 115 min).
+Every transient deck gives `.tran` a largest step of 0.5 ns. We checked on the column and cell benches that
+this moves their figures by under 1%: read_column at tt, fs_hot and sf_cold moved access, word line,
+bitline and output times by 0.1 to 0.7% and separation by under 0.1%, and write_margin moved by one
+bisection step (2.3 mV of 206 mV) at tt and not at all at fs_hot. The precharge error moved by a few
+microvolts on figures of about 0.1 mV. These runs were `signoff sim` on a copy of the tree with the largest
+step removed; the macro benches were not compared.
