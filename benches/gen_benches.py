@@ -212,7 +212,7 @@ def far_read_figures(bench, rise_ns, column, tag):
     """Access, trip point and separation measures of one read of a far column."""
     rbl = f"v(xmacro.xcol{column}.rbl)"
     bench.saves |= {rbl, f"v(xmacro.xcol{column}.xsense_so)"}
-    # A read that never comes leaves Q at zero time, so the access figure turns negative and fails
+    # A read that never comes leaves Q at zero time; its access then counts as 1 ms, so it fails
     return [
         f"let {tag}_q = 0",
         f"let {tag}_so = 0",
@@ -220,6 +220,9 @@ def far_read_figures(bench, rise_ns, column, tag):
         f"meas tran {tag}_q when v(q{column})=vth rise=1 from={rise_ns:g}n to={rise_ns + bench.high:g}n",
         f"meas tran {tag}_clk when v(clk)=vth rise=1 from={rise_ns - 5:g}n",
         f"let {tag}_ns = ({tag}_q - {tag}_clk)*1e9",
+        f"if {tag}_q eq 0",
+        f"  let {tag}_ns = 1e6",
+        "end",
         f"meas tran {tag}_so when v(xmacro.xcol{column}.xsense_so)=vth rise=1 from={rise_ns:g}n",
         f"meas tran {tag}_trip find {rbl} when v(xmacro.xcol{column}.xsense_so)=vth rise=1 from={rise_ns:g}n",
     ]
@@ -455,13 +458,13 @@ def wake_reads(bench, release_ns, rise, timed=True):
             bench.measures.append("end")
     bench.measures.append(f"let first_read_ns = first_q*1e9 - {release_ns:g}")
 
-    # A first read with a wrong bit is no first correct read, so its time turns negative and fails
+    # A first read with a wrong bit, or none, is no first correct read; it then counts as 1 ms
     sample_ns = first + bench.period - SAMPLE_BEFORE_NS
     for col in range(COLUMNS):
         bench.measures.append(f"meas tran first_bit{col} find v(q{col}) at={sample_ns:g}n")
     terms = " + ".join(f"((first_bit{col} gt vth) ne {word[col]})" for col in range(COLUMNS))
     bench.measures += [f"let first_errors = {terms}",
-                       "if first_errors gt 0", "  let first_read_ns = -1", "end",
+                       "if (first_errors gt 0) or (first_q eq 0)", "  let first_read_ns = 1e6", "end",
                        "print first_errors first_read_ns"]
     return rise
 

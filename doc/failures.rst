@@ -317,3 +317,16 @@ Active power over the limit with the 1.8 V write path
   latter is not found yet.
 - Fix: none yet; the row is pending with this figure.
 - Run: the CI run (power at tt).
+
+Bench figures that could not fail
+---------------------------------
+
+- Failed: in the CI run the wake bench gave no figure ("no such vector as i(vload_sense)"), and the read
+  and wake benches marked a read that never came with a negative time, which a row with a maximum takes
+  as met (read access at ss_cold and sf_cold printed -205 ns; the settled wake-up printed its first Q edge
+  at 121 ns although that read had 8 wrong bits).
+- Cause: the Q-load ammeter was measured but not saved; a negative sentinel does not fail an upper limit;
+  and the wake figure timed the first Q edge without checking the first word's bits.
+- Fix: the wake benches save the ammeter; a read that never comes, and a first wake-up read with a wrong
+  bit, now count as 1 ms, so their rows fail.
+- Run: the CI run; ``signoff sim signoff/ebenrow.toml wake_settled --corner ss_cold``.
