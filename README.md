@@ -75,12 +75,12 @@ wake-up sequencer are not built, so no figure comes from a model.
 | write strobe to write word line at VDDAO | at most 5 ns | 3.80 ns at ss_cold | CI, word_line | met |
 | header drop, ss_cold | at most 10 mV | 5.57 mV | CI, read | met |
 
-The cell writes at every corner through the 1.8 V word line, and the macro reads and writes every bit right at
-tt (all 16 words) and at the three hot corners. The open faults are three. At the cold corners the low-phase
-chain of the row path (WLOFF, latches, precharge) is too slow, so the read bitline is not precharged before
-the next rising CLK. The sense on the extracted column is too slow at ss_cold and sf_cold. A written high node
-is kicked down when the 1.8 V word line falls, so the read in the next cycle fails at tt and the cold corners.
-Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
+macro_full writes and reads all 16 words right at tt, and macro_rw reads every bit right at ff_hot, fs_hot
+and sf_hot. Three faults are open. At the cold corners the low-phase chain of the row path (WLOFF, latches,
+precharge) is too slow, so the read bitline is not precharged before the next rising CLK. The sense on the
+extracted column is too slow at ss_cold and sf_cold. A written high node is kicked down when the 1.8 V word
+line falls, so the read in the next cycle fails at tt and at the cold corners. Every open row is in
+`signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
 
 ## Build and test
 
