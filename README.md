@@ -52,7 +52,9 @@ has fallen and risen again, so an access is never cut off by the word-line clamp
 Every figure below comes from the clean-clone CI run of this work (`.ci/run`, started at 23:15 on
 2026-12-24, run "CI"), unless the row names a `signoff sim` run. The macro benches simulate the extracted
 column (Magic, capacitance only) inside schematic periphery; the cell rows are schematic. The model and the
-wake-up sequencer are not built, so no figure comes from a model.
+wake-up sequencer are not built, so no figure comes from a model. A second clean-clone run (started at 00:06
+on 2026-12-25), after the wake benches were mended, gave the same figures except the wake rows, and took
+35 minutes.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -62,7 +64,7 @@ wake-up sequencer are not built, so no figure comes from a model.
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 68.5 mV at sf_cold; 122.7 mV at sf_hot | CI, hold_snm | met |
 | write margin, 40 samples | at least 100 mV | 86.7 mV at fs_hot (three recorded attempts, `doc/sizing.rst`); met at sf_cold | CI, write_margin | missed, pending |
 | retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 3.45 nA | CI, retention | met |
-| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | the wake run gave no figure in CI (its Q-load current was not saved; mended since); from the settled state and with CLK held high 128 bits read wrong, and the first read has 8 wrong bits (`signoff sim ... wake_settled --corner ss_cold`) | CI, wake_settled, wake_clk_high | missed, pending |
+| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no Q rises in the first read after the ramp, so the wake run gives no value (second run); from the settled state and with CLK held high 128 bits read wrong, and the settled state's first read has 8 wrong bits | second run, wake, wake_settled, wake_clk_high | missed, pending |
 | active power, 10 MHz, tt | at most 20 uW | 29.1 uW, of which 12.0 uW from VDDAO; every bit read right | CI, power | missed, pending |
 | whole macro, all 16 words, tt | no wrong bit | 0 bits | CI, macro_full | met |
 | whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 0 at ff_hot, fs_hot and sf_hot; 16 at tt (read after write); 64 at ss_cold, 56 at sf_cold | CI, macro_rw | missed, pending |
