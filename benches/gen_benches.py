@@ -376,7 +376,7 @@ def read_bench():
 
 
 def power_bench():
-    bench = Bench("ebenrow_sram power: 10 MHz alternating read and write", period_ns=100.0, high_ns=50.0)
+    bench = Bench("ebenrow_sram power: 10 MHz alternating read and write")
     bench.ic_array({row: checkerboard(row) for row in range(ROWS)})
     for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
         wave.events = [(0.0, 1)]
