@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all main netlists generate check-generated pytest signoff pending test sweeps clean
+.PHONY: all main netlists generate check-generated pytest signoff pending test sweeps crossings clean
 
 all: main
 
@@ -48,6 +48,23 @@ bench-%: netlists
 
 sweeps: netlists
 	python3 sweeps/run_sweeps.py
+
+# CROSSINGS (outside CI)
+# Each block's shortest bench once at the corners of crossings/corners.toml. The cell is held at vret
+# or written at 0.6 V, so its benches skip the 0.9 V crossings and add ss_cold, where the write margin
+# is not locked; hold runs its 40 samples since they take seconds.
+CROSSINGS := fs_cold,sf_hot,ff_hot_low,ss_cold_high,ss_cold_passives_low,ff_hot_passives_high
+CELL_CROSSINGS := fs_cold,sf_hot,ff_hot_low,ss_cold
+CROSSING_BENCHES := level_shifter word_line sense_trip keeper header_drop
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim crossings/ebenrow.toml hold_snm --corner $(CELL_CROSSINGS) --samples 40 2>&1 | tee build/crossings/hold_snm.log
+	set -o pipefail; signoff sim crossings/ebenrow.toml write_margin --corner $(CELL_CROSSINGS) --samples 0 2>&1 | tee build/crossings/write_margin.log
+	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/ebenrow.toml $$bench --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/$$bench.log || exit 1; \
+	done
+	set -o pipefail; signoff sim crossings/column.toml read_column --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/read_column.log
 
 pytest:
 	python3 -m pytest -q tests

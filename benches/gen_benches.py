@@ -12,7 +12,7 @@ EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the rising CLK
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
 STEP_NS = 0.1
-MAX_STEP_NS = 0.5      # largest transient step; 0.1 ns print steps alone force 10 points a ns
+MAX_STEP_NS = 0.25     # largest transient step; 0.5 ns moved the read figures by up to 3%
 
 # Wake-up steps after the start of the array-rail ramp
 HEADER_ON_NS = 20.0

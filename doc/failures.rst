@@ -330,3 +330,74 @@ Bench figures that could not fail
 - Fix: the wake benches save the ammeter; a read that never comes, and a first wake-up read with a wrong
   bit, now count as 1 ms, so their rows fail.
 - Run: the CI run; ``signoff sim signoff/ebenrow.toml wake_settled --corner ss_cold``.
+
+Largest step of 0.5 ns moved the macro's read figures
+-----------------------------------------------------
+
+- Failed: the read bench with a 0.5 ns largest step, against a copy with 0.1 ns, moved vgnd_rise by 3.0%
+  at tt (3.67 against 3.56 mV). At ss_cold, where that design did not precharge in the low phase, it moved
+  separation by 2.6%, header drop by 1.6%, precharge error by 1.1% and the fresh-read count from 16 to 8.
+- Cause: the VGND peak and the half-restored bitline both change within a few ns, and a 0.5 ns step
+  smooths them.
+- Fix: every generated macro deck now takes a 0.25 ns largest step. Against 0.1 ns this moves every
+  figure of the read bench by under 0.1% at tt and ss_cold (table below), and the bit counts not at all.
+- Run: ``signoff sim signoff/ebenrow.toml read`` at tt and ss_cold on the design of the previous landing
+  (schematic periphery, extracted column), and copies of the same run folders with the largest step
+  changed, each run alone with ``ngspice -b``.
+
+.. list-table:: Read bench figures against the largest step (schematic periphery, extracted column)
+   :header-rows: 1
+
+   * - figure
+     - tt 0.5 ns
+     - tt 0.25 ns
+     - tt 0.1 ns
+     - ss_cold 0.5 ns
+     - ss_cold 0.25 ns
+     - ss_cold 0.1 ns
+   * - access_ns
+     - 41.289
+     - 41.177
+     - 41.172
+     - no Q
+     - no Q
+     - no Q
+   * - separation_mv
+     - 560.53
+     - 557.77
+     - 557.68
+     - 88.29
+     - 86.06
+     - 85.98
+   * - vgnd_rise_mv
+     - 3.667
+     - 3.559
+     - 3.561
+     - 2.401
+     - 2.374
+     - 2.373
+   * - header_drop_mv
+     - 2.767
+     - 2.767
+     - 2.767
+     - 5.568
+     - 5.659
+     - 5.659
+   * - pch_error_mv
+     - 0.006
+     - 0.006
+     - 0.005
+     - 551.5
+     - 545.4
+     - 545.4
+   * - fresh_errors, read_errors
+     - 16, 0
+     - 16, 0
+     - 16, 0
+     - 8, 24
+     - 16, 24
+     - 16, 24
+
+The other macro benches (macro_rw, macro_full, power, wake, retention) take the same 0.25 ns step and were
+not compared against 0.1 ns. The 0.1 ns run took 22.7 minutes of wall time against 18.0 minutes at
+0.25 ns on a loaded machine.
