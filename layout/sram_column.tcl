@@ -15,7 +15,7 @@ set devices {
     MPREWB   {pfet_01v8_lvt 1.5  0.35 WBLB  PCH_N  VDDA}
     MHOLDW   {pfet_01v8_lvt 0.42 0.35 WBL   PCH_EN VDDA}
     MHOLDWB  {pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
-    MPRER    {pfet_01v8_lvt 1.0  0.35 RBL   PCH_N  VDDP}
+    MPRER    {pfet_01v8_lvt 1.5  0.35 RBL   PCH_N  VDDP}
     MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
     MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
     MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
@@ -35,15 +35,15 @@ set devices {
     MWE      {nfet_01v8_lvt 8.0  0.5  nfoot WDE    VSS}
     MWU      {pfet_01v8_lvt 2.0  0.35 WBL   DN     VDDA}
     MWUB     {pfet_01v8_lvt 2.0  0.35 WBLB  DL     VDDA}
-    MSP      {pfet_01v8_lvt 1.6  0.45 SO    RBL    VDDP}
-    MSN      {nfet_01v8_lvt 0.6  0.5  SO    RBL    VSS}
+    MSP      {pfet_01v8_lvt 3.2  0.35 SO    RBL    VDDP}
+    MSN      {nfet_01v8_lvt 2.8  0.5  SO    RBL    VSS}
     MKEEP1   {pfet_01v8     0.42 0.45 RBL   SO     VDDP}
     MPSCI    {pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
     MNSCI    {nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
     MPLIN1   {pfet_01v8_lvt 1.5  0.35 plin  SO     VDDP}
     MPLIN2   {pfet_01v8_lvt 1.5  0.35 QB    SCLKB  plin}
-    MNLIN2   {nfet_01v8_lvt 1.0  0.5  QB    SCLK   nlin}
-    MNLIN1   {nfet_01v8_lvt 1.0  0.5  nlin  SO     VSS}
+    MNLIN2   {nfet_01v8_lvt 2.5  0.5  QB    SO     nlin}
+    MNLIN1   {nfet_01v8_lvt 2.5  0.5  nlin  SCLK   VSS}
     MPQL     {pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}
     MNQL     {nfet_01v8_lvt 0.42 0.5  QL    QB     VSS}
     MPLFB1   {pfet_01v8_lvt 0.42 0.35 plfb  QL     VDDP}
@@ -224,9 +224,12 @@ rect ndiff $r $ybot [expr {$r + $rd_w}] $ytop
 rect poly [expr {2 * $axis - $a - 0.13}] $g1b [expr {$r - 0.13}] [expr {$g1b + 0.15}]
 rect poly [expr {$r - 0.13}] $g1b [expr {$r + $rd_w + 0.13}] [expr {$g1b + $rd_l}]
 rect nfetlvt $r $g1b [expr {$r + $rd_w}] [expr {$g1b + $rd_l}]
-rect poly [expr {$r - 0.13}] $g2b [expr {$rwl_x + 0.165}] [expr {$g2b + $rd_l}]
-rect nfetlvt $r $g2b [expr {$r + $rd_w}] [expr {$g2b + $rd_l}]
-set rwl_pc [expr {$g2b + $rd_l / 2}]
+# The read access gate sits at the bitline contact, as close as the write access gate, so that the
+# RBL junction of each cell is 0.14 um long and not the 0.49 um that a gate at g2b leaves.
+set g3b [expr {$cell_h - 0.14 - $rd_l}]
+rect poly [expr {$r - 0.13}] $g3b [expr {$rwl_x + 0.165}] [expr {$g3b + $rd_l}]
+rect nfetlvt $r $g3b [expr {$r + $rd_w}] [expr {$g3b + $rd_l}]
+set rwl_pc [expr {$g3b + $rd_l / 2}]
 at pc $rwl_x $rwl_pc
 at li $rwl_x $rwl_pc 0.165
 at mcon $rwl_x $rwl_pc

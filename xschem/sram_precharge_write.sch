@@ -10,7 +10,7 @@ T {PRECHARGE} -40 -120 0 0 0.3 0.3 {}
 T {The write bitlines precharge from VDDA, not VDDP. From VDDP, a write bitline held at VDDA in power-down would feed the collapsed VDDP through the precharge device (3.9 uA a column at ff_hot) and sag to 0.27 V.} -40 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPRER
 L=0.35
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PCH_N}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RBL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {extracted RBL within 10 mV at sf_cold, no wider to spare RBL} -20 45 0 0 0.2 0.2 {}
+T {extracted RBL within 10 mV in 17 ns at sf_cold} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MPREW
 L=0.35
 W=1.5

@@ -7,8 +7,8 @@ E {}
 T {Skewed inverter with a long-channel half-keeper, Q latch, output buffer and Q clamp} -700 -200 0 0 0.25 0.25 {}
 T {SENSE INVERTER} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSP
-L=0.45
-W=1.6
+L=0.35
+W=3.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -24,10 +24,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SO}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {L 0.45 puts the fs_hot trip 83 mV below VDDP} -20 45 0 0 0.2 0.2 {}
+T {SO rise at sf_cold. L 0.35 carries 2x the current of L 0.45 there, 1.5x at fs_hot} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MSN
 L=0.5
-W=0.6
+W=2.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -43,7 +43,7 @@ C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=SO}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 360 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
-T {lvt and narrow, its gate loads RBL} 320 45 0 0 0.2 0.2 {}
+T {sets the fs_hot trip 81 mV below VDDP against MSP} 320 45 0 0 0.2 0.2 {}
 T {KEEPER} -40 140 0 0 0.3 0.3 {}
 T {The keeper is a pfet_01v8, so its gate load on SO stays small. An lvt keeper weak enough for fs_hot would need tens of um of length.} -40 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MKEEP1
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1040 520 0 1 {name=l28 lab=VDDP}
 T {in series with MPLIN1} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 520 0 0 {name=MNLIN2
 L=0.5
-W=1.0
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,13 +157,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1380 490 0 1 {name=l29 lab=QB}
-C {lab_pin.sym} 1340 520 0 0 {name=l30 lab=SCLK}
+C {lab_pin.sym} 1340 520 0 0 {name=l30 lab=SO}
 C {lab_pin.sym} 1380 550 0 1 {name=l31 lab=nlin}
 C {lab_pin.sym} 1380 520 0 1 {name=l32 lab=VSS}
-T {access path of a 1, QB fall} 1340 565 0 0 0.2 0.2 {}
+T {gate on SO next to QB, so the late input sees no charged nlin} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNLIN1
 L=0.5
-W=1.0
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,10 +176,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 490 0 1 {name=l33 lab=nlin}
-C {lab_pin.sym} 1680 520 0 0 {name=l34 lab=SO}
+C {lab_pin.sym} 1680 520 0 0 {name=l34 lab=SCLK}
 C {lab_pin.sym} 1720 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1720 520 0 1 {name=l36 lab=VSS}
-T {matches MNLIN2, shares its diffusion} 1680 565 0 0 0.2 0.2 {}
+T {QB fall at ss_cold against the QB wire, shares MNLIN2 diffusion} 1680 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPQL
 L=0.35
 W=0.42
