@@ -40,8 +40,8 @@ set devices {
     MKEEP1   {pfet_01v8     0.42 0.45 RBL   SO     VDDP}
     MPSCI    {pfet_01v8_lvt 0.42 0.35 SCLKB SCLK   VDDP}
     MNSCI    {nfet_01v8_lvt 0.42 0.5  SCLKB SCLK   VSS}
-    MPLIN1   {pfet_01v8_lvt 1.5  0.35 plin  SO     VDDP}
-    MPLIN2   {pfet_01v8_lvt 1.5  0.35 QB    SCLKB  plin}
+    MPLIN1   {pfet_01v8_lvt 2.5  0.35 plin  SO     VDDP}
+    MPLIN2   {pfet_01v8_lvt 2.5  0.35 QB    SCLKB  plin}
     MNLIN2   {nfet_01v8_lvt 2.5  0.5  QB    SO     nlin}
     MNLIN1   {nfet_01v8_lvt 2.5  0.5  nlin  SCLK   VSS}
     MPQL     {pfet_01v8_lvt 0.42 0.35 QL    QB     VDDP}

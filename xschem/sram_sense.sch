@@ -106,7 +106,7 @@ C {lab_pin.sym} 360 520 0 1 {name=l20 lab=VSS}
 T {minimum} 320 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 520 0 0 {name=MPLIN1
 L=0.35
-W=1.5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,10 +122,10 @@ C {lab_pin.sym} 700 490 0 1 {name=l21 lab=VDDP}
 C {lab_pin.sym} 660 520 0 0 {name=l22 lab=SO}
 C {lab_pin.sym} 700 550 0 1 {name=l23 lab=plin}
 C {lab_pin.sym} 700 520 0 1 {name=l24 lab=VDDP}
-T {access path of a 0, QB rise at sf_cold} 660 565 0 0 0.2 0.2 {}
+T {QB rise on a read of 0 at sf_cold, against mismatch in the stack} 660 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 520 0 0 {name=MPLIN2
 L=0.35
-W=1.5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
