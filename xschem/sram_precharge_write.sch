@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PCH_N}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RBL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {extracted RBL within 10 mV in 17 ns at sf_cold} -20 45 0 0 0.2 0.2 {}
+T {extracted RBL within 10 mV 20 ns after PCH_N at sf_cold} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MPREW
 L=0.35
 W=1.5

@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SO}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {SO rise at sf_cold. L 0.35 carries 2x the current of L 0.45 there, 1.5x at fs_hot} -20 45 0 0 0.2 0.2 {}
+T {SO rise at sf_cold, where L 0.35 carries twice the current of L 0.45 and fs_hot gains only 1.5x} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=MSN
 L=0.5
 W=2.8
@@ -43,7 +43,7 @@ C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=SO}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 360 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 360 0 0 1 {name=l8 lab=VSS}
-T {sets the fs_hot trip 81 mV below VDDP against MSP} 320 45 0 0 0.2 0.2 {}
+T {holds the fs_hot trip 81 mV below VDDP against MSP} 320 45 0 0 0.2 0.2 {}
 T {KEEPER} -40 140 0 0 0.3 0.3 {}
 T {The keeper is a pfet_01v8, so its gate load on SO stays small. An lvt keeper weak enough for fs_hot would need tens of um of length.} -40 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MKEEP1
