@@ -89,7 +89,7 @@ C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=VSS}
 T {static, settles in the setup time} 1000 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MPL0Q
 L=0.35
-W=2.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 lab=SEL0}
 C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=SELN0}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=VDDP}
-T {deselect, before the rising CLK} 1340 45 0 0 0.2 0.2 {}
+T {deselect edge into the MPR gate} 1340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MNL0Q
 L=0.35
 W=6.0
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1040 260 0 1 {name=l40 lab=VSS}
 T {static, settles in the setup time} 1000 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 260 0 0 {name=MPL1Q
 L=0.35
-W=2.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1380 230 0 1 {name=l41 lab=VDDP}
 C {lab_pin.sym} 1340 260 0 0 {name=l42 lab=SEL1}
 C {lab_pin.sym} 1380 290 0 1 {name=l43 lab=SELN1}
 C {lab_pin.sym} 1380 260 0 1 {name=l44 lab=VDDP}
-T {deselect, before the rising CLK} 1340 305 0 0 0.2 0.2 {}
+T {deselect edge into the MPR gate} 1340 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNL1Q
 L=0.35
 W=6.0
@@ -261,8 +261,8 @@ C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDDP}
 T {select edge, SEL and XN in 5 ns at ss_cold} -20 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 520 0 0 {name=MPL0IB
 L=0.35
-W=12.0
-nf=1
+W=8.0
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -277,7 +277,7 @@ C {lab_pin.sym} 360 490 0 1 {name=l53 lab=l0i_p}
 C {lab_pin.sym} 320 520 0 0 {name=l54 lab=LATN}
 C {lab_pin.sym} 360 550 0 1 {name=l55 lab=SEL0}
 C {lab_pin.sym} 360 520 0 1 {name=l56 lab=VDDP}
-T {LATN low opens after WLOFF} 320 565 0 0 0.2 0.2 {}
+T {open while LATN is low; narrow to keep LATN light} 320 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 520 0 0 {name=MNL0IB
 L=0.35
 W=4.0
@@ -319,7 +319,7 @@ T {deselect edge} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=MPR0
 L=0.35
 W=20.0
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,11 +330,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 490 0 1 {name=l65 lab=RD}
+C {lab_pin.sym} 1380 490 0 1 {name=l65 lab=RWL0}
 C {lab_pin.sym} 1340 520 0 0 {name=l66 lab=SELN0}
-C {lab_pin.sym} 1380 550 0 1 {name=l67 lab=RWL0}
+C {lab_pin.sym} 1380 550 0 1 {name=l67 lab=RD}
 C {lab_pin.sym} 1380 520 0 1 {name=l68 lab=VDDP}
-T {passes RD, the only row device on the rising edge} 1340 565 0 0 0.2 0.2 {}
+T {passes RD, the only row device on the rising edge; two fingers with the shared drain on RD halve the rail junction} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 520 0 0 {name=MNR0
 L=0.35
 W=4.0
@@ -377,8 +377,8 @@ C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VDDP}
 T {select edge, SEL and XN in 5 ns at ss_cold} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MPL1IB
 L=0.35
-W=12.0
-nf=1
+W=8.0
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -393,7 +393,7 @@ C {lab_pin.sym} 360 1010 0 1 {name=l101 lab=l1i_p}
 C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=LATN}
 C {lab_pin.sym} 360 1070 0 1 {name=l103 lab=SEL1}
 C {lab_pin.sym} 360 1040 0 1 {name=l104 lab=VDDP}
-T {LATN low opens after WLOFF} 320 1085 0 0 0.2 0.2 {}
+T {open while LATN is low; narrow to keep LATN light} 320 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MNL1IB
 L=0.35
 W=4.0
@@ -435,7 +435,7 @@ T {deselect edge} 1000 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1040 0 0 {name=MPR1
 L=0.35
 W=20.0
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,11 +446,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 1010 0 1 {name=l113 lab=RD}
+C {lab_pin.sym} 1380 1010 0 1 {name=l113 lab=RWL1}
 C {lab_pin.sym} 1340 1040 0 0 {name=l114 lab=SELN1}
-C {lab_pin.sym} 1380 1070 0 1 {name=l115 lab=RWL1}
+C {lab_pin.sym} 1380 1070 0 1 {name=l115 lab=RD}
 C {lab_pin.sym} 1380 1040 0 1 {name=l116 lab=VDDP}
-T {passes RD, the only row device on the rising edge} 1340 1085 0 0 0.2 0.2 {}
+T {passes RD, the only row device on the rising edge; two fingers with the shared drain on RD halve the rail junction} 1340 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1040 0 0 {name=MNR1
 L=0.35
 W=4.0
@@ -589,8 +589,8 @@ C {lab_pin.sym} 1720 1820 0 1 {name=l184 lab=VSS}
 T {select edge} 1680 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2080 0 0 {name=MPX3
 L=0.35
-W=32.0
-nf=1
+W=40.0
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -605,7 +605,7 @@ C {lab_pin.sym} 1380 2050 0 1 {name=l201 lab=VDDP}
 C {lab_pin.sym} 1340 2080 0 0 {name=l202 lab=XN}
 C {lab_pin.sym} 1380 2110 0 1 {name=l203 lab=X}
 C {lab_pin.sym} 1380 2080 0 1 {name=l204 lab=VDDP}
-T {300 fF of VGND gate within the low phase at sf_cold} 1340 2125 0 0 0.2 0.2 {}
+T {drives the 130 um VGND pull-down} 1340 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2080 0 0 {name=MNX3
 L=0.35
 W=12.0
@@ -628,8 +628,8 @@ T {deselect before the rising CLK} 1680 2125 0 0 0.2 0.2 {}
 T {VGND DRIVER} -40 2220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2340 0 0 {name=MNVG
 L=0.35
-W=100.0
-nf=20
+W=130.0
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -644,7 +644,7 @@ C {lab_pin.sym} 20 2310 0 1 {name=l209 lab=VGND}
 C {lab_pin.sym} -20 2340 0 0 {name=l210 lab=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 20 2340 0 1 {name=l212 lab=VSS}
-T {16 x 3 uA within 5 mV at ff_hot, L 0.35, 5 um fingers} -20 2385 0 0 0.2 0.2 {}
+T {16 discharging cells, VGND rise under 4.4 mV at sf_hot} -20 2385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2340 0 0 {name=MPVE
 L=0.35
 W=6.0
