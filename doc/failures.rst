@@ -330,3 +330,72 @@ Bench figures that could not fail
 - Fix: the wake benches save the ammeter; a read that never comes, and a first wake-up read with a wrong
   bit, now count as 1 ms, so their rows fail.
 - Run: the CI run; ``signoff sim signoff/ebenrow.toml wake_settled --corner ss_cold``.
+
+Fresh read after a write: two kicks on the read foot's gate
+-----------------------------------------------------------
+
+- Failed: macro_rw reads the word written in the cycle before with its ones wrong (8 bits in each of the
+  two fresh reads, 16 in all at tt). The other reads of the same words are right.
+- Cause: the written high node Q is the gate of the read foot MNB, and it is pulled down twice before the
+  read while its pfet_01v8 pull-up restores it at only 0.5 to 2 mV/ns at tt. A copy of the tt deck with the
+  cell, bitline, word-line and VGND nodes of row 15 saved gives, in column 0:
+
+  ========  ==============================================  =================
+  time      event                                           Q of the cell
+  ========  ==============================================  =================
+  915 ns    WWL15 at 1.8 V, WBL driven to VDDA               0.600 V
+  918 ns    WWL15 falls, 1.8 V to 0.05 V in 6 ns             0.489 V at 924 ns
+  934 ns    VGND7 falls for the next read of the pair        0.451 V at 936 ns
+  966 ns    rising CLK, RWL15 rises (couples Q up)           0.493 V at 969 ns
+  1014 ns   falling CLK, Q latch closes                      0.518 V
+  ========  ==============================================  =================
+
+  The first kick is the access device's channel charge (W 0.42, L 0.7, gate 1.2 V above the node) that the
+  slow word-line fall does not drain to the bitline. The second is MNB's channel forming under Q when VGND
+  falls, about 60 mV on a fresh cell and 95 mV on a restored one; it hits every read of a newly selected
+  pair. With Q near 0.5 V the read bitline reaches only 0.22 V by the falling CLK, while the extracted sense
+  needs it below about 0.2 V, so SO peaks at 0.27 V and Q stays low. The low node is not disturbed: it
+  stays within 2 mV of ground, and the write word line is below 5 mV when the write bitline precharge turns
+  on at about 950 ns.
+- Fix: proposed, not carried into the column. The extracted column alone, driven by the macro's recorded
+  control waveforms, reads the fresh word right at tt with pull-ups of L 0.25 (read bitline 0.023 V at the
+  falling CLK, against 0.244 V), and also right with VGND already low during the write (0.000 V). An
+  access length of 0.5, pull-ups of W 0.84, a foot of W 2 and a sense pfet of W 3.2 each leave it wrong.
+  Pull-ups of L 0.25 cost 11.7 mV of nominal write margin at fs_hot (119.5 to 107.8 mV) and raise the
+  nominal hold SNM at sf_cold from 94.9 to 125.1 mV. At ss_cold no change tried reads the fresh word: a
+  restored cell behind a VGND that is low throughout discharges the read bitline to 0.045 V, but the VGND
+  kick alone leaves it at 0.41 V, and the sense is then too slow in any case.
+- Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt --samples 0`` and a copy of its deck with the
+  nodes of rows 14 and 15 of columns 0, 1, 14 and 15 saved; a one-column deck driven by the recorded
+  waveforms at tt and ss; ``write_margin`` and ``hold_snm`` at their corners with samples 0.
+
+VDD current in the low phase
+----------------------------
+
+- Failed: the power bench at tt draws 25.4 uA from VDD between 760 and 800 ns, while CLK is low after a
+  write, and 29.3 uW in all.
+- Cause: no static path. A copy of the power deck with an ammeter on each block's VDDP pin and on the
+  source of every pfet on VDDP or VDDAO in the control, predecoder and two row drivers shows the current
+  is the charge of the nets that switch in the low phase, and that the low phase after a read draws more
+  (36.1 uA). Charge from VDDP between 751 and 801 ns:
+
+  =====================================================  ========
+  net and driver                                         charge
+  =====================================================  ========
+  RD_N (XMPRDN), 188 um of gate on XMPRD, XMNRD, XMPPC   0.30 pC
+  next pair's VGND select X (XMPX3) into MNVG's gate     0.16 pC
+  LATD (XMPLD) to 16 columns                             0.13 pC
+  LAT (XMPLT)                                            0.11 pC
+  WLOFF (XMPWOA), write enable chain (XMPWD2)            0.14 pC
+  =====================================================  ========
+
+  Each row driver also passes about 0.4 uA in the low phase through the well junctions of its RWL pass
+  devices, which flows back while CLK is high. Over a whole cycle the control draws 2.0 pC in a write and
+  1.6 pC in a read, 1.1 pJ a cycle against the plan's 0.5 pJ for word lines, VGND, decoder, latches and
+  clock. VDDAO draws 1.14 pC in a write cycle (level shifters 0.27, written word line 0.20, lower write
+  predecoder 0.16, replica write word line 0.15, WR_AO 0.14) and 0.42 pC in a read cycle, because the
+  address level shifters and the 1.8 V write predecode follow every address.
+- Fix: none yet. No single resize closes 9.3 uW. The largest levers are the read-cycle toggling at VDDAO
+  (about 0.76 pJ a read) and the RD_N load of the RD and PCH_N drivers.
+- Run: ``signoff sim signoff/ebenrow.toml power --corner tt --samples 0`` stopped in favour of a copy of
+  its deck with the ammeters, run with ngspice at tt.
