@@ -359,15 +359,22 @@ Fresh read after a write: two kicks on the read foot's gate
   on at about 950 ns.
 - Fix: proposed, not carried into the column. The extracted column alone, driven by the macro's recorded
   control waveforms, reads the fresh word right at tt with pull-ups of L 0.25 (read bitline 0.023 V at the
-  falling CLK, against 0.244 V), and also right with VGND already low during the write (0.000 V). An
-  access length of 0.5, pull-ups of W 0.84, a foot of W 2 and a sense pfet of W 3.2 each leave it wrong.
-  Pull-ups of L 0.25 cost 11.7 mV of nominal write margin at fs_hot (119.5 to 107.8 mV) and raise the
-  nominal hold SNM at sf_cold from 94.9 to 125.1 mV. At ss_cold no change tried reads the fresh word: a
-  restored cell behind a VGND that is low throughout discharges the read bitline to 0.045 V, but the VGND
-  kick alone leaves it at 0.41 V, and the sense is then too slow in any case.
+  falling CLK, against 0.244 V), and also right with VGND already low during the write (0.000 V). A copy
+  of the tt macro_rw deck with the extracted pull-ups at L 0.25 reads every bit right (fresh_errors 0,
+  bit_errors 0), but the fresh word's SO rises 40 ns after CLK, 10 ns before the latch closes, against 25
+  to 30 ns for a restored cell. An access length of 0.5, pull-ups of W 0.84, a foot of W 2 and a sense
+  pfet of W 3.2 each leave it wrong. Pull-ups of L 0.25 cost 11.7 mV of nominal write margin at fs_hot
+  (119.5 to 107.8 mV) and raise the nominal hold SNM at sf_cold from 94.9 to 125.1 mV. At ss_cold the same
+  copy still reads 16 fresh bits and 64 bits in all wrong, as the CI run does. There the write word line
+  is high only from 921 to about 928 ns, after the falling CLK, the written node is kicked from 0.599 to
+  0.469 V, PCH_N stays above 0.56 V through the low phase, and VGND7 falls only at the rising CLK, so the
+  fresh word's read bitline falls from 0.560 to 0.537 V. In the one-column deck at ss a restored cell
+  whose VGND falls in the low phase reaches only 0.41 V on the read bitline, against 0.045 V with VGND low
+  throughout, and the sense is too slow for either.
 - Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt --samples 0`` and a copy of its deck with the
   nodes of rows 14 and 15 of columns 0, 1, 14 and 15 saved; a one-column deck driven by the recorded
-  waveforms at tt and ss; ``write_margin`` and ``hold_snm`` at their corners with samples 0.
+  waveforms at tt and ss; the tt copy and an ss_cold copy with the extracted pull-ups at L 0.25;
+  ``write_margin`` and ``hold_snm`` at their corners with samples 0.
 
 VDD current in the low phase
 ----------------------------
