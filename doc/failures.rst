@@ -365,15 +365,17 @@ Fresh read after a write: two kicks on the read foot's gate
   to 30 ns for a restored cell. An access length of 0.5, pull-ups of W 0.84, a foot of W 2 and a sense
   pfet of W 3.2 each leave it wrong. Pull-ups of L 0.25 cost 11.7 mV of nominal write margin at fs_hot
   (119.5 to 107.8 mV) and raise the nominal hold SNM at sf_cold from 94.9 to 125.1 mV. At ss_cold the same
-  copy still reads 16 fresh bits and 64 bits in all wrong, as the CI run does. There the write word line
-  is high only from 921 to about 928 ns, after the falling CLK, the written node is kicked from 0.599 to
-  0.469 V, PCH_N stays above 0.56 V through the low phase, and VGND7 falls only at the rising CLK, so the
-  fresh word's read bitline falls from 0.560 to 0.537 V. In the one-column deck at ss a restored cell
-  whose VGND falls in the low phase reaches only 0.41 V on the read bitline, against 0.045 V with VGND low
-  throughout, and the sense is too slow for either.
+  copy still reads 16 fresh bits and 64 bits in all wrong, as the copy with the original pull-ups does,
+  and its precharge error grows from 87.8 to 158.8 mV. There the write word line is high only from 921 to
+  about 928 ns, after the falling CLK, the written node is kicked from 0.599 to 0.469 V, PCH_N stays above
+  0.56 V through the low phase, and VGND7 falls only at the rising CLK, so the fresh word's read bitline
+  falls from 0.560 to 0.537 V. In the one-column deck at ss a restored cell whose VGND falls in the low
+  phase reaches only 0.41 V on the read bitline, against 0.045 V with VGND low throughout, and the sense
+  is too slow for either.
 - Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner tt --samples 0`` and a copy of its deck with the
   nodes of rows 14 and 15 of columns 0, 1, 14 and 15 saved; a one-column deck driven by the recorded
-  waveforms at tt and ss; the tt copy and an ss_cold copy with the extracted pull-ups at L 0.25;
+  waveforms at tt and ss; ss_cold copies of the same deck with the original pull-ups and, as at tt, with
+  the extracted pull-ups at L 0.25;
   ``write_margin`` and ``hold_snm`` at their corners with samples 0.
 
 VDD current in the low phase
