@@ -29,7 +29,7 @@ xdrive_d d_in d vddp 0 bench_buffer
 * and for each row of pair 1 its pass pfet, pull-down and hold device, with the VGND pull-down. The row
 * selects and RD_N come from bench buffers in place of the decode and the CLK buffer.
 .subckt row_stage SELN RD RD_N RWL VDDP VSS
-XMPR RWL SELN RD VDDP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+XMPR RD SELN RWL VDDP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 XMNR RWL RD_N VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 XMNRS RWL SELN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 .ends row_stage
@@ -39,13 +39,13 @@ vin_seln3 seln3_in 0 PWL(0 {vdd} 155n {vdd} 156n 0 255n 0 256n {vdd})
 xdrive_rd_n rd_n_in rd_n vddp 0 bench_buffer
 xdrive_seln2 seln2_in seln2 vddp 0 bench_buffer
 xdrive_seln3 seln3_in seln3 vddp 0 bench_buffer
-xmprd rd rd_n vddp vddp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=120 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0
-xmnrd rd rd_n 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0
-* The fourteen other rows' pass devices load the RD rail with about 80 fF of junction
-crd rd 0 80f
+xmprd rd rd_n vddp vddp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=120 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0
+xmnrd rd rd_n 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0
+* The fourteen other rows' pass devices load the RD rail with about 40 fF of junction
+crd rd 0 40f
 xrow2 seln2 rd rd_n rwl2 vddp 0 row_stage
 xrow3 seln3 rd rd_n rwl3 vddp 0 row_stage
-xvgnd1 vgnd1 vddp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
+xvgnd1 vgnd1 vddp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=130 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12 nrd=0.00223 nrs=0.00223 sa=0 sb=0 sd=0
 xlow0 0 wl_low vddp 0 bench_buffer
 xhigh0 vddp vgnd_high vddp 0 bench_buffer
 vwwl_low wwl_low 0 0

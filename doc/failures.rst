@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each entry says what failed, why, what we changed and which run showed it. Runs named ``signoff sim`` were
 run one bench at one corner; ``make sweeps`` is the device and cell sweep of ``sweeps/run_sweeps.py``.

@@ -1,6 +1,6 @@
 # BIT CELL SIZES (um)
 set pu_w 0.42  ;# MPUL MPUR pfet_01v8
-set pu_l 0.3
+set pu_l 0.25
 set pd_w 1.0   ;# MPDL MPDR nfet_01v8
 set pd_l 0.25
 set ax_w 0.42  ;# MAL MAR nfet_01v8_lvt

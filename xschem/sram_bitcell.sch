@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Pull-ups: pfet_01v8 at minimum width and L = 0.3, the longest pull-up that keeps the hold SNM at sf_cold above 60 mV over 40 samples. A longer one writes better at fs_hot but loses data} -600 -460 0 0 0.25 0.25 {}
+T {Pull-ups: pfet_01v8 at minimum width and L = 0.25. The written high node loses about 170 mV to the falling word line and the VGND select, and L = 0.3 did not restore it before the next read at tt. A longer pull-up writes better at fs_hot but restores and holds worse at sf_cold} -600 -460 0 0 0.25 0.25 {}
 T {Pull-downs: nfet_01v8 at L = 0.25, the best worst-corner hold SNM of the pair sweep, W = 1.0 in the inverse narrow-width current dip} -600 -430 0 0 0.25 0.25 {}
 T {Write access: nfet_01v8_lvt at minimum width, L = 0.7 at its current peak at fs_hot with a 0.5 V word line, where writing is hardest. The reverse short-channel effect makes L = 0.15 the weakest length} -600 -400 0 0 0.25 0.25 {}
 T {Read stack: nfet_01v8_lvt, W = 1.0 in one finger, lengthened to L = 0.35 for read current at ss_cold and low leakage into VGND. The foot MNB stays at W = 1.0 until the wake bench compares widths, since a wider foot costs write margin at fs_hot} -600 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 1 {name=MPUL
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -26,7 +26,7 @@ C {lab_pin.sym} -220 -230 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -220 -200 0 0 {name=l2 lab=VDDA}
 C {lab_pin.sym} -180 -200 0 1 {name=l3 lab=QB}
 C {lab_pin.sym} -220 -170 0 0 {name=l4 lab=Q}
-T {longest that holds at sf_cold} -330 -220 0 0 0.2 0.2 {}
+T {restores the written high} -330 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -80 0 1 {name=MPDL
 L=0.25
 W=1.0
@@ -47,7 +47,7 @@ C {lab_pin.sym} -220 -50 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -220 -80 0 0 {name=l8 lab=VSS}
 T {narrow-width minimum} -330 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPUR
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -64,7 +64,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=VDDA}
 C {lab_pin.sym} 220 -200 0 1 {name=l10 lab=VDDA}
 C {lab_pin.sym} 180 -200 0 0 {name=l11 lab=Q}
 C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=QB}
-T {longest that holds at sf_cold} 240 -220 0 0 0.2 0.2 {}
+T {restores the written high} 240 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -80 0 0 {name=MPDR
 L=0.25
 W=1.0
