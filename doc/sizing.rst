@@ -22,8 +22,8 @@ Chosen sizes
 ======================  =============  ======  ======  ==================================================
 device                  model          W (um)  L (um)  reason
 ======================  =============  ======  ======  ==================================================
-pull-up MPUL, MPUR      pfet_01v8      0.42    0.3     minimum width, the longest pull-up that keeps the
-                                                       40-sample hold SNM at sf_cold above 60 mV
+pull-up MPUL, MPUR      pfet_01v8      0.42    0.25    minimum width, the length that restores a written
+                                                       high node before the next read
 pull-down MPDL, MPDR    nfet_01v8      1.0     0.25    best worst-corner hold SNM of the pair sweep, W 1.0
                                                        sits in the INWE current dip
 write access MAL, MAR   nfet_01v8_lvt  0.42    0.7     minimum width (no lvt bin below 0.42), L 0.7 is
@@ -151,6 +151,14 @@ hold keeps only 3.3 mV of margin. We keep L 0.3, which holds with 8.5 mV of marg
 the ramp and gives 91.4 mV of write margin. Sample 9 is the worst write sample in every run, so one
 mismatch draw sets the figure. In the macro the write word lines swing to VDDAO, so the macro still
 writes at fs_hot.
+
+We then moved the pull-ups to L 0.25, because with L 0.3 the macro read the word written in the cycle
+before wrong at tt. The falling 1.8 V word line and the VGND select of the next read each pull the written
+high node down (about 110 mV and 60 mV at tt), and the L 0.3 pull-up restored only 0.5 to 2 mV a ns, so
+the read foot's gate sat near 0.5 V at the read. A copy of macro_rw at tt with the extracted pull-ups at
+L 0.25 read every bit right (16 wrong bits with L 0.3). The cost is write margin at fs_hot (107.8 mV
+nominal against 119.5 mV, ``signoff sim`` with samples 0), a row that was already short. Hold at sf_cold
+gains (125 mV nominal against 95 mV) and hold at fs_hot loses (118 mV against 145 mV).
 
 The pull-up also sets how fast a high node follows the array rail at wake-up. A cell holds 1 at 0.45 V,
 and VDDA then ramps to 0.6 V in 20 ns. Time from the start of the ramp until the high node reaches each
