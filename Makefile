@@ -28,11 +28,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 build/xschem/sram_control.spice: xschem/sram_level_shifter.sym
 
 # DRAWN COLUMN
-.PHONY: layout
+.PHONY: layout layout-png
 layout:
 	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/sram_column.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep '^bit cell' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+# LAYOUT PICTURE (doc/img, outside CI)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_column.py build/layout/sram_column.gds doc/img/sram_column_layout.png \
+	  $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 # GENERATED NETLISTS AND BENCHES
 generate:

@@ -338,11 +338,14 @@ def read_bench():
     for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
         wave.events = [(0.0, 1)]
     bench.hdr_n.events = [(0.0, 0)]
+    # Each timed read follows a read of 0 in its column, so that its Q has an edge to time. A fast sense
+    # holds Q high through a read of 1 after a 1.
     rise = 200.0
-    read_all = rise
-    rise = bench.cycle(rise, 0, False, expected=[1] * COLUMNS)
+    rise = bench.cycle(rise, 1, False, expected=[0] * COLUMNS)
     read_board = rise
     rise = bench.cycle(rise, 2, False, expected=board)
+    read_all = rise
+    rise = bench.cycle(rise, 0, False, expected=[1] * COLUMNS)
     rise = bench.cycle(rise, 4, True, [1] * COLUMNS)
     read_fresh = rise
     rise = bench.cycle(rise, 4, False, expected=[1] * COLUMNS, figure="fresh_errors")

@@ -247,8 +247,17 @@ Column reads slower once extracted
   short of VDDP after the precharge at sf_cold.
 - Cause: the drawn periphery is 65 um tall under a 24 um array, and its wiring loads the sense's inner
   nets (QB 10.6 fF, SCLK 7.8 fF, SO 7.4 fF) and the read bitline (10.8 fF in all).
-- Fix: none yet. The locked separation row is met on the extracted column (257.8 mV minimum of 20
-  samples at ss_cold); the column's data row and the read access stay pending.
+- Fix: partial. The read access device's gate now sits next to the RBL contact (0.14 um of RBL drain a
+  cell against 0.49 um), the sense inverter is at L 0.35 (MSP W 3.2, MSN W 2.8), the Q latch input has its
+  SO device next to QB and wider devices (2.5 um), and the RBL precharge pfet is W 1.5. The extracted
+  column now reads in 25.1 ns at tt, 34.7 ns at sf_cold and 20.9 ns at fs_hot (samples 0), with no wrong
+  bit in 20 samples at sf_cold and fs_hot and the read bitline back within 10 mV 19.5 ns after PCH_N falls
+  at sf_cold. At ss_cold Q still does not rise on a read of 1 (one wrong bit in each of 20 samples), since
+  the sense output moves only once RBL is near 0.1 V. Three recorded attempts at ss_cold, each on a copy
+  of the extracted netlist: the read stack at W 2.0 (access 49.5 ns with Q rising, but write margin at
+  fs_hot fell from 119.5 to 110.2 mV nominal, so it was not kept), MAB alone at W 2.0 (slower at sf_cold,
+  41.0 against 39.5 ns), and the output buffer at half width (no gain, the read of 0 2 ns slower).
+  The bench's own row stage gives 11.7 ns of word line at ss_cold against the plan's 8 ns.
 - Run: ``signoff run signoff/column.toml``; ``signoff sim signoff/column.toml read_column --corner
   tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at vdd=0.6``.
 
@@ -304,9 +313,35 @@ Precharge does not finish at the cold corners
   open, row selects, VGND, then PCH_N), which the word-line bench puts at about 46 ns at ss_cold; the
   slow write word-line fall and the wider write enable add to it, so precharge gets little or none of the
   50 ns low phase.
-- Fix: none yet; the rows are pending. The candidates are to start the read bitline precharge from the
-  falling CLK for the read port alone (its word lines are off at once) and to shorten WLOFF for writes.
-- Run: the CI run (macro_rw, read at ss_cold and sf_cold).
+- Fix: partial, in three recorded attempts on the row path (word_line, schematic, times from the falling
+  CLK after a read at sf_cold). First, a lighter and faster RD rail (MPRDN W 48, fingered drains on RD
+  and RD_N) with the replica read word line moved onto RD: WLOFF could not meet fs_hot, since the replica
+  NOR trips near 0.3 V there. Second, the same with a CLK input buffer: CLK to the far read word line grew
+  to 12.9 ns. Third, kept: PCH_N is one four-input NAND of WLOFF, RD_N, PCH_EN and WDEN in place of three
+  gates, the latch enable and the WLOFF NOR are wider (the stronger replica-side nfet also moves the fs_hot
+  trip below the real line's), and the row latches' pfets are narrower to lighten LATN. PCH_N now falls at
+  22.7 ns (was 32.4) and the latches open at 23.7 ns (was 28.8), but selecting a new row still takes until
+  36 ns. In macro_rw the far read bitline is now 123.2 mV (ss_cold) and 66.3 mV (sf_cold) short, against
+  261.8 and 585.9 mV, and the cold-corner reads still fail. CLK to the far read word line grew by 0.3 to
+  0.5 ns at the cold corners with the heavier RD_N driver on CLK. The next step needs a different row
+  latch or a precharge that does not wait for the row selects.
+- Run: the CI run of the previous landing; ``signoff sim signoff/ebenrow.toml word_line`` at every corner
+  and copies of its deck with the low-phase nodes saved; the in-tree ``signoff run
+  signoff/ebenrow.toml`` of this design (macro_rw).
+
+Spurious write strobe at sf_cold
+--------------------------------
+
+- Failed: macro_rw at sf_cold held a write word line on for 74 to 167 ns while the latches or precharge
+  were open (wloff_overlap), and wrote two rows at once (WWL1 and WWL15 at 680 ns).
+- Cause: the low phase was so slow that the write driver enable WDE had not fallen before the next rising
+  CLK, and the strobe WR is CLK and WDE, so every rising CLK fired a write of the previous cycle's address.
+- Fix: the row path's low phase was shortened (below), and the WDE off edge was widened (MPWDB 2 to 8,
+  MNWD1 4 to 8, MPWD2 12 to 24, MNWD3 16 to 24 um). WDE now falls 37.7 to 40.7 ns into the low phase at
+  the cold corners, and macro_rw at sf_cold shows no overlap. WR stays safe only while WDE falls within
+  the low phase.
+- Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner sf_cold --samples 0`` before and after, and a
+  copy of its deck with the word lines, WDE and LATN saved.
 
 Active power over the limit with the 1.8 V write path
 -----------------------------------------------------
@@ -428,7 +463,12 @@ Fresh read after a write: two kicks on the read foot's gate
   needs it below about 0.2 V, so SO peaks at 0.27 V and Q stays low. The low node is not disturbed: it
   stays within 2 mV of ground, and the write word line is below 5 mV when the write bitline precharge turns
   on at about 950 ns.
-- Fix: proposed, not carried into the column. The extracted column alone, driven by the macro's recorded
+- Fix: the pull-ups are now L 0.25 in the cell and the layout. With the resized sense and row path,
+  ``signoff sim signoff/ebenrow.toml macro_rw --corner tt --samples 0`` (extracted column) reads every bit
+  right (fresh_errors 0, bit_errors 0, against 16 and 16 before). The 40-sample write margin at fs_hot
+  falls from 86.7 to 75.0 mV, and the 40-sample hold SNM is 97.4 mV at sf_cold and 94.1 mV at fs_hot
+  (``signoff sim`` with samples 40). The cold corners are open (see the precharge entry). The screening
+  runs behind the choice follow. The extracted column alone, driven by the macro's recorded
   control waveforms, reads the fresh word right at tt with pull-ups of L 0.25 (read bitline 0.023 V at the
   falling CLK, against 0.244 V), and also right with VGND already low during the write (0.000 V). A copy
   of the tt macro_rw deck with the extracted pull-ups at L 0.25 reads every bit right (fresh_errors 0,
@@ -479,3 +519,16 @@ VDD current in the low phase
   (about 0.76 pJ a read) and the RD_N load of the RD and PCH_N drivers.
 - Run: ``signoff sim signoff/ebenrow.toml power --corner tt --samples 0`` stopped in favour of a copy of
   its deck with the ammeters, run with ngspice at tt.
+
+Read access not timed after a read of 1
+---------------------------------------
+
+- Failed: the read bench gave no access figure at ff_hot and sf_hot (counted as 1 ms) although every bit
+  was read right and SO rose 7 to 12 ns after CLK.
+- Cause: the first timed read (all ones) followed power-up and the second (column 14 of the checkerboard)
+  followed the all-ones read, so Q could already be high. With the faster sense Q no longer dips below half
+  VDDP at the start of CLK high, so no rising edge was left to time.
+- Fix: the bench reads row 1 (all zeros) first, then the checkerboard, then the all-ones word, so each
+  timed column reads 0 in the cycle before. At ff_hot the access is now 10.9 ns.
+- Run: the in-tree ``signoff run signoff/ebenrow.toml`` on this design (old order), then ``signoff sim
+  signoff/ebenrow.toml read --corner ff_hot --samples 0`` (new order).

@@ -106,7 +106,7 @@ everything that failed is on the pending list.
 | `benches/` | ngspice benches; the macro benches are typed out by `gen_benches.py` |
 | `ebenrow/` | hold SNM by the largest-square butterfly method (`python3 -m ebenrow.snm`) |
 | `sweeps/` | device and cell sweeps (`make sweeps`) |
-| `layout/` | `sram_column.tcl`, the Magic script that draws the column (`make layout`) |
+| `layout/` | `sram_column.tcl`, the Magic script that draws the column (`make layout`), and `plot_column.py`, which draws `doc/img/sram_column_layout.png` (`make layout-png`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the hold SNM measure; `faults/` holds the planted faults, each a patch that signoff applies to a copy |
 | `doc/` | sizing, design review table, design failures, layout picture |
