@@ -13,6 +13,8 @@ INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the ri
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
 STEP_NS = 0.1
 MAX_STEP_NS = 0.25     # largest transient step; 0.5 ns moved the read figures by up to 3%
+# macro_full sets the length of CI and judges only bit counts at tt, which 0.5 ns left unchanged there
+MACRO_FULL_STEP_NS = 0.5
 
 # Wake-up steps after the start of the array-rail ramp
 HEADER_ON_NS = 20.0
@@ -79,6 +81,7 @@ class Bench:
         self.measures = []
         self.reads = []               # (cycle start ns, expected bits)
         self.stop_ns = 0.0
+        self.max_step_ns = MAX_STEP_NS
 
     # SEQUENCES
     def wake(self, start_ns):
@@ -177,7 +180,7 @@ class Bench:
                        {"v(clk)", "i(vsupply)", "i(varray)", "v(vdd)", "v(vdda)", "i(valways_macro)", "v(vddao)"})
         lines.append(".save " + " ".join(saves))
         lines.append(".options klu")
-        lines.append(f".tran {STEP_NS:g}n {self.stop_ns:g}n 0 {MAX_STEP_NS:g}n")
+        lines.append(f".tran {STEP_NS:g}n {self.stop_ns:g}n 0 {self.max_step_ns:g}n")
         lines.append("")
         lines.append(".control")
         lines.append("set num_threads=1")
@@ -298,8 +301,9 @@ def cold_start(bench):
 
 
 # BENCHES
-def macro_pattern(title, rows, fresh_first):
+def macro_pattern(title, rows, fresh_first, max_step_ns=MAX_STEP_NS):
     bench = Bench(title)
+    bench.max_step_ns = max_step_ns
     rise = cold_start(bench)
     first = rise
     for inverse in (False, True):
@@ -528,7 +532,7 @@ def main():
     here = pathlib.Path(__file__).resolve().parent
     benches = {
         "macro_full": macro_pattern("ebenrow_sram macro_full: wake-up, checkerboard and inverse in all words",
-                                    list(range(ROWS)), fresh_first=False),
+                                    list(range(ROWS)), fresh_first=False, max_step_ns=MACRO_FULL_STEP_NS),
         "macro_rw": macro_pattern("ebenrow_sram macro_rw: wake-up, checkerboard and inverse in rows 0, 1, 14, 15",
                                   [0, 1, 14, 15], fresh_first=True),
         "read": read_bench(),

@@ -433,9 +433,11 @@ Largest step of 0.5 ns moved the macro's read figures
      - 16, 24
      - 16, 24
 
-The other macro benches (macro_rw, macro_full, power, wake, retention) take the same 0.25 ns step and were
-not compared against 0.1 ns. The 0.1 ns run took 22.7 minutes of wall time against 18.0 minutes at
-0.25 ns on a loaded machine.
+macro_rw, power, wake and retention take the same 0.25 ns step and were not compared against 0.1 ns.
+macro_full keeps 0.5 ns. It runs only at tt and its only row is a bit count, which the tt pair above left
+unchanged, and at 0.25 ns its 7 us run took over 45 minutes in the in-tree run, which would hold CI near
+its 60-minute limit. The 0.1 ns read run took 22.7 minutes of wall time against 18.0 minutes at 0.25 ns,
+with other runs sharing the cores.
 
 Fresh read after a write: two kicks on the read foot's gate
 -----------------------------------------------------------
