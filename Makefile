@@ -66,10 +66,11 @@ crossings: netlists layout
 	@mkdir -p build/crossings
 	set -o pipefail; signoff sim crossings/ebenrow.toml hold_snm --corner $(CELL_CROSSINGS) --samples 40 2>&1 | tee build/crossings/hold_snm.log
 	set -o pipefail; signoff sim crossings/ebenrow.toml write_margin --corner $(CELL_CROSSINGS) --samples 0 2>&1 | tee build/crossings/write_margin.log
-	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/ebenrow.toml $$bench --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/$$bench.log || exit 1; \
-	done
-	set -o pipefail; signoff sim crossings/column.toml read_column --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/read_column.log
+	set -o pipefail; status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/ebenrow.toml $$bench --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/$$bench.log || status=1; \
+	done; \
+	signoff sim crossings/column.toml read_column --corner $(CROSSINGS) --samples 0 2>&1 | tee build/crossings/read_column.log || status=1; \
+	exit $$status
 
 pytest:
 	python3 -m pytest -q tests

@@ -49,40 +49,43 @@ has fallen and risen again, so an access is never cut off by the word-line clamp
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this work (`.ci/run`, started at 23:15 on
-2026-12-24, run "CI"), unless the row names a `signoff sim` run. The macro benches simulate the extracted
-column (Magic, capacitance only) inside schematic periphery; the cell rows are schematic. The model and the
-wake-up sequencer are not built, so no figure comes from a model. A second clean-clone run (started at 00:06
-on 2026-12-25), after the wake benches were mended, gave the same figures except the wake rows, and took
-35 minutes.
+The figures below come from one in-tree `signoff run signoff/ebenrow.toml` of this design (started at 04:10
+on 2026-12-25, run "in-tree"), from `signoff run signoff/column.toml` (started at 03:56, run "column"), and
+from `signoff sim signoff/ebenrow.toml read` on the reordered read bench (runs "read"). The macro benches
+simulate the extracted column (Magic, capacitance only) inside schematic periphery; the cell, keeper, sense
+and word-line rows are schematic. The model and the wake-up sequencer are not built, so no figure comes
+from a model. The CPU table below comes from the clean-clone CI run of the committed tree.
 
-| row | limit | figure | where | status |
+| row | limit | figure (worst corner first) | where | status |
 |---|---|---|---|---|
-| read access, clock to data, far column | at most 40 ns | 41.3 ns at tt, 32.0 ns at fs_hot, 11.1 ns at ff_hot; no data within CLK high at ss_cold and sf_cold | CI, read | missed, pending |
-| read-bitline separation at 40 ns | at least 150 mV | 88.3 mV at ss_cold; 346 to 612 mV at the other corners | CI, read | missed at ss_cold, pending |
-| column read separation, extracted column, 20 samples | at least 150 mV | 266.6 mV (ss_cold) | CI, column read_column | met |
-| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 68.5 mV at sf_cold; 122.7 mV at sf_hot | CI, hold_snm | met |
-| write margin, 40 samples | at least 100 mV | 86.7 mV at fs_hot (three recorded attempts, `doc/sizing.rst`); met at sf_cold | CI, write_margin | missed, pending |
-| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 3.45 nA | CI, retention | met |
-| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no Q rises in the first read after the ramp, so the wake run gives no value (second run); from the settled state and with CLK held high 128 bits read wrong, and the settled state's first read has 8 wrong bits | second run, wake, wake_settled, wake_clk_high | missed, pending |
-| active power, 10 MHz, tt | at most 20 uW | 29.1 uW, of which 12.0 uW from VDDAO; every bit read right | CI, power | missed, pending |
-| whole macro, all 16 words, tt | no wrong bit | 0 bits | CI, macro_full | met |
-| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 0 at ff_hot, fs_hot and sf_hot; 16 at tt (read after write); 64 at ss_cold, 56 at sf_cold | CI, macro_rw | missed, pending |
-| read of the word written in the cycle before | no wrong bit | 16 bits at tt, ss_cold and sf_cold; 0 at the hot corners | CI, macro_rw | missed, pending |
-| keeper window, 40 samples, six corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 26.0x (fs_hot) | CI, keeper | met |
-| sense trip below VDDP | at least 75 mV | 82.8 mV at fs_hot | CI, sense_trip | met |
-| VGND rise, all-discharge word | at most 5 mV | 5.67 mV at sf_hot, 5.04 mV at ff_hot | CI, read | missed, pending |
-| read bitline precharged after a discharge | within 10 mV | 585.9 mV short at sf_cold, 261.8 mV at ss_cold | CI, macro_rw | missed, pending |
-| CLK to far read word line | at most 8 ns | 9.35 ns at sf_cold | CI, word_line | missed, pending |
-| write strobe to write word line at VDDAO | at most 5 ns | 3.80 ns at ss_cold | CI, word_line | met |
-| header drop, ss_cold | at most 10 mV | 5.57 mV | CI, read | met |
+| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold and sf_cold; 30.1 ns at tt, 24.7 ns at fs_hot, 18.5 ns at sf_hot, 10.9 ns at ff_hot | read | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | 79.3 mV at ss_cold; 286 to 608 mV at the other corners | read | missed at ss_cold, pending |
+| column read separation, extracted column, 20 samples | at least 150 mV | 277.9 mV (ss_cold) | column | met |
+| column read data, extracted column, 20 samples | no wrong bit | 1 to 3 bits in every sample at ss_cold; 0 at sf_cold and fs_hot | column | missed, pending |
+| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 143.6 mV at sf_hot | in-tree, hold_snm | met |
+| write margin, 40 samples | at least 100 mV | 75.0 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 133.6 mV at sf_cold | in-tree, write_margin | missed, pending |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.98 nA | in-tree, retention | met |
+| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | the first read after the ramp has 8 wrong bits; 128 bits read wrong after the wake-up | in-tree, wake | missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 32.3 uW, of which 13.3 uW from VDDAO; every bit read right | in-tree, power | missed, pending |
+| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at ss_cold and at sf_cold; 0 at tt, ff_hot, fs_hot and sf_hot | in-tree, macro_rw | missed, pending |
+| read of the word written in the cycle before | no wrong bit | 16 bits at ss_cold and sf_cold; 0 at tt and the hot corners | in-tree, macro_rw | missed, pending |
+| keeper window, 40 samples, six corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 28.1x (fs_hot) | in-tree, keeper | met |
+| sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | in-tree, sense_trip | met |
+| VGND rise, all-discharge word | at most 5 mV | 4.49 mV at sf_hot (in-tree), 4.04 mV at ff_hot (read) | in-tree, read | met |
+| read bitline precharged after a discharge | within 10 mV | 123.2 mV short at ss_cold, 66.3 mV at sf_cold; under 0.1 mV elsewhere | in-tree, macro_rw | missed, pending |
+| write word line on while latches or precharge are open | none | 8.3 ns at sf_hot, 7.7 ns at tt; none at sf_cold | in-tree, macro_rw | missed, pending |
+| CLK to far read word line | at most 8 ns | 9.62 ns at sf_cold, 8.72 ns at ss_cold | in-tree, word_line | missed, pending |
+| WLOFF after the real word lines | at least 0 ns | 0.36 ns after the read word line and 1.07 ns after the write word line at ff_hot | in-tree, word_line | met |
+| write strobe to write word line at VDDAO | at most 5 ns | 3.83 ns at ss_cold | in-tree, word_line | met |
+| header drop, ss_cold | at most 10 mV | 5.67 mV (macro_rw), 6.32 mV (read) | in-tree, read | met |
 
-macro_full writes and reads all 16 words right at tt, and macro_rw reads every bit right at ff_hot, fs_hot
-and sf_hot. Three faults are open. At the cold corners the low-phase chain of the row path (WLOFF, latches,
-precharge) is too slow, so the read bitline is not precharged before the next rising CLK. The sense on the
-extracted column is too slow at ss_cold and sf_cold. A written high node is kicked down when the 1.8 V word
-line falls, so the read in the next cycle fails at tt and at the cold corners. Every open row is in
-`signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
+Every read is right at tt and at the three hot corners, including the read of a word written in the cycle
+before, since the pull-ups moved to L 0.25. At ss_cold and sf_cold the macro still reads wrong. The low
+phase after a read opens the row latches about 24 ns after the falling CLK and selects the new row at about
+36 ns, so the read bitline is not fully precharged by the next rising CLK, and at ss_cold the skewed-inverter
+sense on the extracted column moves only once the read bitline is near 0.1 V. The crossings outside CI are
+in `doc/crossings.rst`. Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps
+what was tried.
 
 ## Build and test
 
@@ -93,7 +96,7 @@ runs `signoff run` on each configuration in `signoff/` and prints its spec table
 `signoff/pending`. `signoff/column.toml` holds the drawn column (DRC in Magic and KLayout, LVS, extraction and
 the column read with mismatch); `signoff/ebenrow.toml` holds the macro, whose benches all simulate the
 extracted column. `make bench-NAME CORNER=ss_cold` runs one bench at one corner, and
-`make sweeps` runs the device and cell sweeps behind `doc/sizing.rst` (not part of CI).
+`make sweeps` runs the device and cell sweeps behind `doc/sizing.rst` and `make crossings` the crossings of `doc/crossings.rst` (neither is part of CI).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It is not part of this
 repository. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
@@ -108,8 +111,9 @@ everything that failed is on the pending list.
 | `sweeps/` | device and cell sweeps (`make sweeps`) |
 | `layout/` | `sram_column.tcl`, the Magic script that draws the column (`make layout`), and `plot_column.py`, which draws `doc/img/sram_column_layout.png` (`make layout-png`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/` | corners and configurations of the crossings run (`make crossings`, outside CI) |
 | `tests/` | pytest tests of the hold SNM measure; `faults/` holds the planted faults, each a patch that signoff applies to a copy |
-| `doc/` | sizing, design review table, design failures, layout picture |
+| `doc/` | sizing, crossings, design review table, design failures, layout picture |
 
 The kit's hd standard cells have hvt pull-ups that take over 100 ns for a rising edge at 0.6 V, so the 0.6 V
 inputs in the benches come from `bench_buffer` (two inverters of lvt devices, `benches/bench_cells.spice`)
