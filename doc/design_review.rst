@@ -159,7 +159,9 @@ the review of the first landing on transistors.
    * - L2
      - A word read in the cycle after its write read wrong (C1).
      - serious
-     - As C1.
+     - Write word lines at VDDAO (C1), and pull-ups at L 0.25 so the written high node recovers from the
+       word line's fall and the VGND select before the next read. Met at tt and the hot corners; open at
+       ss_cold and sf_cold, where every read fails.
      - macro_rw fresh_read row
    * - L3
      - The read stack and every periphery nfet were at the kit's weakest lengths, so reads were too slow.
@@ -194,8 +196,9 @@ the review of the first landing on transistors.
    * - L8
      - CI took about two hours and the hot-corner reads stalled.
      - serious
-     - Largest time step in every deck, 10 MHz function benches. The stall no longer shows with the
-       revised circuits; its cause was not isolated (``doc/failures.rst``).
+     - A largest time step in every deck (0.25 ns in the macro decks, checked against 0.1 ns on the read
+       bench at tt and ss_cold, 0.5 ns in macro_full), 10 MHz function benches. The stall no longer shows
+       with the revised circuits; its cause was not isolated (``doc/failures.rst``).
      - CPU table in the README
    * - L9
      - Rows held at tt hid failures at the other corners.
