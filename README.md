@@ -122,29 +122,31 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-Wall time of the runs in the clean-clone CI run (run "CI" above), one ngspice thread a run, with up to eight
-runs sharing eight cores, from the run folders' file times. The whole `.ci/run` took 32 minutes. The macro
-runs start in seconds now: the extracted column is one flat subcircuit, where the schematic column expanded
-about 170 kit device subcircuits for each of its 16 instances (about 4 minutes of setup before).
+Wall time of the runs in the clean-clone CI run of commit 8720834 (started at 05:52 on 2026-12-25), one
+ngspice thread a run, with up to eight runs sharing eight cores, from the run folders' file times. That run
+was still running after 70 minutes, over the 60 minutes that CI is allowed, with only wake_settled and wake_clk_high left; they started 57 minutes in. The 0.25 ns largest step of the generated macro
+decks costs three to four times the CPU of 0.5 ns (read 3.2 to 6.0 minutes a run in the previous landing's
+CI, 11.7 to 25.9 minutes now), and the wake benches set the end of the run.
 
 | bench | runs | time of one run |
 |---|---|---|
-| hold_snm | 240 | about 1 s |
-| write_margin | 80 | 3 to 6 s |
-| keeper | 240 | 9 to 22 s |
-| sense_trip, level_shifter | 6 each | under 3 s |
-| word_line | 12 | 17 to 34 s |
-| read | 6 | 3.2 to 6.0 min |
-| retention | 1 | 4.9 min |
-| power | 1 | 7.5 min |
-| macro_rw | 6 | 6.9 to 8.7 min |
-| wake_settled, wake_clk_high | 1 each | 7.8 min |
-| wake | 1 | 15.5 min |
-| macro_full | 1 | 25.9 min |
+| hold_snm | 200 | about 1 s |
+| write_margin | 80 | 4 to 14 s |
+| keeper | 240 | up to 52 s |
+| read_column (column) | 120 | 2 to 8 s |
+| read | 6 | 11.7 to 25.9 min |
+| retention | 1 | 14.5 min |
+| power | 1 | 20.2 min |
+| macro_rw | 6 | 15.6 to 19.0 min |
+| wake | 1 | 34.5 min |
+| macro_full (0.5 ns step) | 1 | 36.1 min |
+| wake_settled, wake_clk_high | 1 each | about 20 min each in the in-tree run, with other runs beside them |
 
-Every transient deck gives `.tran` a largest step of 0.5 ns. We checked on the column and cell benches that
-this moves their figures by under 1%: read_column at tt, fs_hot and sf_cold moved access, word line,
-bitline and output times by 0.1 to 0.7% and separation by under 0.1%, and write_margin moved by one
-bisection step (2.3 mV of 206 mV) at tt and not at all at fs_hot. The precharge error moved by a few
-microvolts on figures of about 0.1 mV. These runs were `signoff sim` on a copy of the tree with the largest
-step removed; the macro benches were not compared.
+The hand-written transient decks give `.tran` a largest step of 0.5 ns. We checked on the column and cell
+benches that this moves their figures by under 1%: read_column at tt, fs_hot and sf_cold moved access, word
+line, bitline and output times by 0.1 to 0.7% and separation by under 0.1%, and write_margin moved by one
+bisection step (2.3 mV of 206 mV) at tt and not at all at fs_hot. The generated macro decks take 0.25 ns,
+since 0.5 ns moved the read bench's VGND rise by 3% at tt and several ss_cold figures by 1 to 3%, while
+0.25 ns moves every read figure by under 0.1% against 0.1 ns (`doc/failures.rst`, largest step). macro_full
+keeps 0.5 ns, because it sets the length of CI and its only row is a bit count at tt, which 0.5 ns left
+unchanged there. The other macro benches were not compared against 0.1 ns.
