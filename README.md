@@ -124,7 +124,7 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 Wall time of the runs in the clean-clone CI run of commit 8720834 (started at 05:52 on 2026-12-25), one
 ngspice thread a run, with up to eight runs sharing eight cores, from the run folders' file times. That run
-was still running after 70 minutes, over the 60 minutes that CI is allowed, with only wake_settled and wake_clk_high left; they started 57 minutes in. The 0.25 ns largest step of the generated macro
+exited 0 after 74 minutes (SIGNOFF OPEN on both configurations), over the 60 minutes that CI is allowed. wake_settled and wake_clk_high started 57 minutes in and set its end. The 0.25 ns largest step of the generated macro
 decks costs three to four times the CPU of 0.5 ns (read 3.2 to 6.0 minutes a run in the previous landing's
 CI, 11.7 to 25.9 minutes now), and the wake benches set the end of the run.
 
