@@ -12,9 +12,10 @@ EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the rising CLK
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
 STEP_NS = 0.1
-MAX_STEP_NS = 0.25     # largest transient step; 0.5 ns moved the read figures by up to 3%
-# macro_full sets the length of CI and judges only bit counts at tt, which 0.5 ns left unchanged there
-MACRO_FULL_STEP_NS = 0.5
+# Largest transient step. 0.5 ns moved the read figures by up to 3%, so the read bench and macro_rw,
+# which times the row path, take 0.25 ns.
+MAX_STEP_NS = 0.5
+TIMED_STEP_NS = 0.25
 
 # Wake-up steps after the start of the array-rail ramp
 HEADER_ON_NS = 20.0
@@ -328,6 +329,7 @@ def macro_pattern(title, rows, fresh_first, max_step_ns=MAX_STEP_NS):
 def read_bench():
     bench = Bench("ebenrow_sram read: all-discharge word, worst-pattern checkerboard, read after write",
                   "read_errors")
+    bench.max_step_ns = TIMED_STEP_NS
     board = [(col + 1) % 2 for col in range(COLUMNS)]
     partner = [col % 2 for col in range(COLUMNS)]
     stored = {row: checkerboard(row) for row in range(ROWS)}
@@ -532,9 +534,9 @@ def main():
     here = pathlib.Path(__file__).resolve().parent
     benches = {
         "macro_full": macro_pattern("ebenrow_sram macro_full: wake-up, checkerboard and inverse in all words",
-                                    list(range(ROWS)), fresh_first=False, max_step_ns=MACRO_FULL_STEP_NS),
+                                    list(range(ROWS)), fresh_first=False),
         "macro_rw": macro_pattern("ebenrow_sram macro_rw: wake-up, checkerboard and inverse in rows 0, 1, 14, 15",
-                                  [0, 1, 14, 15], fresh_first=True),
+                                  [0, 1, 14, 15], fresh_first=True, max_step_ns=TIMED_STEP_NS),
         "read": read_bench(),
         "power": power_bench(),
         "retention": retention_bench(),

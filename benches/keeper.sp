@@ -49,7 +49,12 @@ xu14 vddp vddp 0 0 rbll vddp vddp 0 sram_bitcell
 
 .control
 save v(rblk) v(xsense.so) v(vddp) i(vk) i(vread) i(vleak)
-dc vk 0 0.6 1m
+* Trip point from a 10 mV sweep, then a 1 mV sweep across it; a whole 1 mV sweep costs 600 points
+dc vk 0 0.6 10m
+meas dc trip_coarse when v(xsense.so) = 0.3
+let fine_start = trip_coarse - 0.01
+let fine_stop = trip_coarse + 0.01
+dc vk $&fine_start $&fine_stop 1m
 meas dc trip_v when v(xsense.so) = 0.3
 let trip_mv = 1000 * trip_v
 set trip_text = $&trip_mv
