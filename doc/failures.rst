@@ -534,3 +534,18 @@ Read access not timed after a read of 1
   timed column reads 0 in the cycle before. At ff_hot the access is now 10.9 ns.
 - Run: the in-tree ``signoff run signoff/ebenrow.toml`` on this design (old order), then ``signoff sim
   signoff/ebenrow.toml read --corner ff_hot --samples 0`` (new order).
+
+Keeper bench slow under the kit's compatibility mode
+----------------------------------------------------
+
+- Failed: in the clean-clone CI run of commit 8720834 the keeper bench's 240 mismatch runs took 111
+  minutes of CPU (25 to 40 s a run), and the wake rows queued behind them set the end of the run.
+- Cause: its trip search, a 601-point DC sweep of the sense input in 1 mV steps. Under the kit's ngspice
+  init, whose compatibility mode (hs a) signoff's runs use, that sweep takes 25.8 s at tt, against under
+  2 s for the same deck without the mode.
+- Fix: a 10 mV sweep finds the trip, and a 1 mV sweep 10 mV either side of it times it (82 points). The
+  40 samples at tt give the same keeper_over_leak and read_over_keeper values to the printed digits
+  (minimum 799.678 and 435.869) in 3.3 minutes of CPU against 21. The wake rows now come first among the
+  project rows, since a run starts its benches in row order.
+- Run: ``signoff sim signoff/ebenrow.toml keeper --corner tt`` before and after, and a copy of one run
+  folder with ``rusage`` lines, run with ngspice under the kit's init and without it.
