@@ -10,6 +10,7 @@ T {The clamps are fed from VDDAO through WLCLAMP and hold every word line while 
 T {Each write word line is a NOR of its NAND and WLCLAMP on VDDAO, so its clamp is the NOR pull-down and never fights a pull-up.} -700 -260 0 0 0.25 0.25 {}
 T {VGND is pulled down whenever either latched select is high, which happens only in read mode, so it is low before the} -700 -230 0 0 0.25 0.25 {}
 T {read word line rises, and restored through the enabled pull-up otherwise.} -700 -200 0 0 0.25 0.25 {}
+T {Each write word line still falls through the slow MNW. Once it is below the hold sense trip, about 0.15 V, a W 2 stack holds it low, so the rising read word line of the same row cannot lift it.} -700 -170 0 0 0.25 0.25 {}
 T {ROW SELECT} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPD0A
 L=0.35
@@ -1059,6 +1060,158 @@ C {lab_pin.sym} 3040 1300 0 0 {name=l2078 lab=WLCLAMP}
 C {lab_pin.sym} 3080 1330 0 1 {name=l2079 lab=VSS}
 C {lab_pin.sym} 3080 1300 0 1 {name=l2080 lab=VSS}
 T {clamp, 1.8 V gate} 3040 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 780 0 0 {name=MPWK0
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 750 0 1 {name=l3001 lab=VDDAO}
+C {lab_pin.sym} 3380 780 0 0 {name=l3002 lab=WWL0}
+C {lab_pin.sym} 3420 810 0 1 {name=l3003 lab=wk0}
+C {lab_pin.sym} 3420 780 0 1 {name=l3004 lab=VDDAO}
+T {hold sense, long so it trips low} 3380 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 780 0 0 {name=MNWK0
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3760 750 0 1 {name=l3005 lab=wk0}
+C {lab_pin.sym} 3720 780 0 0 {name=l3006 lab=WWL0}
+C {lab_pin.sym} 3760 810 0 1 {name=l3007 lab=VSS}
+C {lab_pin.sym} 3760 780 0 1 {name=l3008 lab=VSS}
+T {hold sense} 3720 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 780 0 0 {name=MNWH0
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4100 750 0 1 {name=l3009 lab=WWL0}
+C {lab_pin.sym} 4060 780 0 0 {name=l3010 lab=wk0}
+C {lab_pin.sym} 4100 810 0 1 {name=l3011 lab=wh0}
+C {lab_pin.sym} 4100 780 0 1 {name=l3012 lab=VSS}
+T {hold, on once the slow fall is past the access devices} 4060 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4420 780 0 0 {name=MNWG0
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4440 750 0 1 {name=l3013 lab=wh0}
+C {lab_pin.sym} 4400 780 0 0 {name=l3014 lab=wwln0}
+C {lab_pin.sym} 4440 810 0 1 {name=l3015 lab=VSS}
+C {lab_pin.sym} 4440 780 0 1 {name=l3016 lab=VSS}
+T {hold cut off while the line is driven high} 4400 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1300 0 0 {name=MPWK1
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 1270 0 1 {name=l3017 lab=VDDAO}
+C {lab_pin.sym} 3380 1300 0 0 {name=l3018 lab=WWL1}
+C {lab_pin.sym} 3420 1330 0 1 {name=l3019 lab=wk1}
+C {lab_pin.sym} 3420 1300 0 1 {name=l3020 lab=VDDAO}
+T {hold sense, as WWL0} 3380 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 1300 0 0 {name=MNWK1
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3760 1270 0 1 {name=l3021 lab=wk1}
+C {lab_pin.sym} 3720 1300 0 0 {name=l3022 lab=WWL1}
+C {lab_pin.sym} 3760 1330 0 1 {name=l3023 lab=VSS}
+C {lab_pin.sym} 3760 1300 0 1 {name=l3024 lab=VSS}
+T {hold sense} 3720 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1300 0 0 {name=MNWH1
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4100 1270 0 1 {name=l3025 lab=WWL1}
+C {lab_pin.sym} 4060 1300 0 0 {name=l3026 lab=wk1}
+C {lab_pin.sym} 4100 1330 0 1 {name=l3027 lab=wh1}
+C {lab_pin.sym} 4100 1300 0 1 {name=l3028 lab=VSS}
+T {hold, as WWL0} 4060 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4420 1300 0 0 {name=MNWG1
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4440 1270 0 1 {name=l3029 lab=wh1}
+C {lab_pin.sym} 4400 1300 0 0 {name=l3030 lab=wwln1}
+C {lab_pin.sym} 4440 1330 0 1 {name=l3031 lab=VSS}
+C {lab_pin.sym} 4440 1300 0 1 {name=l3032 lab=VSS}
+T {hold cut off while the line is driven high} 4400 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 520 0 0 {name=MNR0S
 L=0.35
 W=0.42
