@@ -204,7 +204,7 @@ T {holds N low, long} 320 825 0 0 0.2 0.2 {}
 T {OUTPUT BUFFERS} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MPY
 L=0.15
-W=2.0
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,10 +220,10 @@ C {lab_pin.sym} 20 1010 0 1 {name=l41 lab=VDDAO}
 C {lab_pin.sym} -20 1040 0 0 {name=l42 lab=NB}
 C {lab_pin.sym} 20 1070 0 1 {name=l43 lab=Y}
 C {lab_pin.sym} 20 1040 0 1 {name=l44 lab=VDDAO}
-T {rising edge of Y} -20 1085 0 0 0.2 0.2 {}
+T {minimum, a light load and less crowbar on the slow N and NB} -20 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MNY
 L=0.15
-W=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,7 +241,7 @@ C {lab_pin.sym} 360 1070 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 360 1040 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1040 0 0 {name=MPYB
 L=0.15
-W=2.0
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,7 +260,7 @@ C {lab_pin.sym} 700 1040 0 1 {name=l52 lab=VDDAO}
 T {loads N like NB} 660 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1040 0 0 {name=MNYB
 L=0.15
-W=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
