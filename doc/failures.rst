@@ -350,7 +350,7 @@ Active power over the limit with the 1.8 V write path
 - Cause: 12.0 uW comes from VDDAO (level shifters, the 1.8 V predecode and the write word lines, including
   the L 0.7 access gates), and 25.7 uA flows from VDD while CLK is low after a write; the source of the
   latter is not found yet.
-- Fix: none yet; the row is pending with this figure.
+- Fix: none in that landing; see "Active power after the write gating" below.
 - Run: the CI run (power at tt).
 
 Bench figures that could not fail
@@ -549,3 +549,76 @@ Keeper bench slow under the kit's compatibility mode
   project rows, since a run starts its benches in row order.
 - Run: ``signoff sim signoff/ebenrow.toml keeper --corner tt`` before and after, and a copy of one run
   folder with ``rusage`` lines, run with ngspice under the kit's init and without it.
+
+Active power after the write gating
+-----------------------------------
+
+- Failed: 32.3 uW at tt in the CI run of commit 8720834 (limit 20 uW), 13.3 uW of it from VDDAO, with
+  every bit read right.
+- Cause: the write address latches, and with them the address level shifters and the 1.8 V write
+  predecode, followed every address change, reads included, and LATD opened the 16 column D latches in
+  every cycle (the section "VDD current in the low phase" above has the charge breakdown).
+- Fix: the write address latches open only when LAT and the latched WE are both high, and LATD is a NOR of
+  LATN and WE_N, so reads toggle nothing at VDDAO and no D latch. 26.0 uW (VDDAO 7.9 uW). Then three
+  attempts on what was left (VDDAO charge of one write and one read cycle from a copy of the word_line
+  deck at tt, 0.649 pC before):
+
+  1. Level-shifter output inverters at minimum width (MPY, MPYB 0.84 um, MNY, MNYB 0.42 um): 0.644 pC,
+     and 25.5 uW in the power bench (VDDAO 7.4 uW), since the bench changes about two address bits a
+     write. Kept.
+  2. The level shifters' current limiters MPSA and MPSB at L 2.0 instead of 1.0: 0.750 pC, worse, and the
+     write word line at tt rose in 2.12 ns against 1.65. The slower internal node keeps the output stage
+     conducting longer. Dropped.
+  3. The predecoder's 1.8 V write half at minimum width: 0.632 pC, about 0.15 uW. Not kept.
+
+  The row stays pending at 25.5 uW. What is left is outside the address path: RD_N and its 188 um of
+  gate (0.30 pC a cycle), the next pair's VGND select (0.16), WLOFF (0.14), the replica write word line
+  (0.15 pC at 1.8 V), the written word line (0.20) and WR_AO into 17 NAND3 inputs (0.14). Gating WR_AO
+  into the four write predecode outputs instead of every row's NAND3 would cut its load about fourfold.
+- Run: ``signoff sim signoff/ebenrow.toml power --corner tt --samples 0`` after each step; word_line and
+  level_shifter at all six corners; macro_rw at tt and ss_cold on the gated latches (0 and 64 wrong bits,
+  as before).
+
+Write word line lifted by its read word line
+--------------------------------------------
+
+- Failed: macro_rw held a write word line above 30 mV while precharge or the input latches were open for
+  7.7 ns at tt, 7.2 ns at ff_hot, 7.5 ns at fs_hot, 8.3 ns at sf_hot and 1.5 ns at ss_cold.
+- Cause: in the extracted column each read word line couples to its write word line by 0.63 fF a column,
+  about 10 fF a row, and an off write word line was held only by its deliberately slow pull-down MNW
+  (W 0.42, L 1.0). A copy of the word_line deck at tt with 10 fF from each RWL to its WWL gave a 68.8 mV
+  bump on WWL1 during its read; the macro showed 49 mV.
+- Fix: a hold on each write word line. A weak inverter (MPWK W 0.42 L 1.0, MNWK W 1.0) senses the line
+  and, once it is below about 0.15 V, turns on MNWH (W 2) in series with MNWG (W 2), whose gate is the
+  word-line driver's input, so that the hold never fights the pull-up. MNW still sets the slow fall down
+  to 0.15 V, where both access devices are off. The coupled copy gave 15.2 mV with a W 1 hold, 7.7 mV
+  at W 2 and 5.1 mV at W 3; W 2 is kept. macro_rw now shows no overlap at any of the six corners, and
+  reads the word written in the cycle before right at tt and the three hot corners.
+- Run: the copy of word_line with the coupling, then ``signoff sim signoff/ebenrow.toml macro_rw`` and
+  ``word_line`` at every corner with ``--samples 0``.
+
+CLK to the far read word line at the cold corners
+-------------------------------------------------
+
+- Failed: CLK to the far read word line at 90% of VDDP takes 8.72 ns at ss_cold and 9.62 ns at sf_cold
+  (limit 8 ns) in word_line.
+- Cause: at sf_cold CLK 50% to RD_N 50% takes 4.76 ns, RD_N to RD 1.80 ns and RD to the far RWL 3.05 ns.
+  The bench buffer drives CLK from 10% to 90% in about 5 ns into about 133 um of L 0.35 gate, 112 um of
+  it the RD_N inverter, and each stage waits for most of its input swing. At sf_cold the CLK edge and
+  the slow pfets set the delay; at ss_cold the slow nfet pulling down RD_N sets it.
+- Fix: none that meets both corners, in three recorded attempts on copies of the word_line run deck:
+
+  1. A narrower RD_N pull-down and a wider RD pull-up (MNRDN W 32, MPRD W 240, MPR W 26): sf_cold
+     8.71 ns, but ss_cold 10.50 ns, and wloff_after_rwl at ff_hot fell from 0.364 to 0.326 ns. With MNRDN
+     W 48, ss_cold 9.22 ns.
+  2. A wider RD pull-up and pass device with the RD_N inverter kept (MPRD W 240, MPR W 26): sf_cold
+     9.01 ns, ss_cold 8.82 ns. The extra MPRD gate loads RD_N.
+  3. A second path into the selected RWL, an nfet_01v8_lvt W 2 beside each MPR gated by the row select:
+     sf_cold 9.58 ns, ss_cold 8.78 ns. A series pfet pair from VDDP gated by SELN and RD_N gave 9.54 ns.
+     RD itself is late, and the added junction on RD or RD_N cancels the gain.
+
+  The earlier row-path attempts (CLK input buffer, 12.9 ns) are in "Precharge does not finish at the
+  cold corners". The largest levers left are the CLKB inverter's 80 fF of gate on RD and the precharge
+  NAND's 88 um on RD_N, and the CLK input load, which the datasheet will have to state with a drive.
+- Run: ``signoff sim signoff/ebenrow.toml word_line`` at every corner and copies of its run deck at
+  ss_cold and sf_cold with the sizes changed.
