@@ -622,3 +622,20 @@ CLK to the far read word line at the cold corners
   NAND's 88 um on RD_N, and the CLK input load, which the datasheet will have to state with a drive.
 - Run: ``signoff sim signoff/ebenrow.toml word_line`` at every corner and copies of its run deck at
   ss_cold and sf_cold with the sizes changed.
+
+First read after a wake-up wrong at tt
+--------------------------------------
+
+- Failed: wake and wake_settled at tt read the first word after the ramp with its 8 ones wrong
+  (first_errors 8), so the settled wake-up had no first correct read; every other bit was kept. The
+  wake rows run at ss_cold only, where every read fails, so CI did not show it.
+- Cause: the read predecode's enable RDEN_N is a NAND of WL_EN and the latched WE_N, so the row select of
+  a read waits for WL_EN. The benches raised WL_EN 100 ns after the start of the ramp and gave the first
+  rising CLK at 110 ns. In a copy of the tt wake_settled run with the row nodes saved, VGND of row pair 0
+  stayed at VDDP and RWL0 never rose in that first read, so every Q stayed low.
+- Fix: the first rising CLK comes at 140 ns, the time that the plan gives READY (architecture, Wake-up
+  budget), 40 ns after WL_EN. wake_settled at tt then reads the first word right 174.0 ns after the start
+  of the ramp and loses no bit.
+- Run: ``signoff sim signoff/ebenrow.toml wake_settled --corner tt --samples 0`` and ``wake`` at tt on
+  the design of commit ce152be (first_errors 8 in both), and wake_settled at tt on this design with the
+  first CLK at 140 ns (first_errors 0, 174.0 ns, bits_lost 0).

@@ -44,8 +44,10 @@ drives both bitlines.
 
 Power-down lowers WL_EN (word lines clamped from VDDAO), then PCH_EN (write bitlines held at VDDA), VGND_EN
 and finally raises HDR_N (header off, Q clamped low), after which the chip lowers VDDA. Wake-up is the reverse
-with CLK held low. SLEEP is raised only while CLK is low, and CLK stays low from the rise of SLEEP until READY
-has fallen and risen again, so an access is never cut off by the word-line clamps.
+with CLK held low. The benches raise WL_EN 100 ns after the start of the ramp and give the first rising
+CLK at 140 ns, READY's time in the plan, since the read row select waits for WL_EN. SLEEP is raised only
+while CLK is low, and CLK stays low from the rise of SLEEP until READY has fallen and risen again, so an
+access is never cut off by the word-line clamps.
 
 ## Results
 
