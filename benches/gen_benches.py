@@ -12,10 +12,11 @@ EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the rising CLK
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
 STEP_NS = 0.1
-# Largest transient step. 0.5 ns moved the read figures by up to 3%, so the read bench and macro_rw,
-# which times the row path, take 0.25 ns.
-MAX_STEP_NS = 0.5
-TIMED_STEP_NS = 0.25
+# Largest transient step of each bench, from runs at 0.5 ns down to 0.00625 ns
+MAX_STEP_NS = 0.5       # retention, wake, wake_settled, wake_clk_high, macro_full
+TIMED_STEP_NS = 0.25    # read and macro_rw: access and precharge
+POWER_STEP_NS = 0.1     # the energy integrates crowbar spikes of a few ns at VDDAO
+GLITCH_STEP_NS = 0.0125 # wake_clk_high_wl: its figure is the peak of a 0.1 ns word-line glitch
 
 # Wake-up steps after the start of the array-rail ramp
 HEADER_ON_NS = 20.0
@@ -386,6 +387,7 @@ def read_bench():
 
 def power_bench():
     bench = Bench("ebenrow_sram power: 10 MHz alternating read and write")
+    bench.max_step_ns = POWER_STEP_NS
     bench.ic_array({row: checkerboard(row) for row in range(ROWS)})
     for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
         wave.events = [(0.0, 1)]
@@ -510,14 +512,19 @@ def wake_settled_bench():
     return bench
 
 
-def wake_clk_high_bench():
-    bench = Bench("ebenrow_sram wake with CLK held high through release", "bits_lost")
+def wake_clk_high_bench(word_lines=False):
+    """With word_lines, only the part up to the CLK fall, for the word-line peak at a fine step."""
+    title = "ebenrow_sram wake with CLK held high through release"
+    bench = Bench(title + ": write word lines" if word_lines else title, "bits_lost")
     release = settled_start(bench)
     bench.clk.set(100.0, 1)
     first = bench.wake(release)
     bench.clk.set(first + 40.0, 0)
-    rise = first + 140.0
-    wake_reads(bench, release, rise, timed=False)
+    if not word_lines:
+        wake_reads(bench, release, first + 140.0, timed=False)
+        return bench
+    bench.max_step_ns = GLITCH_STEP_NS
+    bench.stop_ns = first + 60.0
     bench.saves |= {f"v(xmacro.wwl{row})" for row in range(ROWS)}
     bench.measures.append("let word_line_peak = 0")
     for row in range(ROWS):
@@ -543,6 +550,7 @@ def main():
         "wake": wake_bench(),
         "wake_settled": wake_settled_bench(),
         "wake_clk_high": wake_clk_high_bench(),
+        "wake_clk_high_wl": wake_clk_high_bench(word_lines=True),
     }
     for name, bench in benches.items():
         (here / f"{name}.sp").write_text(bench.netlist())

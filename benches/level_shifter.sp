@@ -23,7 +23,8 @@ xmn_yb yb_n yb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 
 .save v(a) v(y) v(yb) v(vddp) v(vddao) i(valways)
 .options klu
-.tran 0.05n 600n 0 1n
+* 0.1 ns largest step: at 1 ns the rising delay moved by 13%
+.tran 0.05n 600n 0 0.1n
 
 .control
 set num_threads=1

@@ -150,7 +150,8 @@ cwire_wpl3 wpl3 0 3.84f
 .save v(clk) v(xcontrol.wr) v(wr_ao) v(rwl0) v(rwl1) v(wwl0) v(wwl1) v(vgnd0) v(xcontrol.wloff) v(xcontrol.repl_rwl) v(xcontrol.repl_wwl) v(vddp) v(vddao) v(sclk)
 .save v(pch_n) v(rd) v(rd_n) v(rden_n) v(pl0) v(pl1) v(latn) v(xrow0.seln0) v(xrow0.seln1) v(xrow0.x) v(lat)
 .options klu
-.tran 0.1n 500n 0 0.5n
+* 0.1 ns largest step: at 0.5 ns the write word-line rise moved by 14%
+.tran 0.1n 500n 0 0.1n
 
 .control
 set num_threads=1

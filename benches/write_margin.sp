@@ -46,7 +46,8 @@ cwl wwl 0 20f
 
 .save v(xdut.q) v(xdut.qb) v(wwl)
 .options klu
-.tran 0.1n 400n 0 0.5n
+* 0.1 ns largest step: at 0.5 ns the tt margin moved by 1.2%
+.tran 0.1n 400n 0 0.1n
 
 .control
 set num_threads=1

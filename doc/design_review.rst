@@ -119,8 +119,12 @@ the review of the first landing on transistors.
      - serious
      - The ramp restore is measured (pull-up L 0.3: 0.5 V at 129.6 ns, 0.54 V at 372.3 ns after the ramp
        starts) and the wake read is budgeted from it. The foot stays at W 1.0 until the wake bench
-       compares widths; a W 2.0 foot fits only with READY near 140 ns.
-     - wake and wake_settled at ss_cold; ``make sweeps`` ramp and foot tables
+       compares widths; a W 2.0 foot fits only with READY near 140 ns. The benches give the first CLK
+       at 140 ns, READY's time in the plan: at tt wake_settled reads the first word right 174.0 ns and
+       wake 177.3 ns after the ramp starts, and neither loses a bit. At ss_cold every read still fails,
+       and the wake rows are listed.
+     - wake and wake_settled at ss_cold, both at tt (``signoff sim``); ``make sweeps`` ramp and foot
+       tables
    * - S2
      - One pull-up length must serve hold SNM at sf_cold, writing at fs_hot and the ramp restore.
      - serious
@@ -131,8 +135,10 @@ the review of the first landing on transistors.
      - Bench budgets ignored the measured setup and the 0.45 s a simulated ns; the 0.1 ns print step is
        also the largest time step.
      - serious
-     - Every transient deck gives a largest step of 0.5 ns; the function benches run at 10 MHz.
-     - CPU table in the README, from the clean-clone CI run
+     - Each transient deck gives its own largest step, the largest that a run at half of it (or at
+       0.1 ns) moves by under 1% in every row figure at tt and a slow corner: 0.0125 ns to 0.5 ns. The
+       function benches run at 10 MHz.
+     - CPU table in the README, from the clean-clone CI run; step table in ``doc/failures.rst``
    * - S4
      - The 1.8 V word-line stage and the clamps act on the raw WL_EN, so a WL_EN that falls while CLK is
        high cuts a write.
@@ -196,9 +202,9 @@ the review of the first landing on transistors.
    * - L8
      - CI took about two hours and the hot-corner reads stalled.
      - serious
-     - A largest time step in every deck (0.25 ns in the macro decks, checked against 0.1 ns on the read
-       bench at tt and ss_cold, 0.5 ns in macro_full), 10 MHz function benches. The stall no longer shows
-       with the revised circuits; its cause was not isolated (``doc/failures.rst``).
+     - A largest time step in every deck, set bench by bench from runs at 0.5 ns down to 0.00625 ns
+       (``doc/failures.rst``, largest step of the macro decks), 10 MHz function benches. The stall
+       no longer shows with the revised circuits; its cause was not isolated (``doc/failures.rst``).
      - CPU table in the README
    * - L9
      - Rows held at tt hid failures at the other corners.

@@ -366,78 +366,272 @@ Bench figures that could not fail
   bit, now count as 1 ms, so their rows fail.
 - Run: the CI run; ``signoff sim signoff/ebenrow.toml wake_settled --corner ss_cold``.
 
-Largest step of 0.5 ns moved the macro's read figures
------------------------------------------------------
+Largest step of the macro decks
+-------------------------------
 
-- Failed: the read bench with a 0.5 ns largest step, against a copy with 0.1 ns, moved vgnd_rise by 3.0%
-  at tt (3.67 against 3.56 mV). At ss_cold, where that design did not precharge in the low phase, it moved
-  separation by 2.6%, header drop by 1.6%, precharge error by 1.1% and the fresh-read count from 16 to 8.
-- Cause: the VGND peak and the half-restored bitline both change within a few ns, and a 0.5 ns step
-  smooths them.
-- Fix: every generated macro deck now takes a 0.25 ns largest step. Against 0.1 ns this moves every
-  figure of the read bench by under 0.1% at tt and ss_cold (table below), and the bit counts not at all.
-- Run: ``signoff sim signoff/ebenrow.toml read`` at tt and ss_cold on the design of the previous landing
-  (schematic periphery, extracted column), and copies of the same run folders with the largest step
-  changed, each run alone with ``ngspice -b``.
+- Failed: the step figures of the previous landing came from copies of run folders run alone with
+  ``ngspice -b``, without the kit's compatibility mode that signoff gives ngspice, so they were not those
+  of the sign-off runs and are dropped. Run through signoff, a 0.5 ns largest step moved word_line's write
+  word-line rise by 14% and its CLK to the far read word line by 2.2% at tt, a 1 ns step moved the level
+  shifter's rising delay by 13%, and 0.25 ns moved the power bench's VDDAO share by 2.7% and halved
+  wake_clk_high's word-line peak at tt (table).
+- Cause: these figures come from events of a few ns or less: the crowbar current of each level-shifter
+  toggle at VDDAO, which the power bench integrates, the 1.8 V word-line edges, and a pulse on WWL15 about
+  0.14 ns wide at half height, 7.0 ns after HDR_N falls (tt), whose peak wake_clk_high printed. A coarse
+  step steps over them. The whole wake_clk_high bench at 0.025 ns did not finish within its 70 minutes at
+  tt or at ss_cold.
+- Fix: each deck takes the largest step that a run at half of it (or at 0.1 ns) moves by under 1% in
+  every row figure at tt and at ss_cold (write_margin at its row corners sf_cold and fs_hot, and
+  retention also at ff_hot): 0.5 ns for retention, wake, wake_settled, wake_clk_high, macro_full,
+  header_drop and read_column, 0.25 ns for read and macro_rw, 0.1 ns for power, word_line, level_shifter
+  and write_margin. The word-line peak moved to its own bench, wake_clk_high_wl, the same stimulus
+  stopped 20 ns after CLK falls, at 0.0125 ns; at 0.05 ns it gives the whole bench's figure to 0.01%
+  (second table). Figures under 0.01 mV or 1 nA move by more in relative terms: macro_rw's precharge error
+  at tt (0.0057 against 0.0058 mV), read_column's at tt, and the level shifter's static currents (0.01 to
+  0.36 nA, up to 0.02 nA apart between 0.1 and 0.05 ns).
+- Not met for two printed figures that are not rows of their bench: word_line's peak on an unselected
+  write word line moves with every step (0.5 to 2.8 mV, a coupling bump), and macro_full's write word-line
+  high level moved by 1.08% at ss_cold between 0.5 and 0.25 ns (1.6246 against 1.6422 V; that row is
+  macro_rw's, at 0.25 ns). Every other figure of macro_full moved by under 1%.
+- Run: ``signoff sim signoff/ebenrow.toml BENCH --corner C --samples 0 -j 1`` (``column.toml`` for
+  read_column) on commit 68cd069, in worktrees whose generator constants or ``.tran`` lines were changed to
+  each step, up to eight runs at once; wake_clk_high_wl the same on this design. Its runs at 0.0125 and
+  0.00625 ns are copies of the signoff run deck, stopped at 235 ns (tt) and 250 ns (ss_cold), run with
+  ``ngspice -b`` and the same ``.spiceinit`` (``set ngbehavior=hsa``) that signoff writes. The chosen
+  steps then ran in the CI run named in the README.
 
-.. list-table:: Read bench figures against the largest step (schematic periphery, extracted column)
+.. list-table:: Figures against the largest step (schematic periphery, extracted column)
    :header-rows: 1
 
-   * - figure
-     - tt 0.5 ns
-     - tt 0.25 ns
-     - tt 0.1 ns
-     - ss_cold 0.5 ns
-     - ss_cold 0.25 ns
-     - ss_cold 0.1 ns
-   * - access_ns
-     - 41.289
-     - 41.177
-     - 41.172
-     - no Q
-     - no Q
-     - no Q
-   * - separation_mv
-     - 560.53
-     - 557.77
-     - 557.68
-     - 88.29
-     - 86.06
-     - 85.98
-   * - vgnd_rise_mv
-     - 3.667
-     - 3.559
-     - 3.561
-     - 2.401
-     - 2.374
-     - 2.373
-   * - header_drop_mv
-     - 2.767
-     - 2.767
-     - 2.767
-     - 5.568
-     - 5.659
-     - 5.659
-   * - pch_error_mv
-     - 0.006
-     - 0.006
-     - 0.005
-     - 551.5
-     - 545.4
-     - 545.4
-   * - fresh_errors, read_errors
-     - 16, 0
-     - 16, 0
-     - 16, 0
-     - 8, 24
-     - 16, 24
-     - 16, 24
+   * - bench, corner
+     - figure
+     - 0.5 ns
+     - 0.25 ns
+     - 0.1 ns
+     - 0.05 ns
+     - 0.025 ns
+   * - read, tt
+     - access_ns, separation_mv, vgnd_rise_mv
+     - not run
+     - 30.028, 585.97, 2.1421
+     - 30.032, 585.89, 2.1435
+     - not run
+     - not run
+   * - read, ss_cold
+     - separation_mv, vgnd_rise_mv, pch_error_mv, header_drop_mv
+     - not run
+     - 79.719, 1.4851, 226.94, 5.7142
+     - 79.627, 1.4824, 227.83, 5.7146
+     - not run
+     - not run
+   * - macro_rw, tt
+     - wwl_high_v, written_high_pct, header_drop_mv, bit_errors
+     - not run
+     - 1.8189, 88.782, 2.8453, 0
+     - 1.8278, 88.763, 2.846, 0
+     - not run
+     - not run
+   * - macro_rw, ss_cold
+     - pch_error_mv, written_high_pct, header_drop_mv, bit_errors
+     - not run
+     - 106.86, 87.932, 5.1213, 64
+     - 107.55, 87.907, 5.1217, 64
+     - not run
+     - not run
+   * - power, tt
+     - power_uw, always_uw, clk_low_current_ua
+     - 25.811, 7.7306, 23.16
+     - 26.113, 8.0213, 23.225
+     - 25.904, 7.8088, 23.247
+     - 25.98, 7.8849, 23.269
+     - not run
+   * - power, ss_cold
+     - power_uw, always_uw, clk_low_current_ua
+     - not run
+     - 19.932, 6.1894, 23.64
+     - 19.983, 6.2398, 23.654
+     - 19.969, 6.2254, 23.645
+     - not run
+   * - wake_clk_high, tt
+     - word_line_peak_mv
+     - not run
+     - 12.227
+     - 20.812
+     - 21.06
+     - not finished in 70 min
+   * - wake_clk_high, ss_cold
+     - word_line_peak_mv
+     - not run
+     - 14.253
+     - 18.39
+     - 18.524
+     - not finished in 70 min
+   * - wake_clk_high, tt
+     - bits_lost
+     - 0
+     - 0
+     - not run
+     - not run
+     - not run
+   * - wake_clk_high, ss_cold
+     - bits_lost
+     - 128
+     - 128
+     - not run
+     - not run
+     - not run
+   * - wake, tt
+     - first_read_ns, bits_lost, entry_current_ua
+     - 177.29, 0, -1.9267
+     - 177.32, 0, -1.9231
+     - not run
+     - not run
+     - not run
+   * - wake, ss_cold
+     - first_errors, first_read_ns, bits_lost
+     - in the CI run named in the README
+     - not run
+     - 8, no first read (1 ms), 128
+     - not run
+     - not run
+   * - macro_full, tt
+     - bit_errors, wwl_high_v, written_high_pct, header_drop_mv
+     - in the CI run named in the README
+     - not run
+     - 0, 1.8278, 88.763, 2.8851
+     - not run
+     - not run
+   * - macro_full, ss_cold
+     - bit_errors, wwl_high_v, written_high_pct, header_drop_mv, pch_error_mv
+     - 256, 1.6246, 87.999, 5.1352, 96.079
+     - 256, 1.6422, 87.932, 5.1355, 97.016
+     - not run
+     - not run
+     - not run
+   * - wake_settled, tt
+     - first_read_ns, bits_lost
+     - 174.04, 0
+     - not run
+     - 174.08, 0
+     - not run
+     - not run
+   * - wake_settled, ss_cold
+     - first_read_ns, bits_lost
+     - no first read (1 ms), 128
+     - not run
+     - no first read (1 ms), 128
+     - not run
+     - not run
+   * - retention, tt
+     - current_na
+     - 0.74765
+     - not run
+     - 0.75242
+     - not run
+     - not run
+   * - retention, ss_cold
+     - current_na
+     - 0.52624
+     - not run
+     - 0.52606
+     - not run
+     - not run
+   * - retention, ff_hot
+     - current_na
+     - 4.9847
+     - not run
+     - 4.9839
+     - not run
+     - not run
+   * - word_line, tt
+     - clk_to_rwl_ns, strobe_to_wwl_ns, wloff_after_rwl_ns, wloff_after_wwl_ns
+     - 3.5245, 1.6847, 2.8715, 2.918
+     - not run
+     - 3.4502, 1.9711, 2.9565, 2.9673
+     - 3.4421, 1.9556, 2.959, 2.9817
+     - not run
+   * - word_line, ss_cold
+     - clk_to_rwl_ns, strobe_to_wwl_ns, wloff_after_rwl_ns, wloff_after_wwl_ns
+     - 8.7197, 3.9276, 8.0653, 6.0024
+     - not run
+     - 8.6755, 3.8429, 8.1169, 5.938
+     - 8.6723, 3.8262, 8.1194, 5.9381
+     - not run
+   * - level_shifter, tt
+     - delay_rise_ns, delay_fall_ns, held_swing_v
+     - 1.0662, 2.5364, 1.8 (1 ns step)
+     - not run
+     - 1.2245, 2.5722, 1.8
+     - 1.2264, 2.5717, 1.8
+     - not run
+   * - level_shifter, ss_cold
+     - delay_rise_ns, delay_fall_ns, held_swing_v
+     - 2.4661, 5.71, 1.62 (1 ns step)
+     - not run
+     - 2.3868, 5.7405, 1.62
+     - 2.3848, 5.7403, 1.62
+     - not run
+   * - write_margin, tt
+     - margin_mv
+     - 196.88
+     - not run
+     - 194.53
+     - 194.53
+     - not run
+   * - write_margin, fs_hot
+     - margin_mv
+     - 107.81
+     - not run
+     - 107.81
+     - 107.81
+     - not run
+   * - write_margin, sf_cold
+     - margin_mv
+     - 182.81
+     - not run
+     - 182.81
+     - 182.81
+     - not run
+   * - header_drop, tt and ss_cold
+     - header_drop_mv
+     - 1.4302, 3.715
+     - not run
+     - 1.4303, 3.7148
+     - not run
+     - not run
+   * - read_column, tt
+     - access_ns, separation_mv, read_errors
+     - 25.384, 617.29, 0
+     - not run
+     - 25.456, 617.31, 0
+     - not run
+     - not run
+   * - read_column, ss_cold
+     - separation_mv, read_errors
+     - 327.32, 1
+     - not run
+     - 326.68, 1
+     - not run
+     - not run
 
-macro_rw, power, wake and retention take the same 0.25 ns step and were not compared against 0.1 ns.
-macro_full keeps 0.5 ns. It runs only at tt and its only row is a bit count, which the tt pair above left
-unchanged, and at 0.25 ns its 7 us run took over 45 minutes in the in-tree run, which would hold CI near
-its 60-minute limit. The 0.1 ns read run took 22.7 minutes of wall time against 18.0 minutes at 0.25 ns,
-with other runs sharing the cores.
+.. list-table:: wake_clk_high_wl against the largest step: word_line_peak_mv (schematic)
+   :header-rows: 1
+
+   * - corner
+     - 0.05 ns
+     - 0.025 ns
+     - 0.0125 ns
+     - 0.00625 ns
+   * - tt
+     - 21.060
+     - 23.199
+     - 23.435
+     - 23.533
+   * - ss_cold
+     - 18.524
+     - 19.505
+     - 19.753
+     - 19.758
 
 Fresh read after a write: two kicks on the read foot's gate
 -----------------------------------------------------------
@@ -546,7 +740,8 @@ Keeper bench slow under the kit's compatibility mode
 - Fix: a 10 mV sweep finds the trip, and a 1 mV sweep 10 mV either side of it times it (82 points). The
   40 samples at tt give the same keeper_over_leak and read_over_keeper values to the printed digits
   (minimum 799.678 and 435.869) in 3.3 minutes of CPU against 21. The wake rows now come first among the
-  project rows, since a run starts its benches in row order.
+  project rows: in the run folders of that CI run the benches started in the order of their first
+  rows.
 - Run: ``signoff sim signoff/ebenrow.toml keeper --corner tt`` before and after, and a copy of one run
   folder with ``rusage`` lines, run with ngspice under the kit's init and without it.
 
@@ -635,7 +830,8 @@ First read after a wake-up wrong at tt
   stayed at VDDP and RWL0 never rose in that first read, so every Q stayed low.
 - Fix: the first rising CLK comes at 140 ns, the time that the plan gives READY (architecture, Wake-up
   budget), 40 ns after WL_EN. wake_settled at tt then reads the first word right 174.0 ns after the start
-  of the ramp and loses no bit.
+  of the ramp and wake 177.3 ns after it, and neither loses a bit.
 - Run: ``signoff sim signoff/ebenrow.toml wake_settled --corner tt --samples 0`` and ``wake`` at tt on
   the design of commit ce152be (first_errors 8 in both), and wake_settled at tt on this design with the
-  first CLK at 140 ns (first_errors 0, 174.0 ns, bits_lost 0).
+  first CLK at 140 ns (first_errors 0, 174.0 ns, bits_lost 0), and wake at tt on it (first_errors 0,
+  177.3 ns, bits_lost 0).

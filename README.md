@@ -144,11 +144,10 @@ CI, 11.7 to 25.9 minutes now), and the wake benches set the end of the run.
 | macro_full (0.5 ns step) | 1 | 36.1 min |
 | wake_settled, wake_clk_high | 1 each | about 20 min each in the in-tree run, with other runs beside them |
 
-The hand-written transient decks give `.tran` a largest step of 0.5 ns. We checked on the column and cell
-benches that this moves their figures by under 1%: read_column at tt, fs_hot and sf_cold moved access, word
-line, bitline and output times by 0.1 to 0.7% and separation by under 0.1%, and write_margin moved by one
-bisection step (2.3 mV of 206 mV) at tt and not at all at fs_hot. The generated macro decks take 0.25 ns,
-since 0.5 ns moved the read bench's VGND rise by 3% at tt and several ss_cold figures by 1 to 3%, while
-0.25 ns moves every read figure by under 0.1% against 0.1 ns (`doc/failures.rst`, largest step). macro_full
-keeps 0.5 ns, because it sets the length of CI and its only row is a bit count at tt, which 0.5 ns left
-unchanged there. The other macro benches were not compared against 0.1 ns.
+Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
+under 1% in every row figure at tt and at a slow corner: 0.5 ns for retention, wake, wake_settled,
+wake_clk_high, macro_full, header_drop and read_column, 0.25 ns for read and macro_rw, 0.1 ns for power,
+word_line, level_shifter and write_margin, and 0.0125 ns for wake_clk_high_wl, whose figure is the peak
+of a write word-line pulse about 0.14 ns wide; it is the first 400 ns of wake_clk_high, so that the fine
+step does not run through the 16 reads after the wake-up. Two printed figures that are not rows of their
+bench move by more (`doc/failures.rst`, largest step of the macro decks, with the figures of each step).
