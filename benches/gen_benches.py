@@ -16,7 +16,7 @@ STEP_NS = 0.1
 MAX_STEP_NS = 0.5       # retention, wake, wake_settled, wake_clk_high, macro_full
 TIMED_STEP_NS = 0.25    # read and macro_rw: access and precharge
 POWER_STEP_NS = 0.1     # the energy integrates crowbar spikes of a few ns at VDDAO
-GLITCH_STEP_NS = 0.0125 # wake_clk_high_wl: its figure is the peak of a 0.1 ns word-line glitch
+GLITCH_STEP_NS = 0.0125 # wake_clk_high_wl: its figure is the peak of a word-line pulse 0.14 ns wide
 
 # Wake-up steps after the start of the array-rail ramp
 HEADER_ON_NS = 20.0

@@ -50,7 +50,7 @@ the review of the first landing on transistors.
      - WL_EN is not synchronised to CLK, so waking with CLK parked high fires a word line at a random address.
      - serious
      - WL_EN is latched while CLK is low and cleared at once when it falls.
-     - wake_clk_high (bits_lost, word_line_peak_mv)
+     - wake_clk_high (bits_lost) and wake_clk_high_wl (word_line_peak_mv)
    * - R7
      - A wake bench that starts in power-down from .ic never runs power-down entry on transistors.
      - serious

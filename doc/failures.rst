@@ -389,10 +389,13 @@ Largest step of the macro decks
   (second table). Figures under 0.01 mV or 1 nA move by more in relative terms: macro_rw's precharge error
   at tt (0.0057 against 0.0058 mV), read_column's at tt, and the level shifter's static currents (0.01 to
   0.36 nA, up to 0.02 nA apart between 0.1 and 0.05 ns).
-- Not met for two printed figures that are not rows of their bench: word_line's peak on an unselected
-  write word line moves with every step (0.5 to 2.8 mV, a coupling bump), and macro_full's write word-line
-  high level moved by 1.08% at ss_cold between 0.5 and 0.25 ns (1.6246 against 1.6422 V; that row is
-  macro_rw's, at 0.25 ns). Every other figure of macro_full moved by under 1%.
+- Not met for two printed figures that are not rows: word_line's peak on an unselected write word line
+  moves with every step (0.5 to 2.8 mV, a coupling bump), and macro_full's write word-line high level
+  moved by 1.5% at tt between 0.5 and 0.1 ns (1.8002 against 1.8278 V) and by 1.08% at ss_cold between
+  0.5 and 0.25 ns (1.6246 against 1.6422 V). macro_rw prints the same figure at 0.25 ns (1.8189 V at tt,
+  0.49% from 0.1 ns). Every other figure of macro_full moved by under 1%, and its row, a bit count at tt,
+  not at all. At 0.25 ns macro_full would take about twice its 21.6 minutes in CI, and the check at
+  ss_cold against 0.1 ns, over an hour, was not run.
 - Run: ``signoff sim signoff/ebenrow.toml BENCH --corner C --samples 0 -j 1`` (``column.toml`` for
   read_column) on commit 68cd069, in worktrees whose generator constants or ``.tran`` lines were changed to
   each step, up to eight runs at once; wake_clk_high_wl the same on this design. Its runs at 0.0125 and
@@ -489,14 +492,14 @@ Largest step of the macro decks
      - not run
    * - wake, ss_cold
      - first_errors, first_read_ns, bits_lost
-     - in the CI run named in the README
+     - 8, no first read (1 ms), 128 (CI run)
      - not run
      - 8, no first read (1 ms), 128
      - not run
      - not run
    * - macro_full, tt
      - bit_errors, wwl_high_v, written_high_pct, header_drop_mv
-     - in the CI run named in the README
+     - 0, 1.8002, 88.667, 2.8843 (CI run)
      - not run
      - 0, 1.8278, 88.763, 2.8851
      - not run
@@ -796,7 +799,8 @@ CLK to the far read word line at the cold corners
 -------------------------------------------------
 
 - Failed: CLK to the far read word line at 90% of VDDP takes 8.72 ns at ss_cold and 9.62 ns at sf_cold
-  (limit 8 ns) in word_line.
+  (limit 8 ns) in word_line at a 0.5 ns largest step; at 0.1 ns the CI run of commit b401828 gives 8.68
+  and 9.57 ns.
 - Cause: at sf_cold CLK 50% to RD_N 50% takes 4.76 ns, RD_N to RD 1.80 ns and RD to the far RWL 3.05 ns.
   The bench buffer drives CLK from 10% to 90% in about 5 ns into about 133 um of L 0.35 gate, 112 um of
   it the RD_N inverter, and each stage waits for most of its input swing. At sf_cold the CLK edge and
@@ -835,3 +839,19 @@ First read after a wake-up wrong at tt
   the design of commit ce152be (first_errors 8 in both), and wake_settled at tt on this design with the
   first CLK at 140 ns (first_errors 0, 174.0 ns, bits_lost 0), and wake at tt on it (first_errors 0,
   177.3 ns, bits_lost 0).
+
+Precharge at sf_cold after the write gating
+-------------------------------------------
+
+- Failed: in the CI run of commit b401828 the far read bitline is 119.4 mV short of VDDP at the rising
+  CLK after a discharge in macro_rw at sf_cold, against 66.3 mV in the landing before (ss_cold 106.9 mV,
+  was 123.2 mV).
+- Cause: not isolated. macro_rw at sf_cold on each commit since that landing gives 66.3 mV up to the
+  write word-line hold (be7d21b, 66.4 mV), 153.3 mV with 80 wrong bits once the write address latches
+  open only with WE (faa7a52), and 118.2 mV once LATD is gated by WE too (7273b29). That change adds a
+  NOR of LATN and the latched WE_N, whose gates load LATN and WE_N, and takes the write address latches off
+  LAT and LATN; which of these delays the low phase at sf_cold was not run apart.
+- Fix: none yet; the row was already pending at both cold corners, and the write gating is kept for the
+  active power it saves (32.3 uW before it, 26.0 uW after it, in "Active power after the write gating").
+- Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner sf_cold --samples 0`` on commits 433b068,
+  ce152be, be7d21b, faa7a52, 7273b29 and 5d08e40, and the CI run of commit b401828.

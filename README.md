@@ -51,43 +51,47 @@ access is never cut off by the word-line clamps.
 
 ## Results
 
-The figures below come from one in-tree `signoff run signoff/ebenrow.toml` of this design (started at 04:10
-on 2026-12-25, run "in-tree"), from `signoff run signoff/column.toml` (started at 03:56, run "column"), and
-from `signoff sim signoff/ebenrow.toml read` on the reordered read bench (runs "read"). The macro benches
-simulate the extracted column (Magic, capacitance only) inside schematic periphery; the cell, keeper, sense
-and word-line rows are schematic. The model and the wake-up sequencer are not built, so no figure comes
-from a model. The CPU table below comes from the clean-clone CI run of the committed tree.
+The figures below come from the clean-clone CI run of commit b401828 (`.ci/run`, started at 16:25 on
+2026-12-25, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`, and
+from `signoff sim` runs of single benches on the same design (run "sim"). The macro benches simulate the
+extracted column (Magic, capacitance only) inside schematic periphery; the cell, keeper, sense, level-shifter
+and word-line rows are schematic. The model and the wake-up sequencer are not built, so no figure comes from
+a model.
 
 | row | limit | figure (worst corner first) | where | status |
 |---|---|---|---|---|
-| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold and sf_cold; 30.1 ns at tt, 24.7 ns at fs_hot, 18.5 ns at sf_hot, 10.9 ns at ff_hot | read | missed, pending |
-| read-bitline separation at 40 ns | at least 150 mV | 79.3 mV at ss_cold; 286 to 608 mV at the other corners | read | missed at ss_cold, pending |
-| column read separation, extracted column, 20 samples | at least 150 mV | 277.9 mV (ss_cold) | column | met |
-| column read data, extracted column, 20 samples | no wrong bit | 1 to 3 bits in every sample at ss_cold; 0 at sf_cold and fs_hot | column | missed, pending |
-| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 143.6 mV at sf_hot | in-tree, hold_snm | met |
-| write margin, 40 samples | at least 100 mV | 75.0 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 133.6 mV at sf_cold | in-tree, write_margin | missed, pending |
-| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.98 nA | in-tree, retention | met |
-| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | the first read after the ramp has 8 wrong bits; 128 bits read wrong after the wake-up | in-tree, wake | missed, pending |
-| active power, 10 MHz, tt | at most 20 uW | 32.3 uW, of which 13.3 uW from VDDAO; every bit read right | in-tree, power | missed, pending |
-| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at ss_cold and at sf_cold; 0 at tt, ff_hot, fs_hot and sf_hot | in-tree, macro_rw | missed, pending |
-| read of the word written in the cycle before | no wrong bit | 16 bits at ss_cold and sf_cold; 0 at tt and the hot corners | in-tree, macro_rw | missed, pending |
-| keeper window, 40 samples, six corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 28.1x (fs_hot) | in-tree, keeper | met |
-| sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | in-tree, sense_trip | met |
-| VGND rise, all-discharge word | at most 5 mV | 4.49 mV at sf_hot (in-tree), 4.04 mV at ff_hot (read) | in-tree, read | met |
-| read bitline precharged after a discharge | within 10 mV | 123.2 mV short at ss_cold, 66.3 mV at sf_cold; under 0.1 mV elsewhere | in-tree, macro_rw | missed, pending |
-| write word line on while latches or precharge are open | none | 8.3 ns at sf_hot, 7.7 ns at tt; none at sf_cold | in-tree, macro_rw | missed, pending |
-| CLK to far read word line | at most 8 ns | 9.62 ns at sf_cold, 8.72 ns at ss_cold | in-tree, word_line | missed, pending |
-| WLOFF after the real word lines | at least 0 ns | 0.36 ns after the read word line and 1.07 ns after the write word line at ff_hot | in-tree, word_line | met |
-| write strobe to write word line at VDDAO | at most 5 ns | 3.83 ns at ss_cold | in-tree, word_line | met |
-| header drop, ss_cold | at most 10 mV | 5.67 mV (macro_rw), 6.32 mV (read) | in-tree, read | met |
+| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold and sf_cold; 30.0 ns at tt, 24.6 ns at fs_hot, 18.4 ns at sf_hot, 10.9 ns at ff_hot | CI, read | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | 79.7 mV at ss_cold; 286.0 mV (fs_hot) to 610.3 mV at the other corners | CI, read | missed at ss_cold, pending |
+| column read separation, extracted column, 20 samples | at least 150 mV | 277.9 mV (ss_cold) | CI, column | met |
+| column read data, extracted column, 20 samples | no wrong bit | 1 to 3 bits in every sample at ss_cold; 0 at sf_cold and fs_hot | CI, column | missed, pending |
+| hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
+| write margin, 40 samples | at least 100 mV | 75.0 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 133.6 mV at sf_cold | CI, write_margin | missed, pending |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.98 nA | CI, retention | met |
+| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | the first read after the ramp has 8 wrong bits; 128 bits read wrong after the wake-up. At tt 177.3 ns and no bit lost | CI, wake; sim, wake at tt | missed, pending |
+| wake-up from the settled power-down state, ss_cold | at most 200 ns, no bit lost | as the wake-up row (8 and 128 bits); at tt 174.0 ns and no bit lost | CI, wake_settled; sim at tt | missed, pending |
+| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.8 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 25.9 uW, of which 7.8 uW from VDDAO; every bit read right | CI, power | missed, pending |
+| whole macro, all 16 words, tt | no wrong bit | 0 | CI, macro_full | met |
+| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at ss_cold and at sf_cold; 0 at tt, ff_hot, fs_hot and sf_hot | CI, macro_rw | missed, pending |
+| read of the word written in the cycle before | no wrong bit | 16 bits at ss_cold and sf_cold; 0 at tt and the hot corners | CI, macro_rw | missed, pending |
+| keeper window, 40 samples, six corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 28.1x (fs_hot) | CI, keeper | met |
+| sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | CI, sense_trip | met |
+| VGND rise, all-discharge word | at most 5 mV | 4.01 mV at ff_hot | CI, read | met |
+| VGND of the new pair at the rising CLK | at most 5 mV | 0.17 mV at fs_hot | CI, word_line | met |
+| read bitline precharged after a discharge | within 10 mV | 119.4 mV short at sf_cold, 106.9 mV at ss_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
+| write word line on while latches or precharge are open | none | none at any corner | CI, macro_rw | met |
+| CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.68 ns at ss_cold | CI, word_line | missed, pending |
+| WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | CI, word_line | met |
+| write strobe to write word line at VDDAO | at most 5 ns | 3.84 ns at ss_cold | CI, word_line | met |
+| level-shifter output held with VDDP collapsed | at least 1.5 V | 1.62 V at ss_cold | CI, level_shifter | met |
+| header drop, ss_cold | at most 10 mV | 5.71 mV | CI, read | met |
 
 Every read is right at tt and at the three hot corners, including the read of a word written in the cycle
-before, since the pull-ups moved to L 0.25. At ss_cold and sf_cold the macro still reads wrong. The low
-phase after a read opens the row latches about 24 ns after the falling CLK and selects the new row at about
-36 ns, so the read bitline is not fully precharged by the next rising CLK, and at ss_cold the skewed-inverter
-sense on the extracted column moves only once the read bitline is near 0.1 V. The crossings outside CI are
-in `doc/crossings.rst`. Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps
-what was tried.
+before. At ss_cold and sf_cold the macro still reads wrong. The low phase after a read opens the row
+latches about 24 ns after the falling CLK and selects the new row at about 36 ns, so the read bitline is
+not fully precharged by the next rising CLK, and at ss_cold the skewed-inverter sense on the extracted
+column moves only once the read bitline is near 0.1 V. The crossings outside CI are in `doc/crossings.rst`.
+Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
 
 ## Build and test
 
@@ -124,25 +128,31 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-Wall time of the runs in the clean-clone CI run of commit 8720834 (started at 05:52 on 2026-12-25), one
-ngspice thread a run, with up to eight runs sharing eight cores, from the run folders' file times. That run
-exited 0 after 74 minutes (SIGNOFF OPEN on both configurations), over the 60 minutes that CI is allowed. wake_settled and wake_clk_high started 57 minutes in and set its end. The 0.25 ns largest step of the generated macro
-decks costs three to four times the CPU of 0.5 ns (read 3.2 to 6.0 minutes a run in the previous landing's
-CI, 11.7 to 25.9 minutes now), and the wake benches set the end of the run.
+Wall time of the runs in the clean-clone CI run of commit b401828 (started at 16:25 on 2026-12-25), one
+ngspice thread a run, with up to eight runs sharing eight cores, from the run folders' file times (run
+deck written to log closed, so each time includes the netlist's setup). That run exited 0 after 45 minutes
+(SIGNOFF OPEN on both configurations), within the 60 minutes that CI is allowed. The column configuration
+took under a minute. signoff starts the benches of the locked rows first, so wake_clk_high_wl, the first
+project row, started 18 minutes in and set the end of the run. The read runs took 4.9 to 7.2 minutes,
+against 11.7 to 25.9 minutes in the CI run of commit 8720834 at the same 0.25 ns step; the circuits changed
+in between (the write word-line hold and the write gating), and we have not isolated which change did it.
 
-| bench | runs | time of one run |
-|---|---|---|
-| hold_snm | 200 | about 1 s |
-| write_margin | 80 | 4 to 14 s |
-| keeper | 240 | up to 52 s |
-| read_column (column) | 120 | 2 to 8 s |
-| read | 6 | 11.7 to 25.9 min |
-| retention | 1 | 14.5 min |
-| power | 1 | 20.2 min |
-| macro_rw | 6 | 15.6 to 19.0 min |
-| wake | 1 | 34.5 min |
-| macro_full (0.5 ns step) | 1 | 36.1 min |
-| wake_settled, wake_clk_high | 1 each | about 20 min each in the in-tree run, with other runs beside them |
+| bench | runs | time of one run | CPU in all |
+|---|---|---|---|
+| hold_snm | 240 | up to 1 s | 1.9 min |
+| write_margin | 80 | 9 to 13 s | 14.4 min |
+| keeper | 240 | 1 to 3 s | 8.1 min |
+| read_column (column) | 120 | 1 to 4 s | 4.0 min |
+| sense_trip, level_shifter | 6 each | up to 2 s | 0.3 min |
+| word_line | 12 | 44 to 56 s | 9.8 min |
+| read | 6 | 4.9 to 7.2 min | 36.2 min |
+| retention | 1 | 4.5 min | 4.5 min |
+| macro_rw | 6 | 10.2 to 12.1 min | 66.8 min |
+| wake | 1 | 14.0 min | 14.0 min |
+| power | 1 | 17.2 min | 17.2 min |
+| macro_full | 1 | 21.6 min | 21.6 min |
+| wake_settled, wake_clk_high | 1 each | 6.4 min each | 12.9 min |
+| wake_clk_high_wl (0.0125 ns step) | 1 | 25.8 min | 25.8 min |
 
 Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
 under 1% in every row figure at tt and at a slow corner: 0.5 ns for retention, wake, wake_settled,
