@@ -394,8 +394,8 @@ Largest step of the macro decks
   moved by 1.5% at tt between 0.5 and 0.1 ns (1.8002 against 1.8278 V) and by 1.08% at ss_cold between
   0.5 and 0.25 ns (1.6246 against 1.6422 V). macro_rw prints the same figure at 0.25 ns (1.8189 V at tt,
   0.49% from 0.1 ns). Every other figure of macro_full moved by under 1%, and its row, a bit count at tt,
-  not at all. At 0.25 ns macro_full would take about twice its 21.6 minutes in CI, and the check at
-  ss_cold against 0.1 ns, over an hour, was not run.
+  not at all. At 0.25 ns macro_full took 40.2 minutes at ss_cold against 24.9 at 0.5 ns, and the check
+  at ss_cold against 0.1 ns, over an hour, was not run.
 - Run: ``signoff sim signoff/ebenrow.toml BENCH --corner C --samples 0 -j 1`` (``column.toml`` for
   read_column) on commit 68cd069, in worktrees whose generator constants or ``.tran`` lines were changed to
   each step, up to eight runs at once; wake_clk_high_wl the same on this design. Its runs at 0.0125 and

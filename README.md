@@ -155,9 +155,7 @@ in between (the write word-line hold and the write gating), and we have not isol
 | wake_clk_high_wl (0.0125 ns step) | 1 | 25.8 min | 25.8 min |
 
 Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
-under 1% in every row figure at tt and at a slow corner: 0.5 ns for retention, wake, wake_settled,
-wake_clk_high, macro_full, header_drop and read_column, 0.25 ns for read and macro_rw, 0.1 ns for power,
-word_line, level_shifter and write_margin, and 0.0125 ns for wake_clk_high_wl, whose figure is the peak
-of a write word-line pulse about 0.14 ns wide; it is the first 400 ns of wake_clk_high, so that the fine
-step does not run through the 16 reads after the wake-up. Two printed figures that are not rows of their
-bench move by more (`doc/failures.rst`, largest step of the macro decks, with the figures of each step).
+under 1% in every row figure at tt and at a slow corner, from 0.5 ns down to 0.0125 ns for
+wake_clk_high_wl, the first 400 ns of wake_clk_high, whose figure is the peak of a write word-line pulse
+about 0.14 ns wide. `doc/failures.rst` (largest step of the macro decks) lists each bench's step with the
+figures of each run, and the two printed figures that are not rows and move by more.
