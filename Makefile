@@ -58,8 +58,8 @@ sweeps: netlists
 # Each block's shortest bench once at the corners of crossings/corners.toml. The cell is held at vret
 # or written at 0.6 V, so its benches skip the 0.9 V crossings and add ss_cold, where the write margin
 # is not locked; hold runs its 40 samples since they take seconds.
-CROSSINGS := fs_cold,sf_hot,ff_hot_low,ss_cold_high,ss_cold_passives_low,ff_hot_passives_high
-CELL_CROSSINGS := fs_cold,sf_hot,ff_hot_low,ss_cold
+CROSSINGS := sf_hot,ff_hot_low,ss_cold_high,ss_cold_passives_low,ff_hot_passives_high
+CELL_CROSSINGS := sf_hot,ff_hot_low,ss_cold
 CROSSING_BENCHES := level_shifter word_line sense_trip keeper header_drop
 
 crossings: netlists layout

@@ -71,3 +71,7 @@ What the crossings show
   the passive extremes.
 
 The failing crossings stay listed in ``signoff/pending`` under the key ``crossings``.
+
+fs_cold has since become a locked corner, with VDDAO at 1.98 V, so every row now runs there in CI and
+``crossings/corners.toml`` no longer lists it. Its column above is kept as the crossing run of that date
+(VDDAO at 1.8 V).

@@ -855,3 +855,23 @@ Precharge at sf_cold after the write gating
   active power it saves (32.3 uW before it, 26.0 uW after it, in "Active power after the write gating").
 - Run: ``signoff sim signoff/ebenrow.toml macro_rw --corner sf_cold --samples 0`` on commits 433b068,
   ce152be, be7d21b, faa7a52, 7273b29 and 5d08e40, and the CI run of commit b401828.
+
+Reads and writes at fs_cold
+---------------------------
+
+- Failed: with fs_cold (slow nfet, fast pfet, 0 C, VDDAO 1.98 V) among the locked corners, three rows
+  miss there. The cell's write margin is 60.9 mV (sample 9, 23 of 40 samples below 100 mV). In the read
+  bench the sense output of the all-discharge word rises 35.8 ns after CLK and Q does not rise within
+  the 50 ns of CLK high, though every bit is read right in the end. On the extracted column alone 19 of
+  20 samples read one bit wrong, with Q rising 35.3 to 51.5 ns after CLK.
+- Cause: the kit's fs nfet is slower than its ss nfet, so the read stack and the sense's pull-down are
+  at their weakest and the write access device fights the fastest pull-up. The read path is the one that
+  misses at ss_cold. The write margin is the fs_hot fault at its cold end.
+- Fix: none in this design. The read path is rebuilt on the 1.8 V row path with a wider read foot, and
+  the write margin gets its attempts at fs_cold with the write access length and a write assist. Every
+  other row is met at fs_cold, among them macro_rw (no wrong bit, precharge 0.02 mV short), hold SNM
+  (112.9 mV), the keeper window, the sense trip (104.0 mV), CLK to the far read word line (5.13 ns) and
+  the column read separation (201.5 mV).
+- Run: ``signoff sim`` of macro_rw, read, word_line, level_shifter and sense_trip at fs_cold, of
+  hold_snm, write_margin and keeper at fs_cold with 40 samples and of read_column (column
+  configuration) with 20 samples, on 2026-12-25 on the design of commit 936fd2f.
