@@ -39,6 +39,23 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_column.py build/layout/sram_column.gds doc/img/sram_column_layout.png \
 	  $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
+# BUTTERFLY PICTURE (doc/img, outside CI)
+.PHONY: butterfly-png
+butterfly-png: netlists
+	signoff sim signoff/ebenrow.toml hold_snm --corner tt,fs_hot --samples 0 --out build/butterfly
+	python3 -m ebenrow.plot_butterfly doc/img/hold_butterfly.png tt=build/butterfly/spec/hold_snm/tt/hold_snm.txt \
+	  fs_hot=build/butterfly/spec/hold_snm/fs_hot/hold_snm.txt
+
+# MODEL PLOTS (doc/img, outside CI)
+# The bench word line does not rise at 0.5 V at the cold corners, so those runs fail; the script
+# leaves them out and names them, and fails on any other missing run.
+MODEL_SUPPLIES := 0.5,0.6,0.7,0.8,0.9
+.PHONY: model-plots
+model-plots: netlists layout
+	-signoff sim signoff/ebenrow.toml model --corner tt,ss_cold,sf_cold,fs_cold,fs_hot --at vdd=$(MODEL_SUPPLIES) -j 3 --out build/model_plots/supply
+	-signoff sim signoff/ebenrow.toml model --corner tt --at vdd=$(MODEL_SUPPLIES) --at temp=0,27,70 -j 3 --out build/model_plots/temperature
+	python3 -m ebenrow.model_plots build/model_plots/supply build/model_plots/temperature doc/img
+
 # GENERATED NETLISTS AND BENCHES
 generate:
 	python3 spice/gen_netlists.py
