@@ -39,13 +39,20 @@ drives both bitlines.
 | WE | in | VDD | 1 writes, 0 reads |
 | D[15:0] | in | VDD | write data, with the same setup and hold as A |
 | Q[15:0] | out | VDD | read data, valid from the access time until the next rising CLK; low in power-down |
-| HDR_N, VGND_EN, PCH_EN, WL_EN | in | VDDAO | wake-up steps from the sequencer (not built yet; the benches drive them) |
+| SLEEP | in | VDDAO | power-down request, synchronous to CLKAO, raised only while CLK is low |
+| CLKAO | in | VDDAO | sequencer clock, 50 MHz |
+| RST_N | in | VDDAO | sequencer reset, active low; reset is the power-down state |
+| READY | out | VDDAO | the macro may be accessed; CLK stays low until it rises |
 | VDD, VDDA, VDDAO, VSS | supply | | periphery, array rail, always-on 1.8 V, ground |
 
-Power-down lowers WL_EN (word lines clamped from VDDAO), then PCH_EN (write bitlines held at VDDA), VGND_EN
-and finally raises HDR_N (header off, Q clamped low), after which the chip lowers VDDA. Wake-up is the reverse
-with CLK held low. The benches raise WL_EN 100 ns after the start of the ramp and give the first rising
-CLK at 140 ns, READY's time in the plan, since the read row select waits for WL_EN. SLEEP is raised only
+The wake-up sequencer (`rtl/sram_wake_seq.sv`, on CLKAO) drives the macro's four 1.8 V controls HDR_N, VGND_EN,
+PCH_EN and WL_EN through sky130_fd_sc_hd buffers on VDDAO. When SLEEP rises it lowers READY and WL_EN (word lines
+clamped from VDDAO), then PCH_EN (write bitlines held at VDDA), then VGND_EN, and finally raises HDR_N (header
+off, Q clamped low), one CLKAO period each, after which the chip lowers VDDA. Wake-up is the reverse with CLK
+held low: header on 20 ns after SLEEP falls, VGND_EN at 60 ns, PCH_EN at 80 ns, WL_EN at 100 ns and READY at
+120 ns. The benches give the first rising CLK at 140 ns, since the read row select waits for WL_EN. The
+transistor benches still drive the four controls from PWL sources at these times through the same buffers;
+the sequencer has its own Icarus bench and flow (`signoff/pending`, sequencer_cosim). SLEEP is raised only
 while CLK is low, and CLK stays low from the rise of SLEEP until READY has fallen and risen again, so an
 access is never cut off by the word-line clamps.
 
@@ -112,14 +119,16 @@ everything that failed is on the pending list.
 |---|---|
 | `xschem/` | leaf cells, edited in xschem, with the reason for each size beside its device |
 | `spice/` | `sram_column` and `ebenrow_sram`, typed out by `gen_netlists.py` |
-| `benches/` | ngspice benches; the macro benches are typed out by `gen_benches.py` |
-| `ebenrow/` | hold SNM by the largest-square butterfly method (`python3 -m ebenrow.snm`) |
+| `benches/` | ngspice benches, the macro benches typed out by `gen_benches.py`; `sequencer/` holds the sequencer's Icarus bench and reset test, `cosim/` its d_cosim wrapper |
+| `ebenrow/` | hold SNM by the largest-square butterfly method (`python3 -m ebenrow.snm`), the read-bitline model (`model.py`) and its bench (`model_bench.py`, `make model-plots`), and the parser of the sequencer's bench and flow reports |
+| `rtl/` | the wake-up sequencer, `sram_wake_seq.sv` |
+| `flow/` | the sequencer's stock OpenROAD flow on sky130hd (`run_flow.sh`, its configuration and SDC, and `plot_routed.py`) |
 | `sweeps/` | device and cell sweeps (`make sweeps`) |
 | `layout/` | `sram_column.tcl`, the Magic script that draws the column (`make layout`), and `plot_column.py`, which draws `doc/img/sram_column_layout.png` (`make layout-png`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | corners and configurations of the crossings run (`make crossings`, outside CI) |
-| `tests/` | pytest tests of the hold SNM measure; `faults/` holds the planted faults, each a patch that signoff applies to a copy |
-| `doc/` | sizing, crossings, design review table, design failures, layout picture |
+| `tests/` | pytest tests of the hold SNM measure, the model and the report parser; `faults/` holds the planted faults, each a patch that signoff applies to a copy |
+| `doc/` | datasheet, sizing, crossings, design review table, design failures, plots |
 
 The kit's hd standard cells have hvt pull-ups that take over 100 ns for a rising edge at 0.6 V, so the 0.6 V
 inputs in the benches come from `bench_buffer` (two inverters of lvt devices, `benches/bench_cells.spice`)
