@@ -14,7 +14,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 all: main
 
 # MAIN JOB
-main: netlists
+main: netlists cosim
 	signoff sim signoff/ebenrow.toml macro_full --corner tt
 
 # LEAF CELLS
@@ -38,6 +38,14 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_column.py build/layout/sram_column.gds doc/img/sram_column_layout.png \
 	  $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# WAKE-UP SEQUENCER FOR D_COSIM
+.PHONY: cosim
+cosim: build/cosim/sram_wake_seq_cosim.vvp
+
+build/cosim/sram_wake_seq_cosim.vvp: benches/cosim/sram_wake_seq_cosim.sv rtl/sram_wake_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s sram_wake_seq_cosim -o $@ $^
 
 # BUTTERFLY PICTURE (doc/img, outside CI)
 .PHONY: butterfly-png
@@ -65,7 +73,7 @@ check-generated: generate
 	@git diff --exit-code -- spice benches || { echo "generated files differ from the committed ones"; exit 1; }
 
 # ONE BENCH WHILE DESIGNING (make bench-read CORNER=ss_cold)
-bench-%: netlists
+bench-%: netlists cosim
 	signoff sim signoff/ebenrow.toml $* --corner $(CORNER)
 
 sweeps: netlists
@@ -92,7 +100,7 @@ crossings: netlists layout
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout cosim
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -104,7 +112,7 @@ signoff: netlists layout
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
-test: netlists check-generated pytest signoff pending
+test: netlists cosim check-generated pytest signoff pending
 
 clean:
 	rm -rf build

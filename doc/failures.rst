@@ -875,3 +875,23 @@ Reads and writes at fs_cold
 - Run: ``signoff sim`` of macro_rw, read, word_line, level_shifter and sense_trip at fs_cold, of
   hold_snm, write_margin and keeper at fs_cold with 40 samples and of read_column (column
   configuration) with 20 samples, on 2026-12-25 on the design of commit 936fd2f.
+
+Wake benches stalled under d_cosim
+----------------------------------
+
+- Failed: once the sequencer drove the wake benches through d_cosim, wake_clk_high_wl at ss_cold stopped
+  at 220.5 ns with "Timestep too small" on the row address node AW3_N, and wake at tt spent minutes in its
+  operating point and ran far slower than before.
+- Cause: three effects of the XSPICE devices, found on copies of the decks. With any XSPICE device in the
+  circuit ngspice lowers trtol from 7 to 1 for the whole circuit. Digital nodes are 0 in the first pass of
+  the operating point, so a bridge fed HDR_N turned the header on there, and the next pass needed source
+  stepping. With KLU, every time point took about 30 Newton iterations wherever a dac bridge output
+  carried current into a buffer's gate.
+- Fix: the decks set xtrtol=7, the d_cosim wrapper gives out the header's on state (HDR_N inverted) and
+  its bridge inverts it back, and each bridge output reaches its sky130_fd_sc_hd__buf_2 through a unity
+  VCVS, which brings the iterations back to about 3. The VCVS is part of the bridge on the logic side; the
+  buffer on VDDAO still stands between the logic and the macro. Which of the three removed the stop at
+  220.5 ns was not isolated.
+- Run: ``signoff sim`` of wake at tt (first_read_ns 177.364, bits_lost 0, READY at 120.75 ns),
+  wake_clk_high_wl at ss_cold (word_line_peak_mv 19.72, 29.0 minutes) and macro_rw at tt (no wrong bit)
+  on 2026-12-26 with the sequencer through d_cosim.

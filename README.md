@@ -50,9 +50,9 @@ PCH_EN and WL_EN through sky130_fd_sc_hd buffers on VDDAO. When SLEEP rises it l
 clamped from VDDAO), then PCH_EN (write bitlines held at VDDA), then VGND_EN, and finally raises HDR_N (header
 off, Q clamped low), one CLKAO period each, after which the chip lowers VDDA. Wake-up is the reverse with CLK
 held low: header on 20 ns after SLEEP falls, VGND_EN at 60 ns, PCH_EN at 80 ns, WL_EN at 100 ns and READY at
-120 ns. The benches give the first rising CLK at 140 ns, since the read row select waits for WL_EN. The
-transistor benches still drive the four controls from PWL sources at these times through the same buffers;
-the sequencer has its own Icarus bench and flow (`signoff/pending`, sequencer_cosim). SLEEP is raised only
+120 ns. The benches give the first rising CLK at 140 ns, since the read row select waits for WL_EN. In the
+wake benches and at the head of macro_full and macro_rw the RTL itself drives the four controls through
+d_cosim (Icarus) and the same buffers; read, power and retention start awake and drive them from PWL sources. SLEEP is raised only
 while CLK is low, and CLK stays low from the rise of SLEEP until READY has fallen and risen again, so an
 access is never cut off by the word-line clamps.
 
