@@ -11,6 +11,7 @@ HIGH_NS = 50.0
 EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0    # inputs change after the hold time that follows the rising CLK
 SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
+SENSE_NS = 40.0          # read-bitline separation after the rising CLK
 STEP_NS = 0.1
 # Largest transient step of each bench, from runs at 0.5 ns down to 0.00625 ns
 MAX_STEP_NS = 0.5       # retention, wake, wake_settled, wake_clk_high, macro_full
@@ -263,20 +264,31 @@ def far_read_figures(bench, rise_ns, column, tag):
     """Access, trip point and separation measures of one read of a far column."""
     rbl = f"v(xmacro.xcol{column}.rbl)"
     bench.saves |= {rbl, f"v(xmacro.xcol{column}.xsense_so)"}
-    # A read that never comes leaves Q at zero time; its access then counts as 1 ms, so it fails
+    # A read that never comes leaves Q at zero time; its access then counts as 1 ms, so it fails. A Q
+    # not low at the rising CLK counts the same, since the edge timed would not be this read's.
     return [
         f"let {tag}_q = 0",
         f"let {tag}_so = 0",
         f"let {tag}_trip = 0",
+        f"meas tran {tag}_start find v(q{column}) at={rise_ns:g}n",
         f"meas tran {tag}_q when v(q{column})=vth rise=1 from={rise_ns:g}n to={rise_ns + bench.high:g}n",
         f"meas tran {tag}_clk when v(clk)=vth rise=1 from={rise_ns - 5:g}n",
         f"let {tag}_ns = ({tag}_q - {tag}_clk)*1e9",
-        f"if {tag}_q eq 0",
+        f"if ({tag}_q eq 0) or ({tag}_start gt 0.2*vth)",
         f"  let {tag}_ns = 1e6",
         "end",
         f"meas tran {tag}_so when v(xmacro.xcol{column}.xsense_so)=vth rise=1 from={rise_ns:g}n",
         f"meas tran {tag}_trip find {rbl} when v(xmacro.xcol{column}.xsense_so)=vth rise=1 from={rise_ns:g}n",
     ]
+
+
+def separation_figures(bench, rise_ns, keep, fall, tag):
+    """Kept minus discharged read bitline at sense time."""
+    keep_rbl, fall_rbl = f"v(xmacro.xcol{keep}.rbl)", f"v(xmacro.xcol{fall}.rbl)"
+    bench.saves |= {keep_rbl, fall_rbl}
+    return [f"meas tran {tag}_keep find {keep_rbl} at={rise_ns + SENSE_NS:g}n",
+            f"meas tran {tag}_fall find {fall_rbl} at={rise_ns + SENSE_NS:g}n",
+            f"let {tag}_separation_mv = 1000*({tag}_keep - {tag}_fall)"]
 
 
 def overlap_figures(bench, start_ns, stop_ns):
@@ -379,51 +391,62 @@ def read_bench():
     bench.max_step_ns = TIMED_STEP_NS
     board = [(col + 1) % 2 for col in range(COLUMNS)]
     partner = [col % 2 for col in range(COLUMNS)]
+    written = [1] * COLUMNS
+    written[FAR - 1] = 0
     stored = {row: checkerboard(row) for row in range(ROWS)}
     stored[0] = [1] * COLUMNS
     stored[1] = [0] * COLUMNS
     stored[2] = board
     stored[3] = partner
-    # Row 4 starts at zero, so its read one cycle after the write sees freshly written ones.
-    stored[4] = [0] * COLUMNS
-    stored[5] = [0] * COLUMNS
+    # Row 4 starts inverted, so every bit of the write flips and the next read meets freshly written highs.
+    # Its partner row 5 holds the inverse, so it leaks into the kept bitline of column 14.
+    stored[4] = [1 - bit for bit in written]
+    stored[5] = [1 - bit for bit in written]
     bench.ic_array(stored)
     for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
         wave.events = [(0.0, 1)]
     bench.hdr_n.events = [(0.0, 0)]
-    # Each timed read follows a read of 0 in its column, so that its Q has an edge to time. A fast sense
-    # holds Q high through a read of 1 after a 1.
+    # Each timed read follows a read of 0 in its column or a write, so that its Q starts low and has an
+    # edge to time. A fast sense holds Q high through a read of 1 after a 1.
     rise = 200.0
     rise = bench.cycle(rise, 1, False, expected=[0] * COLUMNS)
     read_board = rise
     rise = bench.cycle(rise, 2, False, expected=board)
     read_all = rise
     rise = bench.cycle(rise, 0, False, expected=[1] * COLUMNS)
-    rise = bench.cycle(rise, 4, True, [1] * COLUMNS)
+    rise = bench.cycle(rise, 4, True, written)
     read_fresh = rise
-    rise = bench.cycle(rise, 4, False, expected=[1] * COLUMNS, figure="fresh_errors")
+    rise = bench.cycle(rise, 4, False, expected=written, figure="fresh_errors")
     bench.stop_ns = rise
 
     # All-discharge word: far column access, VGND loaded by 16 cells
     bench.measures += far_read_figures(bench, read_all, FAR, "all")
     # Checkerboard: column 15 holds no discharge with its partner leaking, column 14 discharges
     bench.measures += far_read_figures(bench, read_board, FAR - 1, "board")
-    keep, fall = f"v(xmacro.xcol{FAR}.rbl)", f"v(xmacro.xcol{FAR - 1}.rbl)"
-    bench.saves |= {keep, fall}
-    sense_ns = read_board + 40
+    bench.measures += separation_figures(bench, read_board, FAR, FAR - 1, "board")
+    # Fresh word: column 15 discharges, column 14 holds with its partner leaking
+    bench.measures += far_read_figures(bench, read_fresh, FAR, "fresh")
+    bench.measures += separation_figures(bench, read_fresh, FAR - 1, FAR, "fresh")
+
+    # WORST OF THE READS
     bench.measures += [
-        f"meas tran sep_keep find {keep} at={sense_ns:g}n",
-        f"meas tran sep_fall find {fall} at={sense_ns:g}n",
-        "let separation_mv = 1000*(sep_keep - sep_fall)",
         "let access_ns = all_ns",
         "if board_ns gt access_ns",
         "  let access_ns = board_ns",
+        "end",
+        "if fresh_ns gt access_ns",
+        "  let access_ns = fresh_ns",
+        "end",
+        "let separation_mv = board_separation_mv",
+        "if fresh_separation_mv lt separation_mv",
+        "  let separation_mv = fresh_separation_mv",
         "end",
         "let trip_mv = 1000*all_trip",
         "if 1000*board_trip lt trip_mv",
         "  let trip_mv = 1000*board_trip",
         "end",
         "print access_ns separation_mv trip_mv",
+        "print all_ns board_ns board_separation_mv fresh_ns fresh_separation_mv",
     ]
     bench.measures += vgnd_figures(bench, 0, read_all + 10, read_all + HIGH_NS - 2)
     bench.measures += precharge_figures(bench, [read_all + PERIOD_NS], FAR)

@@ -12,6 +12,7 @@ from ebenrow import model, snm
 ROOT = Path(__file__).resolve().parent.parent
 COLUMN_BENCH = ROOT / "benches" / "read_column.sp"
 COLUMN_CONFIG = ROOT / "signoff" / "column.toml"
+ROW_DRIVER = ROOT / "build" / "xschem" / "sram_row_driver.spice"
 BITLINE_STEP = 0.01
 WORD_LINE_STEP = 0.025
 ABOVE_SUPPLY = 0.1    # tables reach above VDDP, where the word-line kick leaves a kept bitline
@@ -142,12 +143,11 @@ def word_line_deck(header, netlist, bench_text, vdd, node_coupling=0.0, node_wir
     start, stop = body.find("* SUPPLIES"), body.find("* COLUMN")
     if start < 0 or stop < start:
         raise BenchError(f"{COLUMN_BENCH}: no SUPPLIES and COLUMN sections")
-    include = re.search(r"(?im)^\.include .*bench_cells\.spice$", body)
-    vgnd = re.search(r"(?im)^xvgnd1 vgnd1 (.*)$", body)
-    if not include or not vgnd:
-        raise BenchError(f"{COLUMN_BENCH}: no bench cells or VGND pull-down")
+    includes = re.findall(r"(?im)^\.include .*$", body[:start])
+    if not any(line.endswith("bench_cells.spice") for line in includes):
+        raise BenchError(f"{COLUMN_BENCH}: no bench cells")
     lines = ["word line of the column bench, its kick on RBL and the VGND pull-down",
-             *header_lines(header, netlist), include[0], body[start:stop],
+             *header_lines(header, netlist), *includes, body[start:stop],
              "* LOADS IN PLACE OF THE COLUMN",
              "vkick rbl_kick 0 {vdd}", "vread rbl_read 0 {vdd}",
              "xkick vdda vdda wwl_low rwl2 rbl_kick vgnd1 vdda 0 sram_bitcell",
@@ -158,7 +158,7 @@ def word_line_deck(header, netlist, bench_text, vdd, node_coupling=0.0, node_wir
              "xpch_kick rbl_pch_kick wbl_kick wblb_kick d latd pch_n wde vddao vddp vdda 0 sram_precharge_write",
              f"cpch_kick rbl_pch_kick 0 {KICK_LOAD}",
              "* VGND PULL-DOWN UNDER A SWEPT CURRENT",
-             f"xvgnd_test vgnd_test {vgnd[1]}", "ivgnd 0 vgnd_test dc 0",
+             vgnd_pull_down(), "ivgnd 0 vgnd_test dc 0",
              *cell_nodesets(["xread"], ["xkick"], vdd),
              ".ic v(xkick.q)=0 v(xkick.qb)={vdd} v(xread.q)={vdd} v(xread.qb)=0",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -169,6 +169,18 @@ def word_line_deck(header, netlist, bench_text, vdd, node_coupling=0.0, node_wir
              "wrdata vgnd.txt v(vgnd_test)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def vgnd_pull_down():
+    """The row driver's VGND pull-down, gate on VDDP, drain on vgnd_test."""
+    try:
+        text = ROW_DRIVER.read_text()
+    except OSError as error:
+        raise BenchError(f"{ROW_DRIVER}: {error.strerror or error}") from None
+    found = re.search(r"(?im)^XMNVG VGND X VSS VSS (.*(?:\n\+.*)*)", text)
+    if not found:
+        raise BenchError(f"{ROW_DRIVER}: no VGND pull-down XMNVG")
+    return f"xvgnd_test vgnd_test vddp 0 0 {found[1]}"
 
 
 def column_is_flat(netlist_text):
@@ -410,7 +422,8 @@ def main():
 
         # TRANSISTORS
         column_log = run(folder, "column", column_deck(header, netlist, bench_text, flat), column_may_fail())
-        measured = printed_values(column_log, "separation_mv") / 1000
+        # The model's cells sit at their rails, so it is held to the read of a settled cell
+        measured = printed_values(column_log, "settled_separation_mv") / 1000
         if measured <= 0:
             raise BenchError(f"the column read separates by {measured * 1000:.1f} mV")
         print(f"column_separation_mv = {measured * 1000:.2f}")
