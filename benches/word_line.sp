@@ -30,17 +30,17 @@ xdrive_pch_en enable_in 0 0 vddao vddao pch_en sky130_fd_sc_hd__buf_2
 
 * CONTROL AND DECODE
 xcontrol clk a0 a1 a2 a3 we wl_en vgnd_en pch_en aw0 aw0_n aw1 aw1_n aw2 aw2_n aw3 aw3_n
-+ rd rd_n rden_n latn lat wr_ao latd pch_n wde sclk wlclamp vgnd_en_n vddp vddao 0 sram_control
++ rd rd_n rden_n rm_n latn lat wr_ao latd pch_n wde sclk wlclamp vgnd_en_n vddp vddao 0 sram_control
 xpredecode_low a0 a1 rden_n aw0 aw0_n aw1 aw1_n pl0 pl1 pl2 pl3 wpl0 wpl1 wpl2 wpl3 vddp vddao 0 sram_predecoder
 xpredecode_high a2 a3 0 aw2 aw2_n aw3 aw3_n ph0 ph1 ph2 ph3 wph0 wph1 wph2 wph3 vddp vddao 0 sram_predecoder
-xrow0 ph0 pl0 pl1 latn lat rd rd_n wph0 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl0 wwl0 rwl1 wwl1 vgnd0 vddp vddao 0 sram_row_driver
-xrow1 ph0 pl2 pl3 latn lat rd rd_n wph0 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl2 wwl2 rwl3 wwl3 vgnd1 vddp vddao 0 sram_row_driver
-xrow2 ph1 pl0 pl1 latn lat rd rd_n wph1 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl4 wwl4 rwl5 wwl5 vgnd2 vddp vddao 0 sram_row_driver
-xrow3 ph1 pl2 pl3 latn lat rd rd_n wph1 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl6 wwl6 rwl7 wwl7 vgnd3 vddp vddao 0 sram_row_driver
-xrow4 ph2 pl0 pl1 latn lat rd rd_n wph2 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl8 wwl8 rwl9 wwl9 vgnd4 vddp vddao 0 sram_row_driver
-xrow5 ph2 pl2 pl3 latn lat rd rd_n wph2 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl10 wwl10 rwl11 wwl11 vgnd5 vddp vddao 0 sram_row_driver
-xrow6 ph3 pl0 pl1 latn lat rd rd_n wph3 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rwl12 wwl12 rwl13 wwl13 vgnd6 vddp vddao 0 sram_row_driver
-xrow7 ph3 pl2 pl3 latn lat rd rd_n wph3 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rwl14 wwl14 rwl15 wwl15 vgnd7 vddp vddao 0 sram_row_driver
+xrow0 ph0 pl0 pl1 latn lat rd rd_n wph0 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rm_n rwl0 wwl0 rwl1 wwl1 vgnd0 vddp vddao 0 sram_row_driver
+xrow1 ph0 pl2 pl3 latn lat rd rd_n wph0 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rm_n rwl2 wwl2 rwl3 wwl3 vgnd1 vddp vddao 0 sram_row_driver
+xrow2 ph1 pl0 pl1 latn lat rd rd_n wph1 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rm_n rwl4 wwl4 rwl5 wwl5 vgnd2 vddp vddao 0 sram_row_driver
+xrow3 ph1 pl2 pl3 latn lat rd rd_n wph1 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rm_n rwl6 wwl6 rwl7 wwl7 vgnd3 vddp vddao 0 sram_row_driver
+xrow4 ph2 pl0 pl1 latn lat rd rd_n wph2 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rm_n rwl8 wwl8 rwl9 wwl9 vgnd4 vddp vddao 0 sram_row_driver
+xrow5 ph2 pl2 pl3 latn lat rd rd_n wph2 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rm_n rwl10 wwl10 rwl11 wwl11 vgnd5 vddp vddao 0 sram_row_driver
+xrow6 ph3 pl0 pl1 latn lat rd rd_n wph3 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rm_n rwl12 wwl12 rwl13 wwl13 vgnd6 vddp vddao 0 sram_row_driver
+xrow7 ph3 pl2 pl3 latn lat rd rd_n wph3 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rm_n rwl14 wwl14 rwl15 wwl15 vgnd7 vddp vddao 0 sram_row_driver
 
 * LOADS
 * Rows 0 and 1 carry 16 cells each and their wire across 16 columns (0.36 fF a column).

@@ -49,11 +49,12 @@ def macro():
     lines.append("* HEADER AND CONTROL")
     lines.append("xheader VDD VDDP HDR_N VSS sram_header")
     shifted = " ".join(f"AW{bit} AW{bit}_N" for bit in range(4))
-    lines.append(f"xcontrol CLK A0 A1 A2 A3 WE WL_EN VGND_EN PCH_EN {shifted} RD RD_N RDEN_N LATN LAT WR_AO LATD"
+    lines.append(f"xcontrol CLK A0 A1 A2 A3 WE WL_EN VGND_EN PCH_EN {shifted} RD RD_N RDEN_N RM_N LATN LAT WR_AO LATD"
                  " PCH_N WDE SCLK WLCLAMP VGND_EN_N VDDP VDDAO VSS sram_control")
 
     lines.append("* PREDECODERS")
-    # The read half decodes the raw address and only the low half takes the read enable.
+    # The read half decodes the raw address. Only the low half takes the enable, which holds every row select
+    # off while WL_EN is low.
     lines.append("xpredecode_low A0 A1 RDEN_N AW0 AW0_N AW1 AW1_N PL0 PL1 PL2 PL3 WPL0 WPL1 WPL2 WPL3 VDDP VDDAO VSS"
                  " sram_predecoder")
     lines.append("xpredecode_high A2 A3 VSS AW2 AW2_N AW3 AW3_N PH0 PH1 PH2 PH3 WPH0 WPH1 WPH2 WPH3 VDDP VDDAO VSS"
@@ -66,7 +67,7 @@ def macro():
         low_a = 2 * (pair % 2)
         low_b = low_a + 1
         lines.append(f"xrow{pair} PH{high} PL{low_a} PL{low_b} LATN LAT RD RD_N WPH{high} WPL{low_a} WPL{low_b} WR_AO"
-                     f" WLCLAMP VGND_EN_N RWL{2 * pair} WWL{2 * pair} RWL{2 * pair + 1} WWL{2 * pair + 1}"
+                     f" WLCLAMP VGND_EN_N RM_N RWL{2 * pair} WWL{2 * pair} RWL{2 * pair + 1} WWL{2 * pair + 1}"
                      f" VGND{pair} VDDP VDDAO VSS sram_row_driver")
 
     lines.append("* COLUMNS")

@@ -31,6 +31,7 @@ B 5 87.5 -102.5 92.5 -97.5 {name=AW3_N dir=out}
 B 5 87.5 -82.5 92.5 -77.5 {name=RD dir=out}
 B 5 87.5 -62.5 92.5 -57.5 {name=RD_N dir=out}
 B 5 87.5 -42.5 92.5 -37.5 {name=RDEN_N dir=out}
+B 5 87.5 217.5 92.5 222.5 {name=RM_N dir=out}
 B 5 87.5 -22.5 92.5 -17.5 {name=LATN dir=out}
 B 5 87.5 -2.5 92.5 2.5 {name=LAT dir=out}
 B 5 87.5 17.5 92.5 22.5 {name=WR_AO dir=out}
@@ -83,6 +84,8 @@ L 4 70 -60 90 -60 {}
 T {RD_N} 65 -65 0 1 0.2 0.2 {}
 L 4 70 -40 90 -40 {}
 T {RDEN_N} 65 -45 0 1 0.2 0.2 {}
+L 4 70 220 90 220 {}
+T {RM_N} 65 215 0 1 0.2 0.2 {}
 L 4 70 -20 90 -20 {}
 T {LATN} 65 -25 0 1 0.2 0.2 {}
 L 4 70 0 90 0 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Every nfet on VDDP is drawn at L 0.35, where nfet_01v8_lvt carries 3.8 times the current per um of L 0.15 at ss_cold.} -700 -230 0 0 0.25 0.25 {}
-T {The read half decodes the raw address in the setup time, and the row drivers latch it. EN_N holds every read output low in a write.} -700 -200 0 0 0.25 0.25 {}
+T {The read half decodes the raw address in the setup time, and the row drivers latch it. EN_N holds every read output low while WL_EN is low.} -700 -200 0 0 0.25 0.25 {}
 T {The write half runs on VDDAO from the level-shifted address and its complement, so it needs no input inverters.} -700 -170 0 0 0.25 0.25 {}
 T {INPUT INVERTERS} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA0

@@ -24,6 +24,7 @@ B 5 -92.5 47.5 -87.5 52.5 {name=WPLB dir=in}
 B 5 -92.5 67.5 -87.5 72.5 {name=WR_AO dir=in}
 B 5 -92.5 87.5 -87.5 92.5 {name=WLCLAMP dir=in}
 B 5 -92.5 107.5 -87.5 112.5 {name=VGND_EN_N dir=in}
+B 5 -92.5 127.5 -87.5 132.5 {name=RM_N dir=in}
 B 5 87.5 -132.5 92.5 -127.5 {name=RWL0 dir=out}
 B 5 87.5 -112.5 92.5 -107.5 {name=WWL0 dir=out}
 B 5 87.5 -92.5 92.5 -87.5 {name=RWL1 dir=out}
@@ -58,6 +59,8 @@ L 4 -70 90 -90 90 {}
 T {WLCLAMP} -65 85 0 0 0.2 0.2 {}
 L 4 -70 110 -90 110 {}
 T {VGND_EN_N} -65 105 0 0 0.2 0.2 {}
+L 4 -70 130 -90 130 {}
+T {RM_N} -65 125 0 0 0.2 0.2 {}
 L 4 70 -130 90 -130 {}
 T {RWL0} 65 -135 0 1 0.2 0.2 {}
 L 4 70 -110 90 -110 {}
