@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the requirements and the pla
 through it. The table keeps each finding, how the design answers it and which bench covers it. Findings R1 to
 R12 came from the first reading; C1 to C4 came from a second reading of the plan and were checked here by the
 shortest simulation that shows them. S1 to S6 came from the review of the revised plan, and L1 to L10 from
-the review of the first landing on transistors.
+the review of the first landing on transistors. F1 came from a review of the read after a write.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +216,9 @@ the review of the first landing on transistors.
      - minor
      - ``make signoff`` prints each configuration's spec table after its run.
      - CI log
+   * - F1
+     - A word read in the cycle after its write meets its high node about 115 mV low, kicked by the falling
+       word line and by its pair's VGND select.
+     - serious
+     - The written pair keeps VGND low into the read.
+     - read (fresh_ns), read_column (fresh read)

@@ -895,3 +895,43 @@ Wake benches stalled under d_cosim
 - Run: ``signoff sim`` of wake at tt (first_read_ns 177.364, bits_lost 0, READY at 120.75 ns),
   wake_clk_high_wl at ss_cold (word_line_peak_mv 19.72, 29.0 minutes) and macro_rw at tt (no wrong bit)
   on 2026-12-26 with the sequencer through d_cosim.
+
+Read of the word written in the cycle before
+--------------------------------------------
+
+- Failed: once the read bench timed the read of a word written in the cycle before, that read took
+  42.35 ns at tt (limit 40 ns) against 30.0 ns for the checkerboard, with 354.3 mV of separation. Once the
+  column bench wrote its word through the row driver's 1.8 V write word line and read it in the next
+  cycle, 3 of 20 samples read it wrong at tt (Q 36.7 to 55.3 ns after CLK, or none), and the worst
+  separation at fs_cold was 105.6 mV.
+- Cause: the written high node is pulled down twice before its read. In a copy of the tt read deck with
+  the cell, word-line, VGND and control nodes saved, the node is at 0.600 V while WWL4 is high and at
+  0.492 V once WWL4 has fallen in 3 ns (the access device's channel and overlap charge). The read
+  predecode was off in writes, so no pair was selected and VGND of the written pair sat at VDDP. It fell in
+  the low phase before the read, 15 ns after the word line, and the read foot's channel took the node to
+  0.458 V. The node was at 0.484 V at the rising CLK. At sf_cold the column bench showed a third effect:
+  the write bitline sags while the word line falls, because its pull-up is a pfet at a slow-pfet corner,
+  so the node ends at 0.50 V even with VGND low.
+- Fix: the row select and the VGND pull-down follow the address in writes as well, so the written pair's
+  VGND is low from the low phase before the write through the read that follows. A read-mode bit (RM_N,
+  from WE and WL_EN ahead of the latches) is latched in each row driver beside the selects, and a NAND of
+  select and read mode drives the RWL pass device, so RD reaches a word line only in reads. On the column
+  bench (nominal, extracted column) the node at the fresh read's rising CLK is now 557 mV at tt (was 480),
+  590 mV at fs_cold (was 552), 504 mV at sf_cold (was 405) and 525 mV at ss_cold (was 455). With 20
+  samples no fresh read is wrong at tt, the worst separation at fs_cold is 168.3 mV, and at sf_cold 3 of
+  20 samples still read the fresh word wrong.
+- Attempts not kept:
+
+  - A slower write word-line fall (pull-down L 1.0 to 4.0, 9 ns at tt) raised the node after the fall
+    from 0.492 to 0.534 V at tt. The write replica must follow the real line, so WLOFF and the input
+    latches came 12 ns later at tt, and with a read mode taken from the control's WE latch the far read
+    word line came 37.2 ns after CLK at ss_cold (was 8.68 ns). In copies of the sf_cold column deck a
+    pull-down of L 2, 4 and 8 gave a node of 515, 528 and 539 mV against 504 mV. On one schematic cell
+    with ideal word-line ramps even an 80 ns fall left the node 37 mV low at sf_cold.
+  - One read-mode net from the control's WE latch to all sixteen NAND gates settled too late: CLK to the
+    far read word line was 18.0 ns at ss_cold and 17.2 ns at sf_cold. Latching the read mode in each row
+    driver brought it back to 8.72 and 9.73 ns (word_line, schematic).
+- Run: ``signoff sim signoff/ebenrow.toml read`` at tt and fs_cold on the landed circuit and on each
+  variant, ``word_line`` at six corners on each variant, ``signoff sim signoff/column.toml read_column``
+  nominal at six corners and with 20 samples at five, the probe copy of the tt read deck, and copies of
+  the sf_cold column deck with the pull-down lengthened, all on 2026-12-26.

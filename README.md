@@ -25,10 +25,11 @@ short-channel effect and the inverse narrow-width effect), as described in `doc/
 ```
 
 The read word lines run at VDDP. At the rising CLK a shared RD rail rises and each row passes it to its
-word line through one pfet, whose gate is the row select latched in the low phase, so VGND of the selected
-pair is already down when CLK rises. The write word lines swing to VDDAO through five level shifters and a
-1.8 V write predecode, and WL_EN gates their last stage. The write strobe waits for the write driver, which
-drives both bitlines.
+word line through one pfet. Its gate is a NAND of the row select and a read-mode bit, both latched in the
+row driver in the low phase. The row select follows the address in writes as well, so VGND of the addressed
+pair is down before CLK rises in every cycle, and a written pair keeps it down into the next read. The write
+word lines swing to VDDAO through five level shifters and a 1.8 V write predecode, and WL_EN gates their
+last stage. The write strobe waits for the write driver, which drives both bitlines.
 
 ## Ports
 
