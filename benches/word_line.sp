@@ -11,15 +11,17 @@ vwrite_bitline wbl 0 {vdd}
 vwrite_bitline_b wblb 0 {vdd}
 
 * STIMULUS
-* Write row 1 at 100 ns, read row 1 at 200 ns, write row 0 at 300 ns, read row 0 at 400 ns.
+* Write row 3 at 100 ns, read row 1 at 200 ns, write row 2 at 300 ns, read row 0 at 400 ns. A write
+* selects its own pair, so each read selects pair 0 anew in the low phase after a write of pair 1.
 * A and WE change 30 ns after the rising CLK, the hold time of the port table.
 * Both write bitlines stay high, so the writes change no cell and only load the word lines.
 vin_clk clk_in 0 PWL(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 200n 0 200.2n {vdd} 250n {vdd} 250.2n 0 300n 0 300.2n {vdd} 350n {vdd} 350.2n 0 400n 0 400.2n {vdd} 450n {vdd} 450.2n 0)
 vin_a0 a0_in 0 PWL(0 0 50n 0 50.2n {vdd} 230n {vdd} 230.2n 0)
+vin_a1 a1_in 0 PWL(0 0 50n 0 50.2n {vdd} 130n {vdd} 130.2n 0 230n 0 230.2n {vdd} 330n {vdd} 330.2n 0)
 vin_we we_in 0 PWL(0 0 50n 0 50.2n {vdd} 130n {vdd} 130.2n 0 230n 0 230.2n {vdd} 330n {vdd} 330.2n 0)
 xdrive_clk clk_in clk vdrv 0 bench_buffer
 xdrive_a0 a0_in a0 vdrv 0 bench_buffer
-xdrive_a1 0 a1 vdrv 0 bench_buffer
+xdrive_a1 a1_in a1 vdrv 0 bench_buffer
 xdrive_a2 0 a2 vdrv 0 bench_buffer
 xdrive_a3 0 a3 vdrv 0 bench_buffer
 xdrive_we we_in we vdrv 0 bench_buffer
@@ -43,7 +45,7 @@ xrow6 ph3 pl0 pl1 latn lat rd rd_n wph3 wpl0 wpl1 wr_ao wlclamp vgnd_en_n rm_n r
 xrow7 ph3 pl2 pl3 latn lat rd rd_n wph3 wpl2 wpl3 wr_ao wlclamp vgnd_en_n rm_n rwl14 wwl14 rwl15 wwl15 vgnd7 vddp vddao 0 sram_row_driver
 
 * LOADS
-* Rows 0 and 1 carry 16 cells each and their wire across 16 columns (0.36 fF a column).
+* Rows 0 to 3 carry 16 cells each and their wire across 16 columns (0.36 fF a column).
 xcell_0_0 wbl wblb wwl0 rwl0 rbl vgnd0 vdda 0 sram_bitcell
 xcell_0_1 wbl wblb wwl0 rwl0 rbl vgnd0 vdda 0 sram_bitcell
 xcell_0_2 wbl wblb wwl0 rwl0 rbl vgnd0 vdda 0 sram_bitcell
@@ -81,11 +83,44 @@ cwire_wwl0 wwl0 0 5.76f
 cwire_rwl1 rwl1 0 5.76f
 cwire_wwl1 wwl1 0 5.76f
 cwire_vgnd0 vgnd0 0 5.76f
+xcell_2_0 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_1 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_2 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_3 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_4 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_5 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_6 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_7 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_8 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_9 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_10 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_11 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_12 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_13 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_14 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_2_15 wbl wblb wwl2 rwl2 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_0 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_1 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_2 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_3 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_4 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_5 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_6 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_7 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_8 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_9 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_10 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_11 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_12 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_13 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_14 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+xcell_3_15 wbl wblb wwl3 rwl3 rbl vgnd1 vdda 0 sram_bitcell
+cwire_rwl2 rwl2 0 5.76f
+cwire_wwl2 wwl2 0 5.76f
+cwire_rwl3 rwl3 0 5.76f
+cwire_wwl3 wwl3 0 5.76f
+cwire_vgnd1 vgnd1 0 5.76f
 * The other rows carry lumped gate and wire loads.
-cload_rwl2 rwl2 0 30f
-cload_wwl2 wwl2 0 45f
-cload_rwl3 rwl3 0 30f
-cload_wwl3 wwl3 0 45f
 cload_rwl4 rwl4 0 30f
 cload_wwl4 wwl4 0 45f
 cload_rwl5 rwl5 0 30f
@@ -110,7 +145,6 @@ cload_rwl14 rwl14 0 30f
 cload_wwl14 wwl14 0 45f
 cload_rwl15 rwl15 0 30f
 cload_wwl15 wwl15 0 45f
-cload_vgnd1 vgnd1 0 40f
 cload_vgnd2 vgnd2 0 40f
 cload_vgnd3 vgnd3 0 40f
 cload_vgnd4 vgnd4 0 40f
@@ -147,7 +181,7 @@ cwire_wpl1 wpl1 0 3.84f
 cwire_wpl2 wpl2 0 3.84f
 cwire_wpl3 wpl3 0 3.84f
 
-.save v(clk) v(xcontrol.wr) v(wr_ao) v(rwl0) v(rwl1) v(wwl0) v(wwl1) v(vgnd0) v(xcontrol.wloff) v(xcontrol.repl_rwl) v(xcontrol.repl_wwl) v(vddp) v(vddao) v(sclk)
+.save v(clk) v(xcontrol.wr) v(wr_ao) v(rwl0) v(rwl1) v(wwl2) v(wwl3) v(vgnd0) v(xcontrol.wloff) v(xcontrol.repl_rwl) v(xcontrol.repl_wwl) v(vddp) v(vddao) v(sclk)
 .save v(pch_n) v(rd) v(rd_n) v(rden_n) v(pl0) v(pl1) v(latn) v(xrow0.seln0) v(xrow0.seln1) v(xrow0.x) v(lat)
 .options klu
 * 0.1 ns largest step: at 0.5 ns the write word-line rise moved by 14%
@@ -195,23 +229,23 @@ let seln_ns = 1e9*seln_s
 let vgnd_down_ns = 1e9*max(vgnd_down_s, vgnd_down_b_s)
 
 * WRITE WORD LINE
-meas tran wr_wwl_s trig v(xcontrol.wr) val=$&half rise=1 targ v(wwl1) val=$&wwl_top rise=1
-meas tran wr_wwl_b_s trig v(xcontrol.wr) val=$&half rise=2 targ v(wwl0) val=$&wwl_top rise=1
-meas tran clk_wwl_s trig v(clk) val=$&half rise=1 targ v(wwl1) val=$&wwl_top rise=1
-meas tran wwl_high find v(wwl1) at=145n
-meas tran wwl_b_high find v(wwl0) at=345n
-meas tran idle_wwl0 max v(wwl0) from=100n to=200n
-meas tran idle_wwl1 max v(wwl1) from=300n to=400n
+meas tran wr_wwl_s trig v(xcontrol.wr) val=$&half rise=1 targ v(wwl3) val=$&wwl_top rise=1
+meas tran wr_wwl_b_s trig v(xcontrol.wr) val=$&half rise=2 targ v(wwl2) val=$&wwl_top rise=1
+meas tran clk_wwl_s trig v(clk) val=$&half rise=1 targ v(wwl3) val=$&wwl_top rise=1
+meas tran wwl_high find v(wwl3) at=145n
+meas tran wwl_b_high find v(wwl2) at=345n
+meas tran idle_wwl2 max v(wwl2) from=100n to=200n
+meas tran idle_wwl3 max v(wwl3) from=300n to=400n
 let strobe_to_wwl_ns = 1e9*max(wr_wwl_s, wr_wwl_b_s)
 let clk_to_wwl_ns = 1e9*clk_wwl_s
 let wwl_high_v = min(wwl_high, wwl_b_high)
-let wwl_unselected_peak_mv = 1000*max(idle_wwl0, idle_wwl1)
+let wwl_unselected_peak_mv = 1000*max(idle_wwl2, idle_wwl3)
 
 * WLOFF
 * Margins are from the real word line falling below the off level to WLOFF rising; positive is safe.
 meas tran wloff_fall_s trig v(clk) val=$&half rise=2 targ v(xcontrol.wloff) val=$&half fall=1 td=160n
 meas tran rwl_off_s when v(rwl1)=$&off fall=1 td=200n
-meas tran wwl_off_s when v(wwl1)=$&off fall=1 td=100n
+meas tran wwl_off_s when v(wwl3)=$&off fall=1 td=100n
 meas tran wloff_read_s when v(xcontrol.wloff)=$&half rise=1 td=250n
 meas tran wloff_write_s when v(xcontrol.wloff)=$&half rise=1 td=150n
 let clk_to_wloff_fall_ns = 1e9*wloff_fall_s
