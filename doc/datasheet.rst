@@ -37,8 +37,8 @@ CLK                in         VDD     precharge while low, access while high
 A[3:0]             in         VDD     word address, set up before the rising CLK and held after it
 WE                 in         VDD     1 writes, 0 reads, with the timing of A
 D[15:0]            in         VDD     write data, with the timing of A
-Q[15:0]            out        VDD     read data, valid from the access time until the next read; low in
-                                      power-down
+Q[15:0]            out        VDD     read data, valid from the access time until the next rising CLK;
+                                      low in power-down
 SLEEP              in         VDDAO   power-down request, synchronous to CLKAO, raised only while CLK is low
 CLKAO              in         VDDAO   sequencer clock, 50 MHz
 RST_N              in         VDDAO   sequencer reset, active low; reset is the power-down state
@@ -69,7 +69,7 @@ Timing
 A cycle starts at the rising CLK. Every function bench runs 100 ns cycles (10 MHz) with 50 ns of CLK
 high, and changes A, WE and D 30 ns after the rising CLK, so the setup and hold below are the values
 tested, not the least that the macro needs. The access time is the time from the rising CLK to Q crossing
-half of VDD on the far column.
+half of VDD on the far column, over every read, the read of a word written in the cycle before included.
 
 =================================================  ===================  ==========================================
 parameter                                          value                source
@@ -79,13 +79,15 @@ CLK high                                           50 ns                every fu
 setup of A, WE and D before the rising CLK         70 ns                every function bench
 hold of A, WE and D after the rising CLK           30 ns                row latches close 17.9 ns after CLK at
                                                                         ss_cold (word_line, schematic)
-access, CLK to Q                                   30.0 ns at tt        CI, read, extracted column; 24.6 ns at
-                                                                        fs_hot, no Q within CLK high at ss_cold,
-                                                                        sf_cold and fs_cold
+access, CLK to Q                                   30.2 ns at tt        CI, read, extracted column; 27.6 ns for
+                                                                        the read of a word written in the cycle
+                                                                        before; 24.7 ns at fs_hot, no Q within
+                                                                        CLK high at ss_cold, sf_cold and fs_cold
 SLEEP falling to READY rising                      120 ns               sequencer defaults, 6 CLKAO periods
 SLEEP falling to the first rising CLK              140 ns               wake benches
 ramp start to the first correct read               177.4 ns at tt       sim, wake at tt on 2026-12-26, extracted
-                                                                        column; no value at ss_cold (CI, wake)
+                                                                        column, a read of words kept through
+                                                                        power-down; no value at ss_cold (CI, wake)
 SLEEP rising to the header off                     80 ns                sequencer defaults, 4 CLKAO periods
 =================================================  ===================  ==========================================
 
@@ -127,9 +129,11 @@ the model, and the sequencer rows from the RTL in Icarus and from the routed blo
 its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench prints 1 ms).
 The wake rows at ss_cold give no value at all, so they have no cell in the table.
 
-The run is the clean-clone CI run of commit 90115a7 (``.ci/run`` with an empty HOME, started at 02:11
-on 2026-12-26, 60 minutes, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).
-The table is typed out by ``doc/gen_electrical.py`` from that run's ``spec/values.csv`` files.
+The run is the clean-clone CI run of commit fdcf8a1 (``.ci/run`` with an empty HOME, started at 14:42
+on 2026-12-26, SIGNOFF OPEN on the column). Its word-line bench gave no value, so the rows rwl_rise,
+vgnd_ready, wwl_rise, wloff_after_rwl and wloff_after_wwl come from ``signoff sim signoff/ebenrow.toml
+word_line`` on the revised bench of the same design. The table is typed out by ``doc/gen_electrical.py``
+from the ``spec/values.csv`` files of those runs.
 
 .. include:: electrical.rst
 
@@ -179,17 +183,22 @@ row                            worst figure           reason
 read access                    no Q within CLK high   the read bitline is not fully precharged in the low
                                at ss_cold, sf_cold    phase, and the skewed-inverter sense moves late on
                                and fs_cold            the extracted column
-read separation                79.7 mV at ss_cold     the same short precharge at ss_cold
-column read data               1 to 3 bits at         Q rises on a read of 1 only once the read bitline
-                               ss_cold and fs_cold    is near 0.1 V
+read separation                -439.2 mV at sf_cold,  missed at ss_cold, and at sf_cold in the macro's
+                               -152.3 mV at ss_cold   reads of written words, which read wrong there
+column read separation         86.5 mV at ss_cold     the read of a word written in the cycle before,
+                                                      whose high node starts near 0.52 V
+column read data               1 to 4 bits at         Q rises on a read of 1 only once the read bitline
+                               ss_cold, sf_cold and   is near 0.1 V; at sf_cold a freshly written high
+                               fs_cold                node starts its read near 0.50 V
 write margin                   60.9 mV at fs_cold,    a fast pull-up against a slow write access device;
                                75.0 mV at fs_hot      the pull-up cannot be made longer
 wake-up at ss_cold             no first correct read  every read at ss_cold fails
-whole macro, every corner      64 bits at ss_cold     the failing reads at ss_cold and sf_cold
-                               and sf_cold
-precharge after a discharge    119.6 mV at sf_cold    the row latches open late in the low phase
+whole macro, every corner      64 bits at sf_cold,    the failing reads at ss_cold and sf_cold
+                               56 at ss_cold
+precharge after a discharge    296.6 mV at ss_cold    the row latches open late in the low phase
 CLK to the far read word line  9.57 ns at sf_cold     the RD_N driver's load on CLK
-read after a write             16 bits at ss_cold     the failing reads at ss_cold and sf_cold
-                               and sf_cold
-active power                   25.9 uW at tt          the 1.8 V write path and the 0.6 V periphery
+read after a write             16 bits at sf_cold,    the failing reads at ss_cold and sf_cold
+                               8 at ss_cold
+active power                   27.9 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
+                                                      VGND select of every write
 =============================  =====================  ===================================================

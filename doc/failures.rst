@@ -919,7 +919,15 @@ Read of the word written in the cycle before
   bench (nominal, extracted column) the node at the fresh read's rising CLK is now 557 mV at tt (was 480),
   590 mV at fs_cold (was 552), 504 mV at sf_cold (was 405) and 525 mV at ss_cold (was 455). With 20
   samples no fresh read is wrong at tt, the worst separation at fs_cold is 168.3 mV, and at sf_cold 3 of
-  20 samples still read the fresh word wrong.
+  20 samples still read the fresh word wrong. The cost is power: a write now selects its pair, so the
+  power bench, whose reads and writes alternate between pairs, swings one more VGND and its pull-down's
+  gate a cycle, and draws 27.89 uW at tt against 25.9 uW. At ss_cold, where every read already fails,
+  the far read bitline of macro_rw is now 296.6 mV short of VDDP after a discharge, against 107.2 mV;
+  which read sets that figure was not isolated.
+- Bench: the word-line bench wrote and read the same pair, so once a write selected its pair no VGND fell
+  before its reads, and in the clean-clone CI run of commit fdcf8a1 its select-timing measures found no
+  edge and all its rows gave no value. Its writes now go to rows 3 and 2, on real cells, and its reads to
+  rows 1 and 0, so each read selects its pair anew after a write.
 - Attempts not kept:
 
   - A slower write word-line fall (pull-down L 1.0 to 4.0, 9 ns at tt) raised the node after the fall
@@ -932,6 +940,6 @@ Read of the word written in the cycle before
     far read word line was 18.0 ns at ss_cold and 17.2 ns at sf_cold. Latching the read mode in each row
     driver brought it back to 8.72 and 9.73 ns (word_line, schematic).
 - Run: ``signoff sim signoff/ebenrow.toml read`` at tt and fs_cold on the landed circuit and on each
-  variant, ``word_line`` at six corners on each variant, ``signoff sim signoff/column.toml read_column``
+  variant, ``word_line`` at six corners on each variant and at seven on the revised bench, ``signoff sim signoff/column.toml read_column``
   nominal at six corners and with 20 samples at five, the probe copy of the tt read deck, and copies of
   the sf_cold column deck with the pull-down lengthened, all on 2026-12-26.

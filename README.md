@@ -59,53 +59,57 @@ access is never cut off by the word-line clamps.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 90115a7 (`.ci/run` with an empty HOME, started at
-02:11 on 2026-12-26, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`
-at the seven corners (the six locked ones and sf_hot), and from `signoff sim` runs of single benches on the
-same design (run "sim"). The macro benches simulate the extracted column (Magic, capacitance only) inside
-schematic periphery; the cell, keeper, sense, level-shifter and word-line rows are schematic; the model rows
-come from the model; the sequencer rows from the RTL in Icarus and the routed block. `doc/datasheet.rst`
-gives every row at every corner.
+The figures below come from the clean-clone CI run of commit fdcf8a1 (`.ci/run` with an empty HOME, started at
+14:42 on 2026-12-26, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`
+at the seven corners (the six locked ones and sf_hot). In that run the word-line bench gave no value, so its
+rows come from `signoff sim signoff/ebenrow.toml word_line` on the revised bench of the same design (run
+"sim"). The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
+periphery; the cell, keeper, sense, level-shifter and word-line rows are schematic; the model rows come from
+the model; the sequencer rows from the RTL in Icarus and the routed block. Every access and separation
+figure of the read and column benches is the worst over their reads, the read of a word written in the
+cycle before included. `doc/datasheet.rst` gives every row at every corner.
 
 | row | limit | figure (worst corner first) | where | status |
 |---|---|---|---|---|
-| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 30.0 ns at tt, 24.6 ns at fs_hot, 18.4 ns at sf_hot, 10.9 ns at ff_hot | CI, read | missed, pending |
-| read-bitline separation at 40 ns | at least 150 mV | 79.7 mV at ss_cold; 160.0 mV at fs_cold, 286.0 mV at fs_hot, 415.0 mV or more elsewhere | CI, read | missed at ss_cold, pending |
-| column read separation, extracted column, 20 samples | at least 150 mV | 201.5 mV (fs_cold), 277.9 mV (ss_cold) | CI, column | met |
-| column read data, extracted column, 20 samples | no wrong bit | 3 bits at ss_cold, 1 at fs_cold; 0 at sf_cold and fs_hot | CI, column | missed, pending |
+| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 30.2 ns at tt (27.6 ns for the read of a word written in the cycle before), 24.7 ns at fs_hot, 18.5 ns at sf_hot, 10.9 ns at ff_hot | CI, read | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | -439.2 mV at sf_cold and -152.3 mV at ss_cold in the read of a word written in the cycle before; 158.6 mV at fs_cold, 276.7 mV at fs_hot, 584.7 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
+| column read separation, extracted column, 20 samples | at least 150 mV | 86.5 mV at ss_cold in the read of a word written in the cycle before; 168.3 mV at fs_cold, 273.3 mV at fs_hot, 379.1 mV at sf_cold | CI, column | missed at ss_cold, pending |
+| column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 2 at fs_cold, 1 at sf_cold; 0 at tt and fs_hot | CI, column | missed, pending |
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 112.9 mV at fs_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
 | write margin, 40 samples | at least 100 mV | 60.9 mV at fs_cold, 75.0 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 133.6 mV at sf_cold | CI, write_margin | missed, pending |
-| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.98 nA | CI, retention | met |
-| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no value: the first read after the ramp reads wrong, as every read at ss_cold. At tt 177.4 ns and no bit lost | CI, wake; sim, wake at tt | missed, pending |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.99 nA | CI, retention | met |
+| wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no value: the first read after the ramp reads wrong, as every read at ss_cold | CI, wake | missed, pending |
 | wake-up from the settled power-down state, ss_cold | at most 200 ns, no bit lost | no value, as the wake-up row | CI, wake_settled | missed, pending |
-| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.7 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
-| active power, 10 MHz, tt | at most 20 uW | 25.9 uW, every bit read right | CI, power | missed, pending |
+| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.8 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 27.9 uW, every bit read right | CI, power | missed, pending |
 | whole macro, all 16 words, tt | no wrong bit | 0 | CI, macro_full | met |
-| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at ss_cold and at sf_cold; 0 at the other five corners | CI, macro_rw | missed, pending |
-| read of the word written in the cycle before | no wrong bit | 16 bits at ss_cold and sf_cold; 0 elsewhere | CI, macro_rw | missed, pending |
-| model against the extracted column, worst-pattern separation | at most 15% | 7.86% at ss_cold, 4.50% at fs_cold, under 1.2% elsewhere | CI, model | met |
+| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at sf_cold and 56 at ss_cold; 0 at the other five corners | CI, macro_rw | missed, pending |
+| read of the word written in the cycle before | no wrong bit | 16 bits at sf_cold and 8 at ss_cold; 0 elsewhere | CI, macro_rw | missed, pending |
+| model against the extracted column, worst-pattern separation | at most 15% | 7.75% at ss_cold, 4.80% at fs_cold, under 0.8% elsewhere | CI, model | met |
 | hold SNM mean minus four sigma, model (stretch) | at least 30 mV | 76.9 mV at fs_hot, 80.5 mV at sf_cold | CI, model | met |
 | sequencer bench and reset test | no failure, no unknown output | 0 and 0 | CI, sequencer | met |
 | sequencer flow, slow and fast corners with a 5% derate | slack not negative, no violation | setup 9.30 ns, hold 0.098 ns, 0 violations | CI, sequencer_flow | met |
 | keeper window, 40 samples, seven corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 28.1x (fs_hot) | CI, keeper | met |
 | sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | CI, sense_trip | met |
 | VGND rise, all-discharge word | at most 5 mV | 4.01 mV at ff_hot | CI, read | met |
-| VGND of the new pair at the rising CLK | at most 5 mV | 0.17 mV at fs_hot | CI, word_line | met |
-| read bitline precharged after a discharge | within 10 mV | 119.6 mV short at sf_cold, 107.2 mV at ss_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
+| VGND of the new pair at the rising CLK | at most 5 mV | 0.15 mV at fs_hot | sim, word_line | met |
+| read bitline precharged after a discharge | within 10 mV | 296.6 mV short at ss_cold, 112.2 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
 | write word line on while latches or precharge are open | none | none at any corner | CI, macro_rw | met |
-| CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.68 ns at ss_cold, 5.13 ns at fs_cold | CI, word_line | missed, pending |
-| WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | CI, word_line | met |
-| write strobe to write word line at VDDAO | at most 5 ns | 4.28 ns at fs_cold | CI, word_line | met |
+| CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.71 ns at ss_cold, 5.13 ns at fs_cold | sim, word_line | missed, pending |
+| WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | sim, word_line | met |
+| write strobe to write word line at VDDAO | at most 5 ns | 4.27 ns at fs_cold | sim, word_line | met |
 | level-shifter output held with VDDP collapsed | at least 1.5 V | 1.62 V at ss_cold | CI, level_shifter | met |
-| header drop, ss_cold | at most 10 mV | 5.71 mV | CI, read | met |
+| header drop, ss_cold | at most 10 mV | 6.17 mV | CI, read | met |
 
-Every read is right at tt, at fs_cold in the whole-macro bench and at the three hot corners, including the read
-of a word written in the cycle before. At ss_cold and sf_cold the macro still reads wrong. The low phase after
-a read opens the row latches about 24 ns after the falling CLK and selects the new row at about 36 ns, so the
-read bitline is not fully precharged by the next rising CLK, and at ss_cold and fs_cold the skewed-inverter sense
-on the extracted column moves late. All four planted faults are caught (CI, faults). The crossings outside CI
-are in `doc/crossings.rst`. Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps
-what was tried.
+Every read is right at tt, fs_cold and the three hot corners in the whole-macro benches, including the read of
+a word written in the cycle before, which the written pair's VGND, held low from the write into the read,
+now makes the fastest read at tt. At ss_cold and sf_cold the macro still reads wrong. The low phase after a
+read opens the row latches about 29 ns after the falling CLK and selects the new row at about 37 ns at
+ss_cold, so the read bitline is not fully precharged by the next rising CLK, and at ss_cold and fs_cold the
+skewed-inverter sense on the extracted column moves late. At sf_cold the macro does not read back the words
+that it writes, and a word written in the cycle before starts its read with its high node near 0.50 V. All
+four planted faults are caught (CI, faults). The crossings outside CI are in `doc/crossings.rst`. Every open
+row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
 
 ## Build and test
 
@@ -143,6 +147,13 @@ in their place. The 1.8 V controls are driven by sky130_fd_sc_hd__buf_2 on VDDAO
 sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
+
+The clean-clone CI run of commit fdcf8a1 (started at 14:42 on 2026-12-26), with the read-mode latch in every
+row driver and the column bench's write through the row driver, took 90 minutes and exited 2, because its
+word-line bench gave no value (see `doc/failures.rst`, read of the word written in the cycle before). The
+column configuration took 5 minutes, the macro's spec check 77 minutes, and its longest runs were
+wake_clk_high_wl (38 minutes), macro_full (36 minutes) and power (25 minutes), each longer than before with
+the larger row drivers and the other runs sharing the cores.
 
 The clean-clone CI run of commit 90115a7 (started at 02:11 on 2026-12-26), with fs_cold, the model, the
 sequencer, its flow and the d_cosim wake benches added, exited 0 after 60 minutes (SIGNOFF OPEN on both
