@@ -129,11 +129,9 @@ the model, and the sequencer rows from the RTL in Icarus and from the routed blo
 its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench prints 1 ms).
 The wake rows at ss_cold give no value at all, so they have no cell in the table.
 
-The run is the clean-clone CI run of commit fdcf8a1 (``.ci/run`` with an empty HOME, started at 14:42
-on 2026-12-26, SIGNOFF OPEN on the column). Its word-line bench gave no value, so the rows rwl_rise,
-vgnd_ready, wwl_rise, wloff_after_rwl and wloff_after_wwl come from ``signoff sim signoff/ebenrow.toml
-word_line`` on the revised bench of the same design. The table is typed out by ``doc/gen_electrical.py``
-from the ``spec/values.csv`` files of those runs.
+The run is the clean-clone CI run of commit cc29c82 (``.ci/run`` with an empty HOME, started at 16:19
+on 2026-12-26, 96 minutes, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).
+The table is typed out by ``doc/gen_electrical.py`` from that run's ``spec/values.csv`` files.
 
 .. include:: electrical.rst
 

@@ -909,9 +909,9 @@ Read of the word written in the cycle before
   0.492 V once WWL4 has fallen in 3 ns (the access device's channel and overlap charge). The read
   predecode was off in writes, so no pair was selected and VGND of the written pair sat at VDDP. It fell in
   the low phase before the read, 15 ns after the word line, and the read foot's channel took the node to
-  0.458 V. The node was at 0.484 V at the rising CLK. At sf_cold the column bench showed a third effect:
-  the write bitline sags while the word line falls, because its pull-up is a pfet at a slow-pfet corner,
-  so the node ends at 0.50 V even with VGND low.
+  0.458 V. The node was at 0.484 V at the rising CLK. At sf_cold the word line's kick alone leaves the node
+  near 0.50 V on the column bench, because the slow pfet pull-up restores nothing within a cycle; a
+  write-bitline pull-up of W 4 or W 8 in place of W 2 moved it only to 508 and 513 mV.
 - Fix: the row select and the VGND pull-down follow the address in writes as well, so the written pair's
   VGND is low from the low phase before the write through the read that follows. A read-mode bit (RM_N,
   from WE and WL_EN ahead of the latches) is latched in each row driver beside the selects, and a NAND of
@@ -938,8 +938,10 @@ Read of the word written in the cycle before
     with ideal word-line ramps even an 80 ns fall left the node 37 mV low at sf_cold.
   - One read-mode net from the control's WE latch to all sixteen NAND gates settled too late: CLK to the
     far read word line was 18.0 ns at ss_cold and 17.2 ns at sf_cold. Latching the read mode in each row
-    driver brought it back to 8.72 and 9.73 ns (word_line, schematic).
+    driver brought it back to 8.74 and 9.73 ns, and to 8.71 and 9.57 ns on the revised word-line bench
+    (was 8.68 and 9.57 ns; word_line, schematic).
 - Run: ``signoff sim signoff/ebenrow.toml read`` at tt and fs_cold on the landed circuit and on each
-  variant, ``word_line`` at six corners on each variant and at seven on the revised bench, ``signoff sim signoff/column.toml read_column``
-  nominal at six corners and with 20 samples at five, the probe copy of the tt read deck, and copies of
-  the sf_cold column deck with the pull-down lengthened, all on 2026-12-26.
+  variant, ``word_line`` at six corners on each variant and at seven on the revised bench,
+  ``signoff sim signoff/column.toml read_column`` nominal at six corners and with 20 samples at five, the
+  probe copy of the tt read deck, and copies of the sf_cold column deck with the pull-down lengthened or
+  the write-bitline pull-up widened, all on 2026-12-26.

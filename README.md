@@ -59,11 +59,9 @@ access is never cut off by the word-line clamps.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit fdcf8a1 (`.ci/run` with an empty HOME, started at
-14:42 on 2026-12-26, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`
-at the seven corners (the six locked ones and sf_hot). In that run the word-line bench gave no value, so its
-rows come from `signoff sim signoff/ebenrow.toml word_line` on the revised bench of the same design (run
-"sim"). The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
+The figures below come from the clean-clone CI run of commit cc29c82 (`.ci/run` with an empty HOME, started at
+16:19 on 2026-12-26, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`
+at the seven corners (the six locked ones and sf_hot) and exited 0 with SIGNOFF OPEN on both. The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
 periphery; the cell, keeper, sense, level-shifter and word-line rows are schematic; the model rows come from
 the model; the sequencer rows from the RTL in Icarus and the routed block. Every access and separation
 figure of the read and column benches is the worst over their reads, the read of a word written in the
@@ -92,12 +90,12 @@ cycle before included. `doc/datasheet.rst` gives every row at every corner.
 | keeper window, 40 samples, seven corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 28.1x (fs_hot) | CI, keeper | met |
 | sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | CI, sense_trip | met |
 | VGND rise, all-discharge word | at most 5 mV | 4.01 mV at ff_hot | CI, read | met |
-| VGND of the new pair at the rising CLK | at most 5 mV | 0.15 mV at fs_hot | sim, word_line | met |
+| VGND of the new pair at the rising CLK | at most 5 mV | 0.15 mV at fs_hot | CI, word_line | met |
 | read bitline precharged after a discharge | within 10 mV | 296.6 mV short at ss_cold, 112.2 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
 | write word line on while latches or precharge are open | none | none at any corner | CI, macro_rw | met |
-| CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.71 ns at ss_cold, 5.13 ns at fs_cold | sim, word_line | missed, pending |
-| WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | sim, word_line | met |
-| write strobe to write word line at VDDAO | at most 5 ns | 4.27 ns at fs_cold | sim, word_line | met |
+| CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.71 ns at ss_cold, 5.13 ns at fs_cold | CI, word_line | missed, pending |
+| WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | CI, word_line | met |
+| write strobe to write word line at VDDAO | at most 5 ns | 4.27 ns at fs_cold | CI, word_line | met |
 | level-shifter output held with VDDP collapsed | at least 1.5 V | 1.62 V at ss_cold | CI, level_shifter | met |
 | header drop, ss_cold | at most 10 mV | 6.17 mV | CI, read | met |
 
@@ -107,7 +105,8 @@ now makes the fastest read at tt. At ss_cold and sf_cold the macro still reads w
 read opens the row latches about 29 ns after the falling CLK and selects the new row at about 37 ns at
 ss_cold, so the read bitline is not fully precharged by the next rising CLK, and at ss_cold and fs_cold the
 skewed-inverter sense on the extracted column moves late. At sf_cold the macro does not read back the words
-that it writes, and a word written in the cycle before starts its read with its high node near 0.50 V. All
+that it writes, and on the column bench a word written in the cycle before starts its read with its high
+node near 0.50 V. All
 four planted faults are caught (CI, faults). The crossings outside CI are in `doc/crossings.rst`. Every open
 row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
 
@@ -148,12 +147,13 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-The clean-clone CI run of commit fdcf8a1 (started at 14:42 on 2026-12-26), with the read-mode latch in every
-row driver and the column bench's write through the row driver, took 90 minutes and exited 2, because its
-word-line bench gave no value (see `doc/failures.rst`, read of the word written in the cycle before). The
-column configuration took 5 minutes, the macro's spec check 77 minutes, and its longest runs were
-wake_clk_high_wl (38 minutes), macro_full (36 minutes) and power (25 minutes), each longer than before with
-the larger row drivers and the other runs sharing the cores.
+The clean-clone CI run of commit cc29c82 (started at 16:19 on 2026-12-26), with the read-mode latch in every
+row driver and the column bench's write through the row driver, exited 0 after 96 minutes, within the 120
+minutes that a CI run may take but over the 60 that the plan asks. Its macro spec check took 82 minutes and
+its column configuration 4. The run before it, of commit fdcf8a1, took 90 minutes and exited 2 because its
+word-line bench gave no value (see `doc/failures.rst`, read of the word written in the cycle before); its
+longest runs were wake_clk_high_wl (38 minutes), macro_full (36 minutes) and power (25 minutes), each longer
+than before with the larger row drivers and the other runs sharing the cores.
 
 The clean-clone CI run of commit 90115a7 (started at 02:11 on 2026-12-26), with fs_cold, the model, the
 sequencer, its flow and the d_cosim wake benches added, exited 0 after 60 minutes (SIGNOFF OPEN on both
