@@ -396,6 +396,18 @@ Largest step of the macro decks
   0.49% from 0.1 ns). Every other figure of macro_full moved by under 1%, and its row, a bit count at tt,
   not at all. At 0.25 ns macro_full took 40.2 minutes at ss_cold against 24.9 at 0.5 ns, and the check
   at ss_cold against 0.1 ns, over an hour, was not run.
+- Attempt not kept: wake_clk_high_wl at ss_cold ran 40.8 minutes in the clean-clone CI run of commit cc29c82
+  and, started after the locked rows' benches, set the end of its spec check. A PWL source on a node of its
+  own put breakpoints 0.05 ns apart where the sequencer acts, with a largest step of 0.5 ns elsewhere. At
+  ss_cold the peak was 19.617 mV with a 5 ns window at each rising CLKAO edge (13.7 minutes) and 19.627
+  mV with one window from HDR_N falling to 15 ns after READY (21.9 minutes), against 19.752 mV at 0.0125 ns
+  throughout (40.2 minutes); breakpoints 0.0125 ns apart gave 19.764 mV in 36.2 minutes. At tt the wide
+  window gave 0.555 mV against 23.52 mV at 0.0125 ns throughout (41.0 minutes): the pulse, at 228.6 ns
+  there, 8.6 ns after the CLKAO edge that lowers HDR_N, did not form. After each breakpoint ngspice restarts
+  at first order with a tenth of the gap as its step; which of the two loses the pulse was not isolated. The
+  bench keeps its 0.0125 ns step. Runs: copies of the ss_cold run deck of that CI run and of a tt deck of
+  this design with ``ngspice -b`` and ``set ngbehavior=hsa``, and ``signoff sim`` of the bench with the wide
+  window at tt and ss_cold, up to four runs at once, on 2026-12-26.
 - Run: ``signoff sim signoff/ebenrow.toml BENCH --corner C --samples 0 -j 1`` (``column.toml`` for
   read_column) on commit 68cd069, in worktrees whose generator constants or ``.tran`` lines were changed to
   each step, up to eight runs at once; wake_clk_high_wl the same on this design. Its runs at 0.0125 and
@@ -940,8 +952,29 @@ Read of the word written in the cycle before
     far read word line was 18.0 ns at ss_cold and 17.2 ns at sf_cold. Latching the read mode in each row
     driver brought it back to 8.74 and 9.73 ns, and to 8.71 and 9.57 ns on the revised word-line bench
     (was 8.68 and 9.57 ns; word_line, schematic).
+- Mismatch: the select inverters MPL0Q/MNL0Q and MPL1Q/MNL1Q, which now drive only the keepers of the row
+  driver's select latches, are W 1.0. In 8 mismatch samples of word_line at ss_cold and at sf_cold
+  (schematic, signoff sim, 2026-12-26) every sample found each latch, select and word-line edge that the
+  bench measures; CLK to the far read word line spread from 8.41 to 8.96 ns at ss_cold and from 9.17 to
+  10.12 ns at sf_cold (8.70 and 9.55 ns nominal).
+- Left: the node is still short of VDDP at its read at sf_cold (504 mV) and ss_cold (525 mV). In copies of
+  the nominal column decks (extracted column) with the node, both bitlines and the word line printed through
+  the fall, the loss comes in two parts. While the word line falls from VDDAO in 2 ns (sf_cold) to 4 ns
+  (ss_cold), the node trails the write bitline through the closing access device: 0.600 to 0.532 V by the
+  time the line is at 0.90 V at sf_cold, and to 0.564 V at 1.16 V at ss_cold. Below that, with the device
+  off, the access gate and the word-line wire couple 4 to 5% of the remaining swing: a further 38 mV at
+  sf_cold and 54 mV at ss_cold. The pull-up then restores 10 and 16 mV before the rising CLK. Only the first
+  part follows the fall time, which is why the slower falls above gained little. Changes to the written cell
+  alone, in the same decks, moved the node by 20 mV at most (ss_cold and sf_cold): pull-ups W 0.84, 531 and
+  510 mV; access L 0.5, 540 and 523 mV; 2 fF more on each node, 538 and 519 mV; read foot W 2, 540 and 522
+  mV. The W 2 foot raised the fresh separation at ss_cold from 132 to 328 mV and cut the fresh access at
+  sf_cold from 50.3 to 35.0 ns, through its read current, not the node. So neither the word line's fall nor
+  these cell sizes bring the node near VDDP at these two corners; a read that tolerates the lower node is
+  the way left, and the rows stay in ``signoff/pending`` with their figures.
 - Run: ``signoff sim signoff/ebenrow.toml read`` at tt and fs_cold on the landed circuit and on each
   variant, ``word_line`` at six corners on each variant and at seven on the revised bench,
   ``signoff sim signoff/column.toml read_column`` nominal at six corners and with 20 samples at five, the
   probe copy of the tt read deck, and copies of the sf_cold column deck with the pull-down lengthened or
-  the write-bitline pull-up widened, all on 2026-12-26.
+  the write-bitline pull-up widened, all on 2026-12-26; the split of the node's loss and the cell
+  variants from copies of the nominal ss_cold, sf_cold and tt column decks of this design, run with
+  ``ngspice -b`` on 2026-12-26.

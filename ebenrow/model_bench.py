@@ -12,7 +12,6 @@ from ebenrow import model, snm
 ROOT = Path(__file__).resolve().parent.parent
 COLUMN_BENCH = ROOT / "benches" / "read_column.sp"
 COLUMN_CONFIG = ROOT / "signoff" / "column.toml"
-ROW_DRIVER = ROOT / "build" / "xschem" / "sram_row_driver.spice"
 BITLINE_STEP = 0.01
 WORD_LINE_STEP = 0.025
 ABOVE_SUPPLY = 0.1    # tables reach above VDDP, where the word-line kick leaves a kept bitline
@@ -173,13 +172,19 @@ def word_line_deck(header, netlist, bench_text, vdd, node_coupling=0.0, node_wir
 
 def vgnd_pull_down():
     """The row driver's VGND pull-down, gate on VDDP, drain on vgnd_test."""
+    # The row driver netlist is the one that the column bench includes.
+    bench_text = column_bench_parts()[0]
+    included = re.search(r"(?im)^\.include (\S*sram_row_driver\.spice)\s*$", bench_text)
+    if not included:
+        raise BenchError(f"{COLUMN_BENCH}: no .include of the row driver")
+    row_driver = Path(included[1])
     try:
-        text = ROW_DRIVER.read_text()
+        text = row_driver.read_text()
     except OSError as error:
-        raise BenchError(f"{ROW_DRIVER}: {error.strerror or error}") from None
+        raise BenchError(f"{row_driver}: {error.strerror or error}") from None
     found = re.search(r"(?im)^XMNVG VGND X VSS VSS (.*(?:\n\+.*)*)", text)
     if not found:
-        raise BenchError(f"{ROW_DRIVER}: no VGND pull-down XMNVG")
+        raise BenchError(f"{row_driver}: no VGND pull-down XMNVG")
     return f"xvgnd_test vgnd_test vddp 0 0 {found[1]}"
 
 

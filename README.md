@@ -106,7 +106,8 @@ read opens the row latches about 29 ns after the falling CLK and selects the new
 ss_cold, so the read bitline is not fully precharged by the next rising CLK, and at ss_cold and fs_cold the
 skewed-inverter sense on the extracted column moves late. At sf_cold the macro does not read back the words
 that it writes, and on the column bench a word written in the cycle before starts its read with its high
-node near 0.50 V. All
+node near 0.50 V, pulled down by its falling write word line; neither a slower fall nor the cell's sizes
+bring it near VDDP (Design failures, read of the word written in the cycle before). All
 four planted faults are caught (CI, faults). The crossings outside CI are in `doc/crossings.rst`. Every open
 row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
 
