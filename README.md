@@ -148,13 +148,12 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-The clean-clone CI run of commit cc29c82 (started at 16:19 on 2026-12-26), with the read-mode latch in every
-row driver and the column bench's write through the row driver, exited 0 after 96 minutes, within the 120
-minutes that a CI run may take but over the 60 that the plan asks. Its macro spec check took 82 minutes and
-its column configuration 4. The run before it, of commit fdcf8a1, took 90 minutes and exited 2 because its
-word-line bench gave no value (see `doc/failures.rst`, read of the word written in the cycle before); its
-longest runs were wake_clk_high_wl (38 minutes), macro_full (36 minutes) and power (25 minutes), each longer
-than before with the larger row drivers and the other runs sharing the cores.
+The clean-clone CI run of commit 3e3902b (started at 21:40 on 2026-12-26, empty HOME), on the circuits and
+benches of cc29c82 with the read bench's printed trip_mv extended, exited 0 after 106 minutes, over the 60
+minutes that the plan asks; every figure in its values.csv is the same as in the run of cc29c82, which took
+96 minutes here. Its macro spec check took 92 minutes and its planted faults 8.4. The spec check's end is set by wake_clk_high_wl (0.0125 ns largest step), which signoff starts
+after the locked rows' benches, 44 minutes in, and which ran 48 minutes. Breakpoint windows that would have
+shortened it lost the word-line pulse at tt (Design failures, largest step of the macro decks).
 
 The clean-clone CI run of commit 90115a7 (started at 02:11 on 2026-12-26), with fs_cold, the model, the
 sequencer, its flow and the d_cosim wake benches added, exited 0 after 60 minutes (SIGNOFF OPEN on both
