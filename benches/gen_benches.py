@@ -445,9 +445,6 @@ def read_bench():
         "if 1000*board_trip lt trip_mv",
         "  let trip_mv = 1000*board_trip",
         "end",
-        "if 1000*fresh_trip lt trip_mv",
-        "  let trip_mv = 1000*fresh_trip",
-        "end",
         "print access_ns separation_mv trip_mv",
         "print all_ns board_ns board_separation_mv fresh_ns fresh_separation_mv",
     ]

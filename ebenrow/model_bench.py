@@ -157,7 +157,7 @@ def word_line_deck(header, netlist, bench_text, vdd, node_coupling=0.0, node_wir
              "xpch_kick rbl_pch_kick wbl_kick wblb_kick d latd pch_n wde vddao vddp vdda 0 sram_precharge_write",
              f"cpch_kick rbl_pch_kick 0 {KICK_LOAD}",
              "* VGND PULL-DOWN UNDER A SWEPT CURRENT",
-             vgnd_pull_down(), "ivgnd 0 vgnd_test dc 0",
+             vgnd_pull_down(bench_text), "ivgnd 0 vgnd_test dc 0",
              *cell_nodesets(["xread"], ["xkick"], vdd),
              ".ic v(xkick.q)=0 v(xkick.qb)={vdd} v(xread.q)={vdd} v(xread.qb)=0",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -170,10 +170,8 @@ def word_line_deck(header, netlist, bench_text, vdd, node_coupling=0.0, node_wir
     return "\n".join(lines) + "\n"
 
 
-def vgnd_pull_down():
-    """The row driver's VGND pull-down, gate on VDDP, drain on vgnd_test."""
-    # The row driver netlist is the one that the column bench includes.
-    bench_text = column_bench_parts()[0]
+def vgnd_pull_down(bench_text):
+    """The VGND pull-down of the included row driver, gate on VDDP, drain on vgnd_test."""
     included = re.search(r"(?im)^\.include (\S*sram_row_driver\.spice)\s*$", bench_text)
     if not included:
         raise BenchError(f"{COLUMN_BENCH}: no .include of the row driver")
