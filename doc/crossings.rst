@@ -70,6 +70,12 @@ What the crossings show
 - Every other block meets its rows at every crossing, and nothing stops working at the high supply or at
   the passive extremes.
 
+We ran ``make crossings`` again on 2026-12-26 on commit 5058aa8, after the row drivers gained their
+read-mode latch and the column bench its write through the row driver. It gave the same two misses: CLK to
+the far read word line 8.71 ns (ss_cold_high at 0.6 V) and 8.72 ns (ss_cold_passives_low), and no Q on the
+column at ss_cold_passives_low. Its hold SNM, level-shifter swing, vgnd_ready, wwl_rise, WLOFF and sense
+trip rows were met at every crossing. The table above is still that of 2026-12-25.
+
 The failing crossings stay listed in ``signoff/pending`` under the key ``crossings``.
 
 fs_cold has since become a locked corner, with VDDAO at 1.98 V, so every row now runs there in CI and
