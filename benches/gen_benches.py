@@ -14,10 +14,10 @@ SAMPLE_BEFORE_NS = 5.0   # Q is sampled just before the next rising CLK
 SENSE_NS = 40.0          # read-bitline separation after the rising CLK
 STEP_NS = 0.1
 # Largest transient step of each bench, from runs at 0.5 ns down to 0.00625 ns
-MAX_STEP_NS = 0.5       # retention, wake, wake_settled, wake_clk_high, macro_full
-TIMED_STEP_NS = 0.25    # read and macro_rw: access and precharge
-POWER_STEP_NS = 0.1     # the energy integrates crowbar spikes of a few ns at VDDAO
-GLITCH_STEP_NS = 0.0125 # wake_clk_high_wl: its figure is the peak of a word-line pulse 0.14 ns wide
+MAX_STEP_NS = 0.5       # retention, wake, wake_settled, wake_clk_high, macro_full, macro_rw
+TIMED_STEP_NS = 0.25    # read: access and precharge
+POWER_STEP_NS = 0.25    # the energy integrates crowbar spikes of a few ns at VDDAO
+GLITCH_STEP_NS = 0.02   # wake_clk_high_wl: its figure is the peak of a word-line pulse 0.14 ns wide
 
 # Wake-up, timed from SLEEP falling with the start of the array-rail ramp. With its default steps the
 # sequencer gives HDR_N low at 20 ns, VGND_EN at 60, PCH_EN at 80, WL_EN at 100 and READY at 120.
@@ -126,11 +126,12 @@ class Bench:
 
     # NETLIST
     def ic_array(self, rows_bits, level="{vdd}"):
+        # Q alone; the cell's inverters set QB. ngspice scans every node of the circuit for each .ic node
+        # in every iteration of the operating point, so a second node a cell doubles its minutes.
         for row, bits in rows_bits.items():
             for col in range(COLUMNS):
-                node = f"xmacro.xcol{col}.xcell{row}_"
-                high, low = (level, "0") if bits[col] else ("0", level)
-                self.initial.append(f".ic v({node}q)={high} v({node}qb)={low}")
+                high = level if bits[col] else "0"
+                self.initial.append(f".ic v(xmacro.xcol{col}.xcell{row}_q)={high}")
 
     def netlist(self):
         lines = [f"{self.title}", GENERATED]
@@ -361,9 +362,8 @@ def cold_start(bench):
 
 
 # BENCHES
-def macro_pattern(title, rows, fresh_first, max_step_ns=MAX_STEP_NS):
+def macro_pattern(title, rows, fresh_first):
     bench = Bench(title)
-    bench.max_step_ns = max_step_ns
     rise = cold_start(bench)
     first = rise
     for inverse in (False, True):
@@ -515,10 +515,10 @@ def retention_bench():
     return bench
 
 
-def settled_start(bench):
-    bench.array_points = [(0, "{vret}"), (200, "{vret}"), (200 + RAMP_NS, "{vdd}")]
+def settled_start(bench, release_ns=200.0):
+    bench.array_points = [(0, "{vret}"), (release_ns, "{vret}"), (release_ns + RAMP_NS, "{vdd}")]
     bench.ic_array({row: checkerboard(row) for row in range(ROWS)}, level="{vret}")
-    return 200.0
+    return release_ns
 
 
 def wake_reads(bench, release_ns, rise, timed=True):
@@ -593,19 +593,22 @@ def wake_clk_high_bench(word_lines=False):
     """With word_lines, only the part up to the CLK fall, for the word-line peak at a fine step."""
     title = "ebenrow_sram wake with CLK held high through release"
     bench = Bench(title + ": write word lines" if word_lines else title, "bits_lost")
-    release = settled_start(bench)
-    bench.clk.set(100.0, 1)
+    # The fine-step bench starts two CLKAO periods earlier: the same events at the same CLKAO phase
+    # after 40 ns less of the settled state
+    release = settled_start(bench, 160.0 if word_lines else 200.0)
+    bench.clk.set(release - 100.0, 1)
     first = bench.wake(release)
     bench.clk.set(first + 40.0, 0)
     if not word_lines:
         wake_reads(bench, release, first + 140.0, timed=False)
         return bench
     bench.max_step_ns = GLITCH_STEP_NS
-    bench.stop_ns = first + 60.0
+    bench.stop_ns = first + 40.0 + EDGE_NS
     bench.saves |= {f"v(xmacro.wwl{row})" for row in range(ROWS)}
     bench.measures.append("let word_line_peak = 0")
     for row in range(ROWS):
-        bench.measures += [f"meas tran wwl_peak{row} max v(xmacro.wwl{row}) from=100n to={first + 40:g}n",
+        bench.measures += [f"meas tran wwl_peak{row} max v(xmacro.wwl{row}) "
+                           f"from={release - 100:g}n to={first + 40:g}n",
                            f"if wwl_peak{row} gt word_line_peak",
                            f"  let word_line_peak = wwl_peak{row}",
                            "end"]
@@ -620,7 +623,7 @@ def main():
         "macro_full": macro_pattern("ebenrow_sram macro_full: wake-up, checkerboard and inverse in all words",
                                     list(range(ROWS)), fresh_first=False),
         "macro_rw": macro_pattern("ebenrow_sram macro_rw: wake-up, checkerboard and inverse in rows 0, 1, 14, 15",
-                                  [0, 1, 14, 15], fresh_first=True, max_step_ns=TIMED_STEP_NS),
+                                  [0, 1, 14, 15], fresh_first=True),
         "read": read_bench(),
         "power": power_bench(),
         "retention": retention_bench(),

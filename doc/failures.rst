@@ -383,17 +383,20 @@ Largest step of the macro decks
 - Fix: each deck takes the largest step that a run at half of it (or at 0.1 ns) moves by under 1% in
   every row figure at tt and at ss_cold (write_margin at its row corners sf_cold and fs_hot, and
   retention also at ff_hot): 0.5 ns for retention, wake, wake_settled, wake_clk_high, macro_full,
-  header_drop and read_column, 0.25 ns for read and macro_rw, 0.1 ns for power, word_line, level_shifter
-  and write_margin. The word-line peak moved to its own bench, wake_clk_high_wl, the same stimulus
-  stopped 20 ns after CLK falls, at 0.0125 ns; at 0.05 ns it gives the whole bench's figure to 0.01%
-  (second table). Figures under 0.01 mV or 1 nA move by more in relative terms: macro_rw's precharge error
-  at tt (0.0057 against 0.0058 mV), read_column's at tt, and the level shifter's static currents (0.01 to
-  0.36 nA, up to 0.02 nA apart between 0.1 and 0.05 ns).
+  macro_rw, header_drop and read_column, 0.25 ns for read and power, 0.1 ns for word_line, level_shifter
+  and write_margin. macro_rw took 0.25 ns and power 0.1 ns until the runs of 2026-12-27 on this design
+  (rows dated so in the table, against the CI run of 3e3902b); power was run at tt alone, its row's
+  corner. The word-line peak moved to its own bench, wake_clk_high_wl: the same stimulus, now 40 ns
+  earlier and stopped 1 ns after CLK falls, at 0.0125 ns until 2026-12-27 and 0.02 ns since (second
+  table); at 0.05 ns it gave the whole bench's figure to 0.01%. Figures under 0.01 mV or 1 nA move by more in relative terms: macro_rw's precharge error
+  at tt (0.0057 against 0.0058 mV; 0.0087 against 0.0089 mV between 0.5 and 0.25 ns), read_column's at
+  tt, and the level shifter's static currents (0.01 to 0.36 nA, up to 0.02 nA apart between 0.1 and 0.05
+  ns).
 - Not met for two printed figures that are not rows: word_line's peak on an unselected write word line
   moves with every step (0.5 to 2.8 mV, a coupling bump), and macro_full's write word-line high level
   moved by 1.5% at tt between 0.5 and 0.1 ns (1.8002 against 1.8278 V) and by 1.08% at ss_cold between
-  0.5 and 0.25 ns (1.6246 against 1.6422 V). macro_rw prints the same figure at 0.25 ns (1.8189 V at tt,
-  0.49% from 0.1 ns). Every other figure of macro_full moved by under 1%, and its row, a bit count at tt,
+  0.5 and 0.25 ns (1.6246 against 1.6422 V). macro_rw prints the same figure, at 0.5 ns since 2026-12-27
+  (1.8261 V at tt against 1.8309 V at 0.25 ns, 0.26%). Every other figure of macro_full moved by under 1%, and its row, a bit count at tt,
   not at all. At 0.25 ns macro_full took 40.2 minutes at ss_cold against 24.9 at 0.5 ns, and the check
   at ss_cold against 0.1 ns, over an hour, was not run.
 - Attempt not kept: wake_clk_high_wl at ss_cold ran 40.8 minutes in the clean-clone CI run of commit cc29c82
@@ -466,6 +469,27 @@ Largest step of the macro decks
      - 19.932, 6.1894, 23.64
      - 19.983, 6.2398, 23.654
      - 19.969, 6.2254, 23.645
+     - not run
+   * - macro_rw, tt, 2026-12-27
+     - bit_errors, fresh_errors, wloff_overlap_ns, header_drop_mv, written_high_pct
+     - 0, 0, 0, 2.9509, 90.108
+     - 0, 0, 0, 2.9496, 89.922 (CI run of 3e3902b)
+     - not run
+     - not run
+     - not run
+   * - macro_rw, ss_cold, 2026-12-27
+     - bit_errors, fresh_errors, pch_error_mv, header_drop_mv, written_high_pct
+     - 56, 8, 295.91, 5.4782, 89.220
+     - 56, 8, 296.60, 5.4783, 89.087 (CI run of 3e3902b)
+     - not run
+     - not run
+     - not run
+   * - power, tt, 2026-12-27
+     - power_uw, always_uw, clk_low_current_ua, bit_errors
+     - not run
+     - 27.954, 7.8906, 31.975, 0
+     - 27.886, 7.8234, 32.001, 0 (CI run of 3e3902b)
+     - not run
      - not run
    * - wake_clk_high, tt
      - word_line_peak_mv
@@ -978,3 +1002,37 @@ Read of the word written in the cycle before
   the write-bitline pull-up widened, all on 2026-12-26; the split of the node's loss and the cell
   variants from copies of the nominal ss_cold, sf_cold and tt column decks of this design, run with
   ``ngspice -b`` on 2026-12-26.
+
+CI longer than its two hours
+----------------------------
+
+- Failed: the landing CI of commit d8a7646 did not finish within its 7200 s; the clean-clone run of commit
+  3e3902b here took 106 minutes, with 92 in the macro spec check.
+- Cause: two things. First, the operating point of every deck that sets the cells with ``.ic``. For each
+  ``.ic`` node, ngspice scans every node of the circuit (22,073 equations) in every iteration of the
+  operating point, and these decks need about 475 iterations. With Q and QB set (512 nodes) the operating
+  point of the read deck at tt took 15.8 minutes; with no ``.ic`` it took 13.7 s in 475 iterations. That
+  is most of each read run, and of the power, retention and settled wake runs. Second, wake_clk_high_wl
+  (0.0125 ns step, 400 ns): signoff starts it after the runs of every locked row, 44.5 minutes in, and it
+  ran 47.6 minutes.
+- Fix: ``.ic`` on Q alone, since the cell's inverters set QB: the read deck's operating point took 7.9
+  minutes in place of 13.5 (tt, both under load). Every figure of the read deck at tt, ss_cold and sf_cold
+  and of the power deck at tt is the same to the printed digits, retention at ff_hot gives 4.9845 nA
+  against 4.9848, and wake_settled and wake_clk_high at ss_cold the same counts. macro_rw and power take
+  larger steps that keep every row figure within 1% (step table). wake_clk_high_wl starts two CLKAO
+  periods earlier, so the same events meet the same CLKAO phase after 40 ns less of the settled state,
+  stops 1 ns after its measuring window closes with the CLK fall (341 ns in place of 400), and takes 0.02
+  ns: with Q alone and the earlier start it gave 19.684 mV at 0.0125 ns, the pulse 40 ns earlier to the
+  picosecond, against 19.752 mV before.
+- Attempts not kept: ``.nodeset`` in place of ``.ic``, and ``.ic`` with ``uic``: the first three reads
+  returned 24 wrong bits at tt and sf_cold, the count of ones in them. A 1 mA current into each high node
+  for the first 2 ns with no ``.ic``: 5 minutes a read run, but access 29.01 ns at tt against 30.15 ns and
+  the separation at sf_cold -520 mV against -439 mV, so the read deck's figures depend on the state its
+  operating point settles in; which node carries it was not isolated. Sparse 1.3 in place of KLU: no
+  operating point after 30 minutes. ``itl1=400``: 776 iterations. ``noopiter``: 375 iterations but 12.3
+  minutes. ``gminsteps=0``: no operating point after 20 minutes. ``bypass=1``: 800 ns of macro_rw at tt
+  ran 11% faster with every figure within 0.02%, but wake_clk_high_wl at ss_cold lost its pulse (0.18 mV
+  against 19.75 mV, with both nodes or Q alone set) and ran no faster.
+- Run: copies of the run decks of the clean-clone CI run of 3e3902b with one change each, run with
+  ``ngspice -b``, the ``.spiceinit`` that signoff writes and ``rusage all``, up to nine at once, on
+  2026-12-27.

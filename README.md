@@ -188,7 +188,9 @@ in between (the write word-line hold and the write gating), and we have not isol
 | wake_clk_high_wl (0.0125 ns step) | 1 | 25.8 min | 25.8 min |
 
 Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
-under 1% in every row figure at tt and at a slow corner, from 0.5 ns down to 0.0125 ns for
-wake_clk_high_wl, the first 400 ns of wake_clk_high, whose figure is the peak of a write word-line pulse
-about 0.14 ns wide. `doc/failures.rst` (largest step of the macro decks) lists each bench's step with the
-figures of each run, and the two printed figures that are not rows and move by more.
+under 1% in every row figure at tt and at a slow corner, from 0.5 ns down to 0.02 ns for
+wake_clk_high_wl, the stimulus of wake_clk_high up to its CLK fall moved 40 ns earlier, whose figure is the
+peak of a write word-line pulse about 0.14 ns wide. Design failures (largest step of the macro decks) lists each
+bench's step with the figures of each run, and the two printed figures that are not rows and move by more.
+The decks set each cell with `.ic` on Q alone: ngspice pays for each `.ic` node in every iteration of the
+operating point (Design failures, CI longer than its two hours).
