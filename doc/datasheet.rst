@@ -129,8 +129,8 @@ the model, and the sequencer rows from the RTL in Icarus and from the routed blo
 its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench prints 1 ms).
 The wake rows at ss_cold give no value at all, so they have no cell in the table.
 
-The run is the clean-clone CI run of commit cc29c82 (``.ci/run`` with an empty HOME, started at 16:19
-on 2026-12-26, 96 minutes, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).
+The run is the clean-clone CI run of commit 9988b5f (``.ci/run`` with an empty HOME, started at 04:21
+on 2026-12-27, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).
 The table is typed out by ``doc/gen_electrical.py`` from that run's ``spec/values.csv`` files.
 
 .. include:: electrical.rst
@@ -193,10 +193,10 @@ write margin                   60.9 mV at fs_cold,    a fast pull-up against a s
 wake-up at ss_cold             no first correct read  every read at ss_cold fails
 whole macro, every corner      64 bits at sf_cold,    the failing reads at ss_cold and sf_cold
                                56 at ss_cold
-precharge after a discharge    296.6 mV at ss_cold    the row latches open late in the low phase
+precharge after a discharge    295.9 mV at ss_cold    the row latches open late in the low phase
 CLK to the far read word line  9.57 ns at sf_cold     the RD_N driver's load on CLK
 read after a write             16 bits at sf_cold,    the failing reads at ss_cold and sf_cold
                                8 at ss_cold
-active power                   27.9 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
+active power                   28.0 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
                                                       VGND select of every write
 =============================  =====================  ===================================================

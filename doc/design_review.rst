@@ -136,9 +136,10 @@ the review of the first landing on transistors. F1 came from a review of the rea
        also the largest time step.
      - serious
      - Each transient deck gives its own largest step, the largest that a run at half of it (or at
-       0.1 ns) moves by under 1% in every row figure at tt and a slow corner: 0.0125 ns to 0.5 ns. The
+       0.1 ns) moves by under 1% in every row figure at tt and a slow corner: 0.02 ns to 0.5 ns. The
        function benches run at 10 MHz.
-     - CPU table in the README, from the clean-clone CI run; step table in ``doc/failures.rst``
+     - CPU table in the README, from the clean-clone CI run; step table in Design failures (largest step
+       of the macro decks)
    * - S4
      - The 1.8 V word-line stage and the clamps act on the raw WL_EN, so a WL_EN that falls while CLK is
        high cuts a write.

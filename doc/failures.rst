@@ -408,9 +408,10 @@ Largest step of the macro decks
   window gave 0.555 mV against 23.52 mV at 0.0125 ns throughout (41.0 minutes): the pulse, at 228.6 ns
   there, 8.6 ns after the CLKAO edge that lowers HDR_N, did not form. After each breakpoint ngspice restarts
   at first order with a tenth of the gap as its step; which of the two loses the pulse was not isolated. The
-  bench keeps its 0.0125 ns step. Runs: copies of the ss_cold run deck of that CI run and of a tt deck of
-  this design with ``ngspice -b`` and ``set ngbehavior=hsa``, and ``signoff sim`` of the bench with the wide
-  window at tt and ss_cold, up to four runs at once, on 2026-12-26.
+  bench kept its 0.0125 ns step then (0.02 ns since 2026-12-27; CI longer than its two hours). Runs:
+  copies of the ss_cold run deck of that CI run and of a tt deck of this design with ``ngspice -b`` and
+  ``set ngbehavior=hsa``, and ``signoff sim`` of the bench with the wide window at tt and ss_cold, up to
+  four runs at once, on 2026-12-26.
 - Run: ``signoff sim signoff/ebenrow.toml BENCH --corner C --samples 0 -j 1`` (``column.toml`` for
   read_column) on commit 68cd069, in worktrees whose generator constants or ``.tran`` lines were changed to
   each step, up to eight runs at once; wake_clk_high_wl the same on this design. Its runs at 0.0125 and
@@ -671,6 +672,11 @@ Largest step of the macro decks
      - 19.505
      - 19.753
      - 19.758
+
+Since 2026-12-27 the bench runs 40 ns earlier and sets Q alone. At ss_cold it gave 19.684 mV at 0.0125 ns
+(``signoff sim``) and 19.631 mV at 0.02 ns (the CI run of 9988b5f). With Q and QB set and the earlier start,
+a copy of the run deck at 0.02 ns gave 19.631 mV, against 19.752 mV at 0.0125 ns on the old timing (the CI
+run of 3e3902b).
 
 Fresh read after a write: two kicks on the read foot's gate
 -----------------------------------------------------------
@@ -1032,7 +1038,9 @@ CI longer than its two hours
   operating point after 30 minutes. ``itl1=400``: 776 iterations. ``noopiter``: 375 iterations but 12.3
   minutes. ``gminsteps=0``: no operating point after 20 minutes. ``bypass=1``: 800 ns of macro_rw at tt
   ran 11% faster with every figure within 0.02%, but wake_clk_high_wl at ss_cold lost its pulse (0.18 mV
-  against 19.75 mV, with both nodes or Q alone set) and ran no faster.
+  against 19.75 mV, with both nodes or Q alone set) and ran no faster. For wake_clk_high_wl alone, a
+  strict truncation error (``xtrtol`` 1) at 0.5 ns gave 19.745 mV at ss_cold in 6.7 minutes, but 18.829
+  mV at 0.1 ns and 0.543 mV at tt, so its agreement at 0.5 ns is chance; Gear at 0.05 ns gave 17.137 mV.
 - Run: copies of the run decks of the clean-clone CI run of 3e3902b with one change each, run with
   ``ngspice -b``, the ``.spiceinit`` that signoff writes and ``rusage all``, up to nine at once, on
   2026-12-27.

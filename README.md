@@ -59,13 +59,13 @@ access is never cut off by the word-line clamps.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit cc29c82 (`.ci/run` with an empty HOME, started at
-16:19 on 2026-12-26, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`
+The figures below come from the clean-clone CI run of commit 9988b5f (`.ci/run` with an empty HOME, started at
+04:21 on 2026-12-27, run "CI"), which ran `signoff run` on `signoff/column.toml` and `signoff/ebenrow.toml`
 at the seven corners (the six locked ones and sf_hot) and exited 0 with SIGNOFF OPEN on both. The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
 periphery; the cell, keeper, sense, level-shifter and word-line rows are schematic; the model rows come from
 the model; the sequencer rows from the RTL in Icarus and the routed block. Every access and separation
 figure of the read and column benches is the worst over their reads, the read of a word written in the
-cycle before included. `doc/datasheet.rst` gives every row at every corner.
+cycle before included. The datasheet gives every row at every corner.
 
 | row | limit | figure (worst corner first) | where | status |
 |---|---|---|---|---|
@@ -75,11 +75,11 @@ cycle before included. `doc/datasheet.rst` gives every row at every corner.
 | column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 2 at fs_cold, 1 at sf_cold; 0 at tt and fs_hot | CI, column | missed, pending |
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 112.9 mV at fs_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
 | write margin, 40 samples | at least 100 mV | 60.9 mV at fs_cold, 75.0 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 133.6 mV at sf_cold | CI, write_margin | missed, pending |
-| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.99 nA | CI, retention | met |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.98 nA | CI, retention | met |
 | wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no value: the first read after the ramp reads wrong, as every read at ss_cold | CI, wake | missed, pending |
 | wake-up from the settled power-down state, ss_cold | at most 200 ns, no bit lost | no value, as the wake-up row | CI, wake_settled | missed, pending |
-| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.8 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
-| active power, 10 MHz, tt | at most 20 uW | 27.9 uW, every bit read right | CI, power | missed, pending |
+| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.6 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 28.0 uW, every bit read right | CI, power | missed, pending |
 | whole macro, all 16 words, tt | no wrong bit | 0 | CI, macro_full | met |
 | whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at sf_cold and 56 at ss_cold; 0 at the other five corners | CI, macro_rw | missed, pending |
 | read of the word written in the cycle before | no wrong bit | 16 bits at sf_cold and 8 at ss_cold; 0 elsewhere | CI, macro_rw | missed, pending |
@@ -91,7 +91,7 @@ cycle before included. `doc/datasheet.rst` gives every row at every corner.
 | sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | CI, sense_trip | met |
 | VGND rise, all-discharge word | at most 5 mV | 4.01 mV at ff_hot | CI, read | met |
 | VGND of the new pair at the rising CLK | at most 5 mV | 0.15 mV at fs_hot | CI, word_line | met |
-| read bitline precharged after a discharge | within 10 mV | 296.6 mV short at ss_cold, 112.2 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
+| read bitline precharged after a discharge | within 10 mV | 295.9 mV short at ss_cold, 111.9 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
 | write word line on while latches or precharge are open | none | none at any corner | CI, macro_rw | met |
 | CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.71 ns at ss_cold, 5.13 ns at fs_cold | CI, word_line | missed, pending |
 | WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | CI, word_line | met |
@@ -148,49 +148,45 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-The clean-clone CI run of commit 3e3902b (started at 21:40 on 2026-12-26, empty HOME), on the circuits and
-benches of cc29c82 with the read bench's printed trip_mv extended, exited 0 after 106 minutes, over the 60
-minutes that the plan asks; every figure in its values.csv is the same as in the run of cc29c82, which took
-96 minutes here. Its macro spec check took 92 minutes and its planted faults 8.4. The spec check's end is set by wake_clk_high_wl (0.0125 ns largest step), which signoff starts
-after the locked rows' benches, 44 minutes in, and which ran 48 minutes. Breakpoint windows that would have
-shortened it lost the word-line pulse at tt (Design failures, largest step of the macro decks).
+The clean-clone CI run of commit 9988b5f (started at 04:21 on 2026-12-27, empty HOME) exited 0 after
+88 minutes, SIGNOFF OPEN on both configurations. The macro configuration started 6.7 minutes in, after the
+tests and the column configuration; its spec check took 72.4 minutes and its planted faults 8.6. For the
+first 20 minutes a validation run of wake_clk_high_wl shared the eight cores with it. The runs before, of 3e3902b here (106 minutes) and of
+d8a7646 at landing (over its 7200 s), spent most of each read run in the operating point of the `.ic`
+decks and ended with wake_clk_high_wl at 0.0125 ns; Design failures (CI longer than its two hours) gives
+what changed and the attempts not kept.
 
-The clean-clone CI run of commit 90115a7 (started at 02:11 on 2026-12-26), with fs_cold, the model, the
-sequencer, its flow and the d_cosim wake benches added, exited 0 after 60 minutes (SIGNOFF OPEN on both
-configurations), with another clean-clone run sharing the eight cores for its first 20 minutes. Its
-wake_clk_high_wl run took 26 minutes under d_cosim (02:40 to 03:06) and again set the end of the spec
-check. The table below is from the run of commit b401828.
+Wall time of the runs of the macro spec check in that run, one ngspice thread a run, up to eight runs on
+eight cores, from the run folders' file times (log opened to log closed); the last column is when each
+bench's runs started and ended, from the spec check's start. signoff starts the runs of the locked rows
+first, in row order, then the project's.
 
-Wall time of the runs in the clean-clone CI run of commit b401828 (started at 16:25 on 2026-12-25), one
-ngspice thread a run, with up to eight runs sharing eight cores, from the run folders' file times (run
-deck written to log closed, so each time includes the netlist's setup). That run exited 0 after 45 minutes
-(SIGNOFF OPEN on both configurations), within the 60 minutes that CI is allowed. The column configuration
-took under a minute. signoff starts the benches of the locked rows first, so wake_clk_high_wl, the first
-project row, started 18 minutes in and set the end of the run. The read runs took 4.9 to 7.2 minutes,
-against 11.7 to 25.9 minutes in the CI run of commit 8720834 at the same 0.25 ns step; the circuits changed
-in between (the write word-line hold and the write gating), and we have not isolated which change did it.
-
-| bench | runs | time of one run | CPU in all |
-|---|---|---|---|
-| hold_snm | 240 | up to 1 s | 1.9 min |
-| write_margin | 80 | 9 to 13 s | 14.4 min |
-| keeper | 240 | 1 to 3 s | 8.1 min |
-| read_column (column) | 120 | 1 to 4 s | 4.0 min |
-| sense_trip, level_shifter | 6 each | up to 2 s | 0.3 min |
-| word_line | 12 | 44 to 56 s | 9.8 min |
-| read | 6 | 4.9 to 7.2 min | 36.2 min |
-| retention | 1 | 4.5 min | 4.5 min |
-| macro_rw | 6 | 10.2 to 12.1 min | 66.8 min |
-| wake | 1 | 14.0 min | 14.0 min |
-| power | 1 | 17.2 min | 17.2 min |
-| macro_full | 1 | 21.6 min | 21.6 min |
-| wake_settled, wake_clk_high | 1 each | 6.4 min each | 12.9 min |
-| wake_clk_high_wl (0.0125 ns step) | 1 | 25.8 min | 25.8 min |
+| bench | runs | time of one run | CPU in all | start to end |
+|---|---|---|---|---|
+| hold_snm | 280 | 0.0 to 0.0 min | 3.5 min | 0.0 to 49.3 min |
+| read | 7 | 12.9 to 20.4 min | 113.7 min | 0.0 to 20.5 min |
+| write_margin | 120 | 0.2 to 0.3 min | 29.1 min | 6.0 to 18.4 min |
+| retention | 1 | 9.8 to 9.8 min | 9.8 min | 18.2 to 28.1 min |
+| wake | 1 | 30.0 to 30.0 min | 30.0 min | 18.2 to 48.2 min |
+| power | 1 | 21.1 to 21.1 min | 21.1 min | 18.2 to 39.3 min |
+| macro_full | 1 | 48.0 to 48.0 min | 48.0 min | 18.3 to 66.3 min |
+| macro_rw | 7 | 13.5 to 14.6 min | 97.0 min | 18.3 to 45.9 min |
+| model | 14 | 1.0 to 1.5 min | 17.7 min | 33.7 to 42.2 min |
+| sequencer | 1 | 0.0 to 0.0 min | 0.0 min | 40.9 to 40.9 min |
+| sequencer_flow | 1 | 1.8 to 1.8 min | 1.8 min | 40.9 to 42.6 min |
+| wake_clk_high_wl | 1 | 30.6 to 30.6 min | 30.6 min | 41.8 to 72.4 min |
+| wake_settled | 1 | 14.2 to 14.2 min | 14.2 min | 41.8 to 56.0 min |
+| wake_clk_high | 1 | 17.3 to 17.3 min | 17.3 min | 42.2 to 59.5 min |
+| keeper | 280 | 0.0 to 0.1 min | 13.6 min | 42.6 to 49.1 min |
+| sense_trip | 7 | 0.0 to 0.1 min | 0.3 min | 49.3 to 49.4 min |
+| word_line | 14 | 2.8 to 3.2 min | 41.7 min | 49.3 to 60.9 min |
+| level_shifter | 7 | 0.0 to 0.0 min | 0.2 min | 58.3 to 58.4 min |
 
 Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
 under 1% in every row figure at tt and at a slow corner, from 0.5 ns down to 0.02 ns for
 wake_clk_high_wl, the stimulus of wake_clk_high up to its CLK fall moved 40 ns earlier, whose figure is the
-peak of a write word-line pulse about 0.14 ns wide. Design failures (largest step of the macro decks) lists each
-bench's step with the figures of each run, and the two printed figures that are not rows and move by more.
+peak of a write word-line pulse about 0.14 ns wide. Design failures (largest step of the macro decks) lists
+each bench's step with the figures of each run, and the two printed figures that are not rows and move by
+more.
 The decks set each cell with `.ic` on Q alone: ngspice pays for each `.ic` node in every iteration of the
 operating point (Design failures, CI longer than its two hours).
