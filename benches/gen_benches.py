@@ -127,7 +127,7 @@ class Bench:
     # NETLIST
     def ic_array(self, rows_bits, level="{vdd}"):
         # Q alone; the cell's inverters set QB. ngspice scans every node of the circuit for each .ic node
-        # in every iteration of the operating point, so a second node a cell doubles its minutes.
+        # in every iteration of the operating point, so a second node a cell cost 1.7 times the minutes.
         for row, bits in rows_bits.items():
             for col in range(COLUMNS):
                 high = level if bits[col] else "0"
@@ -596,7 +596,8 @@ def wake_clk_high_bench(word_lines=False):
     # The fine-step bench starts two CLKAO periods earlier: the same events at the same CLKAO phase
     # after 40 ns less of the settled state
     release = settled_start(bench, 160.0 if word_lines else 200.0)
-    bench.clk.set(release - 100.0, 1)
+    clk_rise = release - 100.0
+    bench.clk.set(clk_rise, 1)
     first = bench.wake(release)
     bench.clk.set(first + 40.0, 0)
     if not word_lines:
@@ -607,8 +608,7 @@ def wake_clk_high_bench(word_lines=False):
     bench.saves |= {f"v(xmacro.wwl{row})" for row in range(ROWS)}
     bench.measures.append("let word_line_peak = 0")
     for row in range(ROWS):
-        bench.measures += [f"meas tran wwl_peak{row} max v(xmacro.wwl{row}) "
-                           f"from={release - 100:g}n to={first + 40:g}n",
+        bench.measures += [f"meas tran wwl_peak{row} max v(xmacro.wwl{row}) from={clk_rise:g}n to={first + 40:g}n",
                            f"if wwl_peak{row} gt word_line_peak",
                            f"  let word_line_peak = wwl_peak{row}",
                            "end"]

@@ -675,7 +675,7 @@ Largest step of the macro decks
 
 Since 2026-12-27 the bench runs 40 ns earlier and sets Q alone. At ss_cold it gave 19.684 mV at 0.0125 ns
 (``signoff sim``) and 19.631 mV at 0.02 ns (the CI run of 9988b5f). With Q and QB set and the earlier start,
-a copy of the run deck at 0.02 ns gave 19.631 mV, against 19.752 mV at 0.0125 ns on the old timing (the CI
+a copy of the run deck at 0.02 ns also gave 19.631 mV, against 19.752 mV at 0.0125 ns on the old timing (the CI
 run of 3e3902b).
 
 Fresh read after a write: two kicks on the read foot's gate
