@@ -85,7 +85,7 @@ sweeps: netlists
 # is not locked; hold runs its 40 samples since they take seconds.
 CROSSINGS := sf_hot,ff_hot_low,ss_cold_high,ss_cold_passives_low,ff_hot_passives_high
 CELL_CROSSINGS := sf_hot,ff_hot_low,ss_cold
-CROSSING_BENCHES := level_shifter word_line sense_trip keeper header_drop
+CROSSING_BENCHES := level_shifter word_line sense_trip keeper header_drop write_latch
 
 crossings: netlists layout
 	@mkdir -p build/crossings

@@ -18,13 +18,14 @@ vreference vref 0 {vdd}
 * RD_N, as in sram_control. The bench's own RD and SCLK come 2 to 9 ns before the macro's, so its Q
 * latch closes about 9 ns sooner after the falling CLK.
 * LATD opens only in the low phase before the write. It is also open before the first CLK, so the D
-* latch starts from a known state.
+* latch starts from a known state. D falls again 30 ns after the write's rising CLK, so the latch holds
+* the written 1 against it through the write.
 vin_clk clk_in 0 PWL(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd} 350n {vdd} 351n 0 400n 0 401n {vdd} 450n {vdd} 451n 0 500n 0 501n {vdd} 550n {vdd} 551n 0)
 vin_pch pch_in 0 PWL(0 0 100n 0 101n {vdd} 164.7n {vdd} 165.7n 0 200n 0 201n {vdd} 264.7n {vdd} 265.7n 0 300n 0 301n {vdd}
 + 364.7n {vdd} 365.7n 0 400n 0 401n {vdd} 479.6n {vdd} 480.6n 0 500n 0 501n {vdd} 564.7n {vdd} 565.7n 0)
 vin_wde wde_in 0 PWL(0 0 413.9n 0 414.9n {vdd} 472.7n {vdd} 473.7n 0)
 vin_latd latd_in 0 PWL(0 {vdd} 110.8n {vdd} 111.8n 0 365.8n 0 366.8n {vdd} 410.8n {vdd} 411.8n 0)
-vin_d d_in 0 PWL(0 0 330n 0 331n {vdd})
+vin_d d_in 0 PWL(0 0 330n 0 331n {vdd} 430n {vdd} 431n 0)
 
 xdrive_clk clk_in sclk vddp 0 bench_buffer
 xdrive_wde wde_in wde vddp 0 bench_buffer

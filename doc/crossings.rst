@@ -76,6 +76,15 @@ the far read word line 8.71 ns (ss_cold_high at 0.6 V) and 8.72 ns (ss_cold_pass
 column at ss_cold_passives_low. Its hold SNM, level-shifter swing, vgnd_ready, wwl_rise, WLOFF and sense
 trip rows were met at every crossing. The table above is still that of 2026-12-25.
 
+After the write-data latch change we ran again, on 2026-12-27, the three crossing benches that hold
+sram_precharge_write: write_margin (253.1, 215.6 and 133.6 mV at sf_hot, ff_hot_low and ss_cold, as in
+the table), the new write_latch (no latched bit lost at any crossing, DB within 21.2 mV of its rail) and
+read_column, nominal, schematic cell and extracted column as above. The column gave
+616.3, 599.6, 905.8 and 898.2 mV of separation at sf_hot, ff_hot_low, ss_cold_high and
+ff_hot_passives_high, with every bit right. At ss_cold_passives_low it read 2 bits wrong with no Q, and its
+read of the word written in the cycle before gave 131.9 mV (325.9 mV settled). The old latch gives the same
+figures there, so the column's misses at that crossing are the open ss_cold faults.
+
 The failing crossings stay listed in ``signoff/pending`` under the key ``crossings``.
 
 fs_cold has since become a locked corner, with VDDAO at 1.98 V, so every row now runs there in CI and

@@ -149,7 +149,8 @@ the sequencer through d_cosim, and the layout from the Magic script of the colum
 
 .. figure:: img/model_bit_errors.png
 
-   Bit-error probability of a read against supply at 0, 27 and 70 C, typical corner, model.
+   Bit-error probability of a read against supply at 0, 27 and 70 C, typical corner, model. At 0.5 V and
+   0 C the bench's word line does not rise, so that point is left out.
 
 .. figure:: img/hold_butterfly.png
 

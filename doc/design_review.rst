@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading the requirements and the pla
 through it. The table keeps each finding, how the design answers it and which bench covers it. Findings R1 to
 R12 came from the first reading; C1 to C4 came from a second reading of the plan and were checked here by the
 shortest simulation that shows them. S1 to S6 came from the review of the revised plan, and L1 to L10 from
-the review of the first landing on transistors. F1 came from a review of the read after a write.
+the review of the first landing on transistors. F1 came from a review of the read after a write, and F2 from
+a mismatch run of the whole macro at fs_hot.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,9 @@ the review of the first landing on transistors. F1 came from a review of the rea
      - serious
      - The written pair keeps VGND low into the read.
      - read (fresh_ns), read_column (fresh read)
+   * - F2
+     - At fs_hot with mismatch the write-data latch loses a latched 1 once D changes: its off lvt pfets leak
+       as much as its holding nfets carry.
+     - serious
+     - MPDIN2 W 1.0 L 0.5, MPDFB1 L 1.0.
+     - write_latch, 40 samples, seven corners

@@ -19,14 +19,14 @@ set devices {
     MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
     MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
     MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
-    MPDIN2   {pfet_01v8_lvt 0.42 0.35 DB    LATDB  pdin}
+    MPDIN2   {pfet_01v8_lvt 1.0  0.5  DB    LATDB  pdin}
     MNDIN2   {nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
     MNDIN1   {nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
     MPDL     {pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
     MNDL     {nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
     MPDN     {pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
     MNDN     {nfet_01v8_lvt 0.65 0.5  DN    DL     VSS}
-    MPDFB1   {pfet_01v8_lvt 0.42 0.35 pdfb  DL     VDDP}
+    MPDFB1   {pfet_01v8_lvt 0.42 1.0  pdfb  DL     VDDP}
     MPDFB2   {pfet_01v8_lvt 0.42 0.35 DB    LATD   pdfb}
     MNDFB2   {nfet_01v8_lvt 0.42 0.5  DB    LATDB  ndfb}
     MNDFB1   {nfet_01v8_lvt 0.42 0.5  ndfb  DL     VSS}
@@ -74,7 +74,7 @@ set periphery_rows {
     {{pwell VSS MNDFB1+MNDFB2 MNDN+MNDL}}
     {{pwell VSS MNLATI+MNDIN1+MNDIN2}}
     {{nwell VDDP MPDFB1+MPDFB2 MPDN+MPDL}}
-    {{nwell VDDP MPLATI+MPDIN1+MPDIN2}}
+    {{nwell VDDP MPLATI+MPDIN1 MPDIN2}}
 }
 
 # Nets that join rows run down in metal3 at these x; nets of the sense and of the write logic share
@@ -325,11 +325,11 @@ proc terminal {net x y} {
     lappend ::terminals [list $net $x $y]
 }
 
-# One diffusion from x: a device's fingers, or devices of one size in series or sharing a source
-# (joined by "+" in the rows). A node that only two neighbouring devices use gets no contact, and
-# their gates sit at poly spacing. Parts are name model W L drain gate source.
+# One diffusion from x: a device's fingers, or devices of one width in series or sharing a source
+# (joined by "+" in the rows); each keeps its own length. A node that only two neighbouring devices
+# use gets no contact, and their gates sit at poly spacing. Parts are name model W L drain gate source.
 proc chain {parts x} {
-    lassign [lindex $parts 0] - model w l
+    lassign [lindex $parts 0] - model w
     switch $model {
         nfet_01v8     { lassign {ndiff nfet ndc} diff fet cont }
         nfet_01v8_lvt { lassign {ndiff nfetlvt ndc} diff fet cont }
@@ -343,11 +343,13 @@ proc chain {parts x} {
     set cols [list [expr {$d0 in [list $d1 $s1] || [llength $parts] == 1 ? $s0 : $d0}]]
     set names {}
     set gates {}
+    set lengths {}
     foreach part $parts {
-        lassign $part name - - - drain gate source
+        lassign $part name - - l drain gate source
         lappend cols [expr {[lindex $cols end] eq $drain ? $source : $drain}]
         lappend names $name
         lappend gates $gate
+        lappend lengths $l
     }
 
     set count [expr {max(1, int(($w - 0.25) / 0.34 + 1e-6) + 1)}]
@@ -357,15 +359,16 @@ proc chain {parts x} {
     set cx [expr {$x + 0.145}]
     for {set i 0} {$i < [llength $cols]} {incr i} {
         set net [lindex $cols $i]
+        set l [lindex $lengths $i]
         set users 0
         dict for {name dev} $::devices {
             if {$net in [list [lindex $dev 3] [lindex $dev 5]]} { incr users }
         }
         if {$i > 0 && $i < [llength $gates] && [lindex $names [expr {$i - 1}]] ne [lindex $names $i]
                 && $users == 2 && [string is lower $net]} {
-            set gx [expr {$gx + $l + 0.21}]
+            set gx [expr {$gx + $lp / 2 + 0.21 + $l / 2}]
         } else {
-            if {$i > 0} { set cx [expr {$gx + $l / 2 + 0.25}] }
+            if {$i > 0} { set cx [expr {$gx + $lp / 2 + 0.25}] }
             for {set k 0} {$k < $count} {incr k} {
                 at $cont $cx [expr {$ylow + 0.34 * $k}]
             }
@@ -382,6 +385,7 @@ proc chain {parts x} {
         at li $gx $gy 0.085 0.165
         at mcon $gx $gy
         terminal [lindex $gates $i] $gx [expr {$gy - 0.145}]
+        set lp $l
     }
     rect $diff $x 0 [expr {$cx + 0.145}] $w
     return [expr {$cx + 0.145}]

@@ -104,6 +104,7 @@ C {lab_pin.sym} 1380 30 0 1 {name=l19 lab=WBLB}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 lab=VDDA}
 T {nA-range hold at 0.45 V} 1340 45 0 0 0.2 0.2 {}
 T {DATA LATCH} -40 140 0 0 0.3 0.3 {}
+T {While the latch holds a 1, two pfets that are off face DB. At L = 0.35 an lvt pfet with its gate at its source leaks 240 nA at fs_hot, as much as the two stacked nfets that hold DB low carry, so those two are longer.} -40 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MPLATI
 L=0.35
 W=0.42
@@ -162,8 +163,8 @@ C {lab_pin.sym} 700 290 0 1 {name=l31 lab=pdin}
 C {lab_pin.sym} 700 260 0 1 {name=l32 lab=VDDP}
 T {minimum} 660 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 260 0 0 {name=MPDIN2
-L=0.35
-W=0.42
+L=0.5
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,6 +180,7 @@ C {lab_pin.sym} 1040 230 0 1 {name=l33 lab=pdin}
 C {lab_pin.sym} 1000 260 0 0 {name=l34 lab=LATDB}
 C {lab_pin.sym} 1040 290 0 1 {name=l35 lab=DB}
 C {lab_pin.sym} 1040 260 0 1 {name=l36 lab=VDDP}
+T {L 0.5 for 24 nA off at fs_hot; W 1.0 lifts DB at sf_cold} 1000 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=MNDIN2
 L=0.5
 W=0.42
@@ -292,7 +294,7 @@ C {lab_pin.sym} 1040 550 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1040 520 0 1 {name=l60 lab=VSS}
 T {drives a driver gate} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 520 0 0 {name=MPDFB1
-L=0.35
+L=1.0
 W=0.42
 nf=1
 mult=1
@@ -309,7 +311,7 @@ C {lab_pin.sym} 1380 490 0 1 {name=l61 lab=VDDP}
 C {lab_pin.sym} 1340 520 0 0 {name=l62 lab=DL}
 C {lab_pin.sym} 1380 550 0 1 {name=l63 lab=pdfb}
 C {lab_pin.sym} 1380 520 0 1 {name=l64 lab=VDDP}
-T {minimum} 1340 565 0 0 0.2 0.2 {}
+T {L 1.0 for 3 nA off at fs_hot} 1340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 520 0 0 {name=MPDFB2
 L=0.35
 W=0.42
