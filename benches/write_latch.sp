@@ -1,4 +1,4 @@
-Write-data latch of sram_precharge_write through two writes, with D changed after the latch closes
+Write-data latch of sram_precharge_write through three writes, with D changed after the latch closes
 .include $ROOT/benches/bench_cells.spice
 
 * SUPPLIES
@@ -8,10 +8,10 @@ valways vddao 0 {vdd_ao}
 vreference vref 0 {vdd}
 
 * STIMULUS
-* Three writes, CLK rising at 100, 300 and 500 ns: 1, 0, then 1. Each write's edges stand where the
-* macro's cross at tt against its CLK, as in the column bench: LATD open from 34 ns before the rising
-* CLK to 11 ns after it, WDE from 14 ns to 73 ns after it, the write word line from 21 ns to 58 ns
-* after it. D takes the next word's bit 30 ns after the rising CLK, the datasheet's hold, so the latch
+* Three writes, 1, 0 and 1, in the cycles whose CLK would rise at 100, 300 and 500 ns. Each write's
+* edges are the column bench's, which cross when the macro's do at tt: LATD open from 34 ns before the
+* rising CLK to 11 ns after it, WDE from 14 ns to 73 ns after it, the write word line from 21 ns to
+* 58 ns after it. D takes the next word's bit 30 ns after the rising CLK, the datasheet's hold, so the latch
 * holds its bit against the other value of D for most of the write. The first write's latch is open
 * from the start; the other two settle from the opposite bit in the macro's 45 ns window.
 vin_latd latd_in 0 PWL(0 {vdd} 110.8n {vdd} 111.8n 0 265.8n 0 266.8n {vdd} 310.8n {vdd} 311.8n 0
@@ -31,11 +31,6 @@ xdrive_pch pch_in pch_n vddp 0 bench_buffer
 xdrive_d d_in d vddp 0 bench_buffer
 xdrive_wwl wwl_in 0 0 vddao vddao wwl_drive sky130_fd_sc_hd__buf_2
 xdrive_pch_en pch_en_in 0 0 vddao vddao pch_en sky130_fd_sc_hd__buf_2
-* LATD, WDE and PCH_N reach the fifteen other columns' latches and drivers, about 12 fF of wire each
-* as extracted in the macro, and their gates.
-clatd latd 0 20f
-cwde wde 0 80f
-cpch pch_n 0 40f
 
 * WRITE DRIVER AND ITS LOADS
 xwrite rbl wbl wblb d latd pch_n wde pch_en vddp vdda 0 sram_precharge_write
@@ -72,7 +67,7 @@ let latch_errors = (dl_1 lt vth) + (dl_2 gt vth) + (dl_3 lt vth)
 let write_errors = (q_1 lt vth) + (q_2 gt vth) + (q_3 lt vth)
 
 * LATCH NODE
-* DB's worst step from its rail while the latch is closed and the driver drives
+* DB's furthest move from its rail while the latch is closed and the driver drives
 meas tran db_1 max v(xwrite.db) from=116n to=172n
 meas tran db_2 min v(xwrite.db) from=316n to=372n
 meas tran db_3 max v(xwrite.db) from=516n to=572n

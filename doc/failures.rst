@@ -1049,11 +1049,11 @@ Write-data latch loses a latched 1 at fs_hot
 --------------------------------------------
 
 - Failed: macro_rw at fs_hot with mismatch read 3 bits wrong with seed 1 and 6 with seed 2, one and two
-  of them in the read of a word written in the cycle before; the nominal run read every bit right. On the write-latch bench
-  (sram_precharge_write alone, three writes, D changed 30 ns after each rising CLK), sample 23 of 40 at
-  fs_hot lost its latched 1: DB rose to 595.5 mV while the latch was closed, and DL fell. Nominal, DB sat
-  at 175.7 mV. At the other six corners no sample lost its bit, and DB stayed within 71.2 mV of ground
-  (fs_cold).
+  of them in the read of a word written in the cycle before; the nominal run read every bit right. On the
+  write-latch bench (sram_precharge_write alone, three writes, D changed 30 ns after each rising CLK),
+  sample 23 of 40 at fs_hot lost its latched 1: DB rose to 594.1 mV while the latch was closed, and DL
+  fell. Nominal, DB sat at 175.7 mV. At the other six corners no sample lost its bit, and DB stayed within
+  71.2 mV of ground (fs_cold).
 - Cause: while the latch holds a 1, two stacked lvt nfets (W 0.42 L 0.5) hold DB low against two lvt
   pfets that are off: MPDIN2 (gate LATDB) once D has fallen, and MPDFB1 (gate DL). At fs_hot a W 0.42
   L 0.35 lvt pfet with its gate at its source passes 240 nA, against 876 nA for one of the nfets fully on
@@ -1061,21 +1061,22 @@ Write-data latch loses a latched 1 at fs_hot
   no bench ran the write driver with mismatch.
 - Fix: MPDIN2 at W 1.0 L 0.5 (56 nA off at fs_hot; 403 nA on at sf_cold, against 514 nA for W 0.42
   L 0.35) and MPDFB1 at L 1.0 (2.75 nA off; it only holds a high DB, so its speed does not matter). The
-  write_latch row (40 samples at seven corners) now loses no bit in 280 runs. DB stays within 35.1 mV of
-  ground at fs_hot, and from 5 ns after the latch closes a high DB stays within 25.9 mV of VDDP at
+  write_latch row (40 samples at seven corners) now loses no bit in 280 runs. DB stays within 28.9 mV of
+  ground at fs_hot, and from 5 ns after the latch closes a high DB stays within 30.1 mV of VDDP at
   sf_cold. macro_rw at fs_hot with seeds 1 and 2 reads every bit right; the redrawn column's extracted
-  devices come in another order, so they take other draws of those seeds. The column bench now changes D 30 ns after
-  its write's rising CLK, as the macro does. On the old latch its 20 samples at fs_hot still read every
-  bit right, so the column bench alone would not have shown the fault. In the column layout a chain of
-  devices now keeps each device's length, so MPDFB1 (L 1.0) and MPDFB2 (L 0.35) still share a diffusion.
-  MPDIN2 is drawn apart from MPLATI and MPDIN1 because it is wider. The column is 1.0 um taller
-  (104.755 um). With the old sizes the script draws the same shapes as before on every layer.
-- Attempts not kept (nominal at seven corners, 40 samples at fs_hot): MPDIN2 at W 0.42 L 0.5 and
-  MPDFB1 at L 1.0 held the bit at fs_hot (DB 26.9 mV at worst), but DB rose too slowly at sf_cold: it was
-  151.9 mV short of VDDP 5 ns after the latch closed. All four latch pfets at L 0.5 lost a latched 0 at
+  devices come in another order, so they take other draws of those seeds. The column bench now changes D
+  30 ns after its write's rising CLK, as the macro does. On the old latch its 20 samples at fs_hot still
+  read every bit right, so the column bench alone would not have shown the fault.
+- Layout: a chain of devices in the column script now keeps each device's length, so MPDFB1 (L 1.0) and
+  MPDFB2 (L 0.35) still share a diffusion. MPDIN2 is drawn apart from MPLATI and MPDIN1 because it is
+  wider. The column is 1.0 um taller (104.755 um). With the old sizes the script draws the same shapes as
+  before on every layer (KLayout XOR against the old GDS).
+- Attempts not kept (nominal at sf_cold and fs_hot, 40 samples at fs_hot): MPDIN2 at W 0.42 L 0.5 and
+  MPDFB1 at L 1.0 held the bit at fs_hot (DB 22.8 mV at worst), but DB rose too slowly at sf_cold: it was
+  150.4 mV short of VDDP 5 ns after the latch closed. All four latch pfets at L 0.5 lost a latched 0 at
   sf_cold.
-- Run: ``signoff sim signoff/ebenrow.toml write_latch`` at seven corners with 40 samples, on the old and
-  the new latch, nominal at seven corners and with 40 samples at fs_hot on each attempt, ``macro_rw --corner fs_hot --samples 2`` on the old and the new
-  latch, and ``signoff sim signoff/column.toml read_column --corner fs_hot --samples 20`` on both, all on
-  2026-12-27. The device currents come from DC operating points of single schematic devices in
-  ``ngspice -b``.
+- Run: ``signoff sim signoff/ebenrow.toml write_latch`` at seven corners with 40 samples on the old and
+  the new latch, and on each attempt as above; ``macro_rw --corner fs_hot --samples 2`` on the old and the
+  new latch; ``signoff sim signoff/column.toml read_column --corner fs_hot --samples 20`` on both; all on
+  2026-12-27, schematic latch, extracted column in the macro and column benches. The device currents
+  come from DC operating points of single schematic devices in ``ngspice -b``.

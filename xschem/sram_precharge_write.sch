@@ -180,7 +180,7 @@ C {lab_pin.sym} 1040 230 0 1 {name=l33 lab=pdin}
 C {lab_pin.sym} 1000 260 0 0 {name=l34 lab=LATDB}
 C {lab_pin.sym} 1040 290 0 1 {name=l35 lab=DB}
 C {lab_pin.sym} 1040 260 0 1 {name=l36 lab=VDDP}
-T {L 0.5 for 24 nA off at fs_hot; W 1.0 lifts DB at sf_cold} 1000 305 0 0 0.2 0.2 {}
+T {L 0.5 for 56 nA off at fs_hot; W 1.0 lifts DB at sf_cold} 1000 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=MNDIN2
 L=0.5
 W=0.42
