@@ -1075,6 +1075,10 @@ Write-data latch loses a latched 1 at fs_hot
   MPDFB1 at L 1.0 held the bit at fs_hot (DB 22.8 mV at worst), but DB rose too slowly at sf_cold: it was
   150.4 mV short of VDDP 5 ns after the latch closed. All four latch pfets at L 0.5 lost a latched 0 at
   sf_cold.
+- Left: the sense's Q latch is built the same way, with lvt pfets at L 0.35. After a read of 1 at
+  fs_hot it holds QB at 244 mV nominal and at up to 380 mV in 20 samples of the column bench, with Q at
+  0.597 V or more and no bit lost (probe copies of the column decks with QB and Q printed until the next
+  rising CLK). It is open in ``signoff/pending``.
 - Run: ``signoff sim signoff/ebenrow.toml write_latch`` at seven corners with 40 samples on the old and
   the new latch, and on each attempt as above; ``macro_rw --corner fs_hot --samples 2`` on the old and the
   new latch; ``signoff sim signoff/column.toml read_column --corner fs_hot --samples 20`` on both; all on

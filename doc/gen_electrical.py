@@ -8,7 +8,8 @@ import tomllib
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold", "fs_hot", "sf_hot"]
 # What each bench simulates; the macro benches run the extracted column inside schematic periphery
 SOURCES = {
-    "hold_snm": "schematic", "write_margin": "schematic", "keeper": "schematic", "sense_trip": "schematic",
+    "hold_snm": "schematic", "write_margin": "schematic", "write_latch": "schematic", "keeper": "schematic",
+    "sense_trip": "schematic",
     "level_shifter": "schematic", "word_line": "schematic", "header_drop": "schematic",
     "read": "extracted column", "macro_rw": "extracted column", "macro_full": "extracted column",
     "power": "extracted column", "retention": "extracted column", "wake": "extracted column",
