@@ -11,9 +11,9 @@ vreference vref 0 {vdd}
 * Three writes, 1, 0 and 1, in the cycles whose CLK would rise at 100, 300 and 500 ns. Each write's
 * edges are the column bench's, which cross when the macro's do at tt: LATD open from 34 ns before the
 * rising CLK to 11 ns after it, WDE from 14 ns to 73 ns after it, the write word line from 21 ns to
-* 58 ns after it. D takes the next word's bit 30 ns after the rising CLK, the datasheet's hold, so the latch
-* holds its bit against the other value of D for most of the write. The first write's latch is open
-* from the start; the other two settle from the opposite bit in the macro's 45 ns window.
+* 58 ns after it. D takes the next word's bit 30 ns after the rising CLK, the datasheet's hold, so the
+* latch holds its bit against the other value of D for most of the write. The first write's latch is
+* open from the start; the other two settle from the opposite bit in the macro's 45 ns window.
 vin_latd latd_in 0 PWL(0 {vdd} 110.8n {vdd} 111.8n 0 265.8n 0 266.8n {vdd} 310.8n {vdd} 311.8n 0
 + 465.8n 0 466.8n {vdd} 510.8n {vdd} 511.8n 0)
 vin_wde wde_in 0 PWL(0 0 113.9n 0 114.9n {vdd} 172.7n {vdd} 173.7n 0 313.9n 0 314.9n {vdd} 372.7n {vdd}
@@ -36,10 +36,11 @@ xdrive_pch_en pch_en_in 0 0 vddao vddao pch_en sky130_fd_sc_hd__buf_2
 xwrite rbl wbl wblb d latd pch_n wde pch_en vddp vdda 0 sram_precharge_write
 * The written cell holds the other value, so the driver writes against it.
 xcell wbl wblb wwl 0 rbl vdda vdda 0 sram_bitcell
-* The fifteen other cells' access junctions and the column's wire, lumped (estimated)
-cwbl wbl 0 30f
-cwblb wblb 0 30f
-crbl rbl 0 30f
+* The column's extracted wire (16.6, 17.9 and 12.3 fF with its coupling) and the fifteen other cells'
+* access junctions (estimated)
+cwbl wbl 0 21f
+cwblb wblb 0 22f
+crbl rbl 0 20f
 * Write word line across the sixteen columns: wire and access gates
 rwl wwl_drive wwl 1
 cwl wwl 0 110f
@@ -54,23 +55,26 @@ set num_threads=1
 run
 let vth = 0.5*@vreference[dc]
 
+* LATCH NODE
+* DB's furthest move from its rail while the latch is closed and the driver drives
+meas tran db_1 max v(xwrite.db) from=116n to=172n
+meas tran db_2 min v(xwrite.db) from=316n to=372n
+meas tran db_3 max v(xwrite.db) from=516n to=572n
+
 * LATCHED BIT
-* DL carries the latched bit to the driver. It is read as each strobe ends, 72 ns after its rising CLK,
-* and the written cell 3 ns later, after its word line has fallen.
+* DL carries the latched bit to the driver and is read as each strobe ends, 72 ns after its rising CLK;
+* the written cell is read 3 ns later, after its word line has fallen. A bit also counts as lost once DB
+* crosses half of VDDP in that window, since DL then follows it whether or not it has crossed yet.
 meas tran dl_1 find v(xwrite.dl) at=172n
 meas tran dl_2 find v(xwrite.dl) at=372n
 meas tran dl_3 find v(xwrite.dl) at=572n
 meas tran q_1 find v(xcell.q) at=175n
 meas tran q_2 find v(xcell.q) at=375n
 meas tran q_3 find v(xcell.q) at=575n
-let latch_errors = (dl_1 lt vth) + (dl_2 gt vth) + (dl_3 lt vth)
+let latch_errors = ((dl_1 lt vth) or (db_1 gt vth)) + ((dl_2 gt vth) or (db_2 lt vth))
+let latch_errors = latch_errors + ((dl_3 lt vth) or (db_3 gt vth))
 let write_errors = (q_1 lt vth) + (q_2 gt vth) + (q_3 lt vth)
 
-* LATCH NODE
-* DB's furthest move from its rail while the latch is closed and the driver drives
-meas tran db_1 max v(xwrite.db) from=116n to=172n
-meas tran db_2 min v(xwrite.db) from=316n to=372n
-meas tran db_3 max v(xwrite.db) from=516n to=572n
 let db_one_mv = 1000*db_1
 if db_3 gt db_1
   let db_one_mv = 1000*db_3

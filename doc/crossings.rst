@@ -79,11 +79,11 @@ trip rows were met at every crossing. The table above is still that of 2026-12-2
 After the write-data latch change we ran again, on 2026-12-27, the three crossing benches that hold
 sram_precharge_write: write_margin (253.1, 215.6 and 133.6 mV at sf_hot, ff_hot_low and ss_cold, as in
 the table), the new write_latch (no latched bit lost at any crossing, DB within 17.0 mV of its rail) and
-read_column, nominal, schematic cell and extracted column as above. The column gave
-616.3, 599.6, 905.8 and 898.2 mV of separation at sf_hot, ff_hot_low, ss_cold_high and
-ff_hot_passives_high, with every bit right. At ss_cold_passives_low it read 2 bits wrong with no Q, and its
-read of the word written in the cycle before gave 131.9 mV (325.9 mV settled). The old latch gives the same
-figures there, so the column's misses at that crossing are the open ss_cold faults.
+read_column, nominal, schematic cell and extracted column as above. The column gave 616.3, 599.6, 905.8
+and 898.2 mV of separation at sf_hot, ff_hot_low, ss_cold_high and ff_hot_passives_high, with every bit
+right. At ss_cold_passives_low it read 2 bits wrong with no Q, and its read of the word written in the
+cycle before gave 131.9 mV (325.9 mV settled). The old latch gives the same figures there, so the
+column's misses at that crossing are the open ss_cold faults.
 
 The failing crossings stay listed in ``signoff/pending`` under the key ``crossings``.
 

@@ -127,8 +127,8 @@ sf_hot   sf       70 C  0.6 V  1.8 V   hold and the keeper (the project's own co
 The source column says what was simulated. The macro benches run the extracted column inside schematic
 periphery, the cell, write-latch, keeper, sense, level-shifter and word-line rows are schematic, model rows
 come from the model, and the sequencer rows from the RTL in Icarus and from the routed block. A figure in
-bold misses its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench prints 1 ms).
-The wake rows at ss_cold give no value at all, so they have no cell in the table.
+bold misses its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench
+prints 1 ms). The wake rows at ss_cold give no value at all, so they have no cell in the table.
 
 The run is the clean-clone CI run of commit 9eddb0d (``.ci/run`` with an empty HOME, started at 14:32
 on 2026-12-27, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).

@@ -1050,10 +1050,11 @@ Write-data latch loses a latched 1 at fs_hot
 
 - Failed: macro_rw at fs_hot with mismatch read 3 bits wrong with seed 1 and 6 with seed 2, one and two
   of them in the read of a word written in the cycle before; the nominal run read every bit right. On the
-  write-latch bench (sram_precharge_write alone, three writes, D changed 30 ns after each rising CLK),
-  sample 23 of 40 at fs_hot lost its latched 1: DB rose to 594.1 mV while the latch was closed, and DL
-  fell. Nominal, DB sat at 175.7 mV. At the other six corners no sample lost its bit, and DB stayed within
-  71.2 mV of ground (fs_cold).
+  write-latch bench (sram_precharge_write alone, three writes, D changed 30 ns after each rising CLK; a
+  bit is lost when DB crosses half of VDDP while the latch is closed, or DL is wrong as the strobe ends),
+  12 of 40 samples at fs_hot lost a latched 1, sample 23 in both of its writes of 1 with DB at 593.6 mV.
+  Nominal, DB sat at 175.7 mV. At the other six corners no sample lost its bit, and DB stayed within
+  71.4 mV of ground (fs_cold).
 - Cause: while the latch holds a 1, two stacked lvt nfets (W 0.42 L 0.5) hold DB low against two lvt
   pfets that are off: MPDIN2 (gate LATDB) once D has fallen, and MPDFB1 (gate DL). At fs_hot a W 0.42
   L 0.35 lvt pfet with its gate at its source passes 240 nA, against 876 nA for one of the nfets fully on
@@ -1073,12 +1074,10 @@ Write-data latch loses a latched 1 at fs_hot
   before on every layer (KLayout XOR against the old GDS).
 - Attempts not kept (nominal at sf_cold and fs_hot, 40 samples at fs_hot): MPDIN2 at W 0.42 L 0.5 and
   MPDFB1 at L 1.0 held the bit at fs_hot (DB 22.8 mV at worst), but DB rose too slowly at sf_cold: it was
-  150.4 mV short of VDDP 5 ns after the latch closed. All four latch pfets at L 0.5 lost a latched 0 at
+  150.3 mV short of VDDP 5 ns after the latch closed. All four latch pfets at L 0.5 lost a latched 0 at
   sf_cold.
-- Left: the sense's Q latch is built the same way, with lvt pfets at L 0.35. After a read of 1 at
-  fs_hot it holds QB at 244 mV nominal and at up to 380 mV in 20 samples of the column bench, with Q at
-  0.597 V or more and no bit lost (probe copies of the column decks with QB and Q printed until the next
-  rising CLK). It is open in ``signoff/pending``.
+- Left: the sense's Q latch is built the same way; its hold at fs_hot is open in ``signoff/pending``
+  (q_latch_hold), from probe copies of the column decks with QB and Q printed until the next rising CLK.
 - Run: ``signoff sim signoff/ebenrow.toml write_latch`` at seven corners with 40 samples on the old and
   the new latch, and on each attempt as above; ``macro_rw --corner fs_hot --samples 2`` on the old and the
   new latch; ``signoff sim signoff/column.toml read_column --corner fs_hot --samples 20`` on both; all on

@@ -62,8 +62,8 @@ access is never cut off by the word-line clamps.
 The figures below come from the clean-clone CI run of commit 9eddb0d (`.ci/run` with an empty HOME,
 started at 14:32 on 2026-12-27, run "CI"), which ran `signoff run` on `signoff/column.toml` and
 `signoff/ebenrow.toml` at the seven corners (the six locked ones and sf_hot) and exited 0 with SIGNOFF OPEN
-on both. The next commit took the estimated control loads off the write-latch bench, so the DB figure of
-that row comes from a run of the new deck ("sim"). The macro benches simulate the extracted column (Magic,
+on both. Two later commits changed the write-latch bench (its loads, and a bit lost once DB crosses half
+of VDDP), so the DB figure of that row comes from a run of the final deck ("sim"). The macro benches simulate the extracted column (Magic,
 capacitance only) inside schematic periphery; the cell, write-latch, keeper, sense, level-shifter and
 word-line rows are schematic; the model rows come from the model; the sequencer rows from the RTL in
 Icarus and the routed block. Every access and separation figure of the read and column benches is the
