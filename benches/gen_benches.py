@@ -454,6 +454,61 @@ def read_bench():
     return bench
 
 
+def read_mismatch_bench():
+    bench = Bench("ebenrow_sram read_mismatch: every column's separation in settled and freshly written reads",
+                  "read_errors")
+    bench.max_step_ns = TIMED_STEP_NS
+    rows = [0, 1, 14, 15]
+    last = [1] * COLUMNS
+    last[0] = 0
+    stored = {row: checkerboard(row) for row in rows}
+    # Row 3 starts inverted, so every bit of its write flips; its partner row 2 holds a 1 where row 3 keeps
+    # its bitline high, and leaks into it.
+    stored[3] = [1 - bit for bit in last]
+    stored[2] = [1 - bit for bit in last]
+    bench.ic_array(stored)
+    for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
+        wave.events = [(0.0, 1)]
+    bench.hdr_n.events = [(0.0, 0)]
+    rise = 200.0
+    for row in rows:
+        rise = bench.cycle(rise, row, False, expected=stored[row])
+    # Each row gets its inverse and is read in the next cycle, when its high nodes are lowest
+    for row in rows:
+        rise = bench.cycle(rise, row, True, checkerboard(row, inverse=True))
+        rise = bench.cycle(rise, row, False, expected=checkerboard(row, inverse=True))
+    rise = bench.cycle(rise, 3, True, last)
+    rise = bench.cycle(rise, 3, False, expected=last)
+    bench.stop_ns = rise
+
+    # SEPARATION OF EVERY READ
+    bench.saves |= {f"v(xmacro.xcol{col}.rbl)" for col in range(COLUMNS)}
+    bench.measures.append("let separation_mv = 1e6")
+    for index, (start, bits, _) in enumerate(bench.reads):
+        sense = start + SENSE_NS
+        for col in range(COLUMNS):
+            bench.measures.append(f"meas tran r{index}_c{col} find v(xmacro.xcol{col}.rbl) at={sense:g}n")
+        kept = [col for col in range(COLUMNS) if not bits[col]]
+        falling = [col for col in range(COLUMNS) if bits[col]]
+        bench.measures.append(f"let r{index}_keep = r{index}_c{kept[0]}")
+        for col in kept[1:]:
+            bench.measures += [f"if r{index}_c{col} lt r{index}_keep", f"  let r{index}_keep = r{index}_c{col}",
+                               "end"]
+        bench.measures.append(f"let r{index}_fall = r{index}_c{falling[0]}")
+        for col in falling[1:]:
+            bench.measures += [f"if r{index}_c{col} gt r{index}_fall", f"  let r{index}_fall = r{index}_c{col}",
+                               "end"]
+        bench.measures += [f"let r{index}_separation_mv = 1000*(r{index}_keep - r{index}_fall)",
+                           f"if r{index}_separation_mv lt separation_mv",
+                           f"  let separation_mv = r{index}_separation_mv",
+                           "end"]
+    bench.measures.append("print separation_mv")
+    for index, (start, bits, _) in enumerate(bench.reads):
+        bench.measures.append(f"* read at {start:g} ns, word {word_of(bits)}")
+        bench.measures.append(f"print r{index}_separation_mv")
+    return bench
+
+
 def power_bench():
     bench = Bench("ebenrow_sram power: 10 MHz alternating read and write")
     bench.max_step_ns = POWER_STEP_NS
@@ -625,6 +680,7 @@ def main():
         "macro_rw": macro_pattern("ebenrow_sram macro_rw: wake-up, checkerboard and inverse in rows 0, 1, 14, 15",
                                   [0, 1, 14, 15], fresh_first=True),
         "read": read_bench(),
+        "read_mismatch": read_mismatch_bench(),
         "power": power_bench(),
         "retention": retention_bench(),
         "wake": wake_bench(),

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading the requirements and the pla
 through it. The table keeps each finding, how the design answers it and which bench covers it. Findings R1 to
 R12 came from the first reading; C1 to C4 came from a second reading of the plan and were checked here by the
 shortest simulation that shows them. S1 to S6 came from the review of the revised plan, and L1 to L10 from
-the review of the first landing on transistors. F1 came from a review of the read after a write, and F2 from
-a mismatch run of the whole macro at fs_hot.
+the review of the first landing on transistors. F1 came from a review of the read after a write, F2 from
+a mismatch run of the whole macro at fs_hot, and F3 from one at fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -118,12 +118,10 @@ a mismatch run of the whole macro at fs_hot.
      - The first read after the ramp at ss_cold meets cells whose high node is still near 0.45 to 0.5 V, so
        the lvt foot carries a seventh to a twenty-fifth of its full current.
      - serious
-     - The ramp restore is measured (pull-up L 0.3: 0.5 V at 129.6 ns, 0.54 V at 372.3 ns after the ramp
-       starts) and the wake read is budgeted from it. The foot stays at W 1.0 until the wake bench
-       compares widths; a W 2.0 foot fits only with READY near 140 ns. The benches give the first CLK
-       at 140 ns, READY's time in the plan: at tt wake_settled reads the first word right 174.0 ns and
-       wake 177.3 ns after the ramp starts, and neither loses a bit. At ss_cold every read still fails,
-       and the wake rows are listed.
+     - The ramp restore is measured (pull-up L 0.3: 0.5 V at 144.9 ns, 0.54 V at 438.4 ns after the ramp
+       starts, ``make sweeps``) and the wake read is budgeted from it. The foot is W 2.0, which fits with READY near
+       140 ns, and the benches give the first CLK at 140 ns, READY's time in the plan. At ss_cold every
+       read still fails, and the wake rows are listed.
      - wake and wake_settled at ss_cold, both at tt (``signoff sim``); ``make sweeps`` ramp and foot
        tables
    * - S2
@@ -230,3 +228,9 @@ a mismatch run of the whole macro at fs_hot.
      - serious
      - MPDIN2 W 1.0 L 0.5, MPDFB1 L 1.0.
      - write_latch, 40 samples, seven corners
+   * - F3
+     - At fs_cold with mismatch a read bitline falls under 150 mV by sense time, worst in a pair's first read
+       after its VGND falls.
+     - serious
+     - Read foot W 2.0; that first read stays open.
+     - read_mismatch, two seeds

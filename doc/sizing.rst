@@ -30,8 +30,8 @@ write access MAL, MAR   nfet_01v8_lvt  0.42    0.7     minimum width (no lvt bin
                                                        the current peak at fs_hot with a 0.5 V word line
 read access MAB         nfet_01v8_lvt  1.0     0.35    lengthened for read current at ss_cold and low
                                                        leakage into VGND, one junction on RBL
-read foot MNB           nfet_01v8_lvt  1.0     0.35    as MAB, kept at W 1.0 until the wake bench
-                                                       compares widths (see Read stack)
+read foot MNB           nfet_01v8_lvt  2.0     0.35    as MAB, widened out of the INWE dip for read
+                                                       current at fs_cold with mismatch (see Read stack)
 ======================  =============  ======  ======  ==================================================
 
 Every device has one finger, and every corner loads (``make sweeps`` and the runs below). The 40-sample
@@ -174,12 +174,12 @@ level, at ss_cold, from ``make sweeps`` at schematic level:
 =========  =============  ==============  ==============
 pull-up L  to 0.5 V (ns)  to 0.54 V (ns)  to 0.57 V (ns)
 =========  =============  ==============  ==============
-0.25       87.8           239.7           364.1
-0.3        129.6          372.3           578.5
-0.31       138.5          403.0           628.3
-0.35       175.9          540.4           853.3
-0.4        225.7          745.3           1192.3
-0.5        328.2          1260.6          never
+0.25       98.2           280.0           431.2
+0.3        144.9          438.4           688.8
+0.31       155.0          475.1           748.7
+0.35       197.7          640.0           1019.5
+0.4        255.8          886.7           1427.9
+0.5        380.5          1510.3          never
 =========  =============  ==============  ==============
 
 .. end ramp
@@ -279,8 +279,9 @@ Read stack
 
 The letter sets the read stack length for leakage into the shared VGND (section 2.2). The first cut used
 nfet_01v8 (W 1.0, two fingers, L 0.25), which carried 164 nA at ss_cold. We use nfet_01v8_lvt with one
-W 1.0 finger per device. Current of two nfet_01v8_lvt W 1.0 in series in nA, with both gates and the
-read bitline at 0.6 V, from ``make sweeps`` at device level:
+finger per device, W 1.0 for the access device and W 2.0 for the foot. The length was chosen on two
+W 1.0 devices in series. Their current in nA, with both gates and the read bitline at 0.6 V, from
+``make sweeps`` at device level:
 
 .. generated read by sweeps/run_sweeps.py
 
@@ -308,13 +309,13 @@ VGND, both with the read bitline at 0.6 V, from ``make sweeps`` at device level:
 =======  =============  =======================  ========
 corner   selected (nA)  unselected leakage (pA)  ratio
 =======  =============  =======================  ========
-tt       1.04e+03       0.469                    2.21e+06
-ss_cold  397            0.0237                   1.67e+07
-ff_hot   2.34e+03       12.8                     1.84e+05
-sf_cold  1.74e+03       0.28                     6.23e+06
-fs_hot   708            1.9                      3.72e+05
-sf_hot   2.69e+03       17.5                     1.54e+05
-fs_cold  296            0.0159                   1.86e+07
+tt       1.5e+03        0.469                    3.19e+06
+ss_cold  590            0.0237                   2.49e+07
+ff_hot   3.32e+03       12.8                     2.6e+05
+sf_cold  2.51e+03       0.28                     8.96e+06
+fs_hot   1.03e+03       1.9                      5.39e+05
+sf_hot   3.81e+03       17.5                     2.18e+05
+fs_cold  445            0.0159                   2.8e+07
 =======  =============  =======================  ========
 
 .. end port
@@ -344,9 +345,10 @@ wake read needs more current than the W 1.0 foot gives. A W 2.0 foot (145 nA) ne
 still misses with READY at 100 ns and fits only if READY moves towards 140 ns. A wider foot is not
 free: W 2.0 lowers the nominal write margin at fs_hot from 124.2 to 121.9 mV (Q carries its gate, run on
 a copy of the cell with ``signoff sim ... write_margin --corner fs_hot``, schematic level), and it
-raises the full read current by 1.5 times, which adds to the VGND rise when 16 cells discharge. We keep
-the foot at W 1.0 until the wake bench has been run with each width. This estimate is ours, from the
-two tables above, and is not a read simulation. The wake rows stay open.
+raises the full read current by 1.5 times, which adds to the VGND rise when 16 cells discharge. The
+wake estimate is ours, from the two tables above, and is not a read simulation. The foot is W 2.0,
+because the read at fs_cold with mismatch needs its current (Design failures, read separation at fs_cold
+under mismatch). The wake rows stay open.
 
 Threshold flavours
 ------------------
@@ -408,20 +410,20 @@ VDS = 0.45 V), for the chosen geometries:
 =======  ==============  =================  ====================  ============  =========
 corner   pull-up on (A)  pull-down off (A)  write access off (A)  on/pull-down  on/access
 =======  ==============  =================  ====================  ============  =========
-tt       5.2e-10         1.88e-14           1.79e-13              2.76e+04      2.9e+03
-ss_cold  5.84e-11        1.09e-15           7.51e-15              5.38e+04      7.78e+03
-ff_hot   5.94e-09        6.51e-13           5.54e-12              9.12e+03      1.07e+03
-sf_cold  1.18e-11        8.71e-15           1.29e-13              1.35e+03      91.4
-fs_hot   1.37e-08        2.23e-13           6.47e-13              6.16e+04      2.12e+04
-sf_hot   7.92e-10        1.2e-12            7.35e-12              663           108
-fs_cold  6.54e-10        4.64e-16           5.35e-15              1.41e+06      1.22e+05
+tt       1.02e-09        1.88e-14           1.79e-13              5.44e+04      5.71e+03
+ss_cold  1.24e-10        1.09e-15           7.51e-15              1.14e+05      1.65e+04
+ff_hot   1.13e-08        6.51e-13           5.54e-12              1.73e+04      2.04e+03
+sf_cold  3.08e-11        8.71e-15           1.29e-13              3.53e+03      239
+fs_hot   2.64e-08        2.23e-13           6.47e-13              1.18e+05      4.08e+04
+sf_hot   1.51e-09        1.2e-12            7.35e-12              1.26e+03      205
+fs_cold  1.36e-09        4.64e-16           5.35e-15              2.93e+06      2.54e+05
 =======  ==============  =================  ====================  ============  =========
 
 .. end hold
 
-The pull-up exceeds each off current by at least 91 times at every corner. The worst case is
-sf_cold, where the on current is 91 times the leakage of the lvt access device, and sf_hot follows with
-108. The write bitlines are held at VDDA in power-down, so in the array the access device sees no drain
+The pull-up exceeds each off current by at least 205 times at every corner. The worst case is
+sf_hot, where the on current is 205 times the leakage of the lvt access device, and sf_cold follows with
+239. The write bitlines are held at VDDA in power-down, so in the array the access device sees no drain
 bias. The off currents are taken with gmin lowered to 1e-16 S, since the default gmin alone would carry
 0.45 pA.
 
@@ -441,20 +443,20 @@ From ``make sweeps`` at schematic level:
 =======  =================  =====================  ==================  =================  ==============  =================
 corner   Q at WWL fall (V)  Q one cycle later (V)  write restore (ns)  ramp restore (ns)  held flip (ns)  held restore (ns)
 =======  =================  =====================  ==================  =================  ==============  =================
-tt       0.189              0.436                  196.7               54.6               2.4             294.9
-ss_cold  0.129              0.186                  1311.9              352.3              4.5             1689.0
-ff_hot   0.366              0.600                  15.0                0.3                1.5             39.6
-sf_cold  0.197              0.213                  never               1019.0             1.6             never
-fs_hot   0.474              0.600                  2.1                 0.0                3.3             24.1
-sf_hot   0.265              0.473                  147.2               34.2               1.4             176.3
-fs_cold  0.129              0.433                  170.3               53.5               5.3             263.3
+tt       0.192              0.480                  143.6               37.4               2.4             226.0
+ss_cold  0.128              0.205                  999.9               260.0              4.5             1304.5
+ff_hot   0.433              0.600                  6.8                 0.0                1.5             29.1
+sf_cold  0.197              0.221                  never               757.1              1.6             never
+fs_hot   0.575              0.600                  0.0                 0.0                3.4             17.9
+sf_hot   0.268              0.512                  116.3               24.5               1.4             147.6
+fs_cold  0.138              0.523                  108.5               31.6               5.4             177.1
 =======  =================  =====================  ==================  =================  ==============  =================
 
 .. end restore
 
 With lvt access devices a 20 ns word line at 0.6 V now flips the cell at every corner, and a held word
-line flips it within 5.3 ns (fs_cold). The written high is still left to the pfet_01v8 pull-up after the
-word line falls, so at ss_cold and sf_cold it is not restored within one cycle (0.186 V and 0.213 V).
+line flips it within 5.4 ns (fs_cold). The written high is still left to the pfet_01v8 pull-up after the
+word line falls, so at ss_cold and sf_cold it is not restored within one cycle (0.205 V and 0.221 V).
 The macro's write word lines swing to VDDAO, where the access device passes the full bitline level while
 the word line is high, so this table describes the cell with a 0.6 V word line only.
 

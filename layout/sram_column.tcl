@@ -5,8 +5,9 @@ set pd_w 1.0   ;# MPDL MPDR nfet_01v8
 set pd_l 0.25
 set ax_w 0.42  ;# MAL MAR nfet_01v8_lvt
 set ax_l 0.7
-set rd_w 1.0   ;# MAB MNB nfet_01v8_lvt
+set rd_w 1.0   ;# MAB nfet_01v8_lvt
 set rd_l 0.35
+set ft_w 2.0   ;# MNB nfet_01v8_lvt, L as MAB
 
 # PERIPHERY SIZES
 # As in xschem/sram_precharge_write.sch and xschem/sram_sense.sch: model W L drain gate source
@@ -158,7 +159,7 @@ set r [expr {2 * $axis - $a + 0.47}]
 set rbl_x [expr {$r + 0.185}]
 set vgnd_x [expr {$r + $rd_w - 0.185}]
 set rwl_x [expr {$r + $rd_w + 0.275}]
-set cell_w [expr {ceil(($rwl_x + 0.27) * 100) / 100.0}]
+set cell_w [expr {ceil(max($rwl_x + 0.27, $r + $ft_w + 0.23) * 100) / 100.0}]
 
 # One half of the cross-coupled pair with its write access device
 proc half {} {
@@ -220,10 +221,12 @@ at mcon $vdda_x 0
 vline $vdda_x $mbot $mtop
 
 # read stack, its gate Q on the right inverter's poly
-rect ndiff $r $ybot [expr {$r + $rd_w}] $ytop
+set rjog [expr {$g1b + $rd_l + 0.25}]
+rect ndiff $r $ybot [expr {$r + $ft_w}] $rjog
+rect ndiff $r $rjog [expr {$r + $rd_w}] $ytop
 rect poly [expr {2 * $axis - $a - 0.13}] $g1b [expr {$r - 0.13}] [expr {$g1b + 0.15}]
-rect poly [expr {$r - 0.13}] $g1b [expr {$r + $rd_w + 0.13}] [expr {$g1b + $rd_l}]
-rect nfetlvt $r $g1b [expr {$r + $rd_w}] [expr {$g1b + $rd_l}]
+rect poly [expr {$r - 0.13}] $g1b [expr {$r + $ft_w + 0.13}] [expr {$g1b + $rd_l}]
+rect nfetlvt $r $g1b [expr {$r + $ft_w}] [expr {$g1b + $rd_l}]
 # The read access gate sits at the bitline contact, as close as the write access gate, so that the
 # RBL junction of each cell is 0.14 um long and not the 0.49 um that a gate at g2b leaves.
 set g3b [expr {$cell_h - 0.14 - $rd_l}]

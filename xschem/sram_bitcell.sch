@@ -7,7 +7,7 @@ E {}
 T {Pull-ups: pfet_01v8 at minimum width and L = 0.25. The written high node loses about 170 mV to the falling word line and the VGND select, and L = 0.3 did not restore it before the next read at tt. A longer pull-up writes better at fs_hot but restores and holds worse at sf_cold} -600 -460 0 0 0.25 0.25 {}
 T {Pull-downs: nfet_01v8 at L = 0.25, the best worst-corner hold SNM of the pair sweep, W = 1.0 in the inverse narrow-width current dip} -600 -430 0 0 0.25 0.25 {}
 T {Write access: nfet_01v8_lvt at minimum width, L = 0.7 at its current peak at fs_hot with a 0.5 V word line, where writing is hardest. The reverse short-channel effect makes L = 0.15 the weakest length} -600 -400 0 0 0.25 0.25 {}
-T {Read stack: nfet_01v8_lvt, W = 1.0 in one finger, lengthened to L = 0.35 for read current at ss_cold and low leakage into VGND. The foot MNB stays at W = 1.0 until the wake bench compares widths, since a wider foot costs write margin at fs_hot} -600 -370 0 0 0.25 0.25 {}
+T {Read stack: nfet_01v8_lvt, lengthened to L = 0.35 for read current at ss_cold and low leakage into VGND. The access device MAB is W = 1.0 in one finger, for one small junction on RBL. The foot MNB is W = 2.0, out of the inverse narrow-width dip, for 1.5 times the stack current of W = 1.0 at fs_cold} -600 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 1 {name=MPUL
 L=0.25
 W=0.42
@@ -143,7 +143,7 @@ C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSS}
 T {lvt, lengthened, one junction on RBL} 640 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -80 0 0 {name=MNB
 L=0.35
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,7 +159,7 @@ C {lab_pin.sym} 620 -110 0 1 {name=l29 lab=NR}
 C {lab_pin.sym} 580 -80 0 0 {name=l30 lab=Q}
 C {lab_pin.sym} 620 -50 0 1 {name=l31 lab=VGND}
 C {lab_pin.sym} 620 -80 0 1 {name=l32 lab=VSS}
-T {lvt, lengthened, gate on Q} 640 -100 0 0 0.2 0.2 {}
+T {lvt, lengthened, W 2 for read current, gate on Q} 640 -100 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -300 0 0 {name=p1 lab=WBL}
 C {iopin.sym} -700 -280 0 0 {name=p2 lab=WBLB}
 C {ipin.sym} -700 -260 0 0 {name=p3 lab=WWL}
