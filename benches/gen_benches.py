@@ -361,6 +361,13 @@ def cold_start(bench):
     return bench.wake(350.0) + PERIOD_NS
 
 
+def awake_start(bench):
+    """Controls from PWL sources, awake from the start."""
+    for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
+        wave.events = [(0.0, 1)]
+    bench.hdr_n.events = [(0.0, 0)]
+
+
 # BENCHES
 def macro_pattern(title, rows, fresh_first):
     bench = Bench(title)
@@ -403,9 +410,7 @@ def read_bench():
     stored[4] = [1 - bit for bit in written]
     stored[5] = [1 - bit for bit in written]
     bench.ic_array(stored)
-    for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
-        wave.events = [(0.0, 1)]
-    bench.hdr_n.events = [(0.0, 0)]
+    awake_start(bench)
     # Each timed read follows a read of 0 in its column or a write, so that its Q starts low and has an
     # edge to time. A fast sense holds Q high through a read of 1 after a 1.
     rise = 200.0
@@ -467,9 +472,7 @@ def read_mismatch_bench():
     stored[3] = [1 - bit for bit in last]
     stored[2] = [1 - bit for bit in last]
     bench.ic_array(stored)
-    for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
-        wave.events = [(0.0, 1)]
-    bench.hdr_n.events = [(0.0, 0)]
+    awake_start(bench)
     rise = 200.0
     for row in rows:
         rise = bench.cycle(rise, row, False, expected=stored[row])
@@ -513,9 +516,7 @@ def power_bench():
     bench = Bench("ebenrow_sram power: 10 MHz alternating read and write")
     bench.max_step_ns = POWER_STEP_NS
     bench.ic_array({row: checkerboard(row) for row in range(ROWS)})
-    for wave in (bench.vgnd_en, bench.pch_en, bench.wl_en):
-        wave.events = [(0.0, 1)]
-    bench.hdr_n.events = [(0.0, 0)]
+    awake_start(bench)
     rise = 100.0
     plan = []
     for step in range(12):

@@ -85,6 +85,17 @@ right. At ss_cold_passives_low it read 2 bits wrong with no Q, and its read of t
 cycle before gave 131.9 mV (325.9 mV settled). The old latch gives the same figures there, so the
 column's misses at that crossing are the open ss_cold faults.
 
+After the read foot went to W 2.0 and the VGND pull-down to W 170, we ran again, on 2026-12-28, the
+crossing benches that hold the bitcell or the row driver, nominal unless named: hold SNM with 40 samples
+(143.6, 151.3 and 144.5 mV at sf_hot, ff_hot_low and ss_cold), write_margin (250.8, 203.9 and 133.6 mV),
+word_line, keeper, write_latch and read_column, plus level_shifter. CLK to the far read word line misses
+as before (8.73 ns at ss_cold_high at 0.6 V and at ss_cold_passives_low); every other word-line row is
+met. The keeper window is at least 34.8 (keeper over leakage, sf_hot) and 99.1 (read over keeper,
+ff_hot_passives_high), the write latch loses no bit, and the column reads every bit right with 600.8 mV
+or more of separation, except at ss_cold_passives_low, where it reads 2 bits wrong with no Q and gives
+310.3 mV (the open ss_cold faults). The write margin at ff_hot_low is 203.9 mV against 215.6 mV on the
+W 1.0 foot, since Q carries the wider foot's gate.
+
 The failing crossings stay listed in ``signoff/pending`` under the key ``crossings``.
 
 fs_cold has since become a locked corner, with VDDAO at 1.98 V, so every row now runs there in CI and

@@ -79,13 +79,13 @@ CLK high                                           50 ns                every fu
 setup of A, WE and D before the rising CLK         70 ns                every function bench
 hold of A, WE and D after the rising CLK           30 ns                row latches close 17.9 ns after CLK at
                                                                         ss_cold (word_line, schematic)
-access, CLK to Q                                   30.2 ns at tt        CI, read, extracted column; 27.6 ns for
+access, CLK to Q                                   32.9 ns at tt        CI, read, extracted column; 22.8 ns for
                                                                         the read of a word written in the cycle
-                                                                        before; 24.6 ns at fs_hot, no Q within
+                                                                        before; 19.8 ns at fs_hot, no Q within
                                                                         CLK high at ss_cold, sf_cold and fs_cold
 SLEEP falling to READY rising                      120 ns               sequencer defaults, 6 CLKAO periods
 SLEEP falling to the first rising CLK              140 ns               wake benches
-ramp start to the first correct read               178.0 ns at tt       sim, wake at tt on 2026-12-27, extracted
+ramp start to the first correct read               183.1 ns at tt       sim, wake at tt on 2026-12-28, extracted
                                                                         column, a read of words kept through
                                                                         power-down; no value at ss_cold (CI, wake)
 SLEEP rising to the header off                     80 ns                sequencer defaults, 4 CLKAO periods
@@ -108,9 +108,9 @@ Electrical characteristics
 
 The table gives the worst figure of each row at each corner of the clean-clone CI run named below
 (``signoff run`` on ``signoff/ebenrow.toml`` and ``signoff/column.toml``). Rows with mismatch give the
-worst of their samples (40 for the cell, the keeper and the write latch, 20 for the column). The kit
-names its skewed corners pfet first, so its sf has a fast nfet and a slow pfet. Rows that name 0.6 V run
-at 0.6 V at ff_hot too.
+worst of their samples (40 for the cell, the keeper and the write latch, 20 for the column, two for
+the whole macro at fs_cold). The kit names its skewed corners pfet first, so its sf has a fast nfet and a
+slow pfet. Rows that name 0.6 V run at 0.6 V at ff_hot too.
 
 =======  =======  ====  =====  ======  ==============================================
 corner   process  temp  VDD    VDDAO   held for
@@ -130,8 +130,8 @@ come from the model, and the sequencer rows from the RTL in Icarus and from the 
 bold misses its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench
 prints 1 ms). The wake rows at ss_cold give no value at all, so they have no cell in the table.
 
-The run is the clean-clone CI run of commit 9eddb0d (``.ci/run`` with an empty HOME, started at 14:32
-on 2026-12-27, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).
+The run is the clean-clone CI run of commit 138ac3e (``.ci/run`` with an empty HOME, started at 04:40
+on 2026-12-28, SIGNOFF OPEN on both configurations, every open row in ``signoff/pending``).
 The table is typed out by ``doc/gen_electrical.py`` from that run's ``spec/values.csv`` files.
 
 .. include:: electrical.rst
@@ -160,7 +160,7 @@ the sequencer through d_cosim, and the layout from the Magic script of the colum
 .. figure:: img/wake_up.png
 
    One wake-up at tt: the sequencer's outputs, VDDA, VDDP, VGND of pair 0, the first CLK and one Q
-   (``signoff sim signoff/ebenrow.toml wake --corner tt`` on 2026-12-27, extracted column).
+   (``signoff sim signoff/ebenrow.toml wake --corner tt`` on 2026-12-28, extracted column).
 
 .. figure:: img/sram_column_layout.png
 
@@ -183,22 +183,23 @@ row                            worst figure           reason
 read access                    no Q within CLK high   the read bitline is not fully precharged in the low
                                at ss_cold, sf_cold    phase, and the skewed-inverter sense moves late on
                                and fs_cold            the extracted column
-read separation                -439.2 mV at sf_cold,  missed at ss_cold, and at sf_cold in the macro's
-                               -149.4 mV at ss_cold   reads of written words, which read wrong there
-column read separation         97.6 mV at ss_cold     the read of a word written in the cycle before,
-                                                      whose high node starts near 0.52 V
-column read data               4 bits at ss_cold, 2   Q rises on a read of 1 only once the read bitline
+read separation                -305.8 mV at sf_cold,  missed at ss_cold, and at sf_cold in the macro's
+                               -122.2 mV at ss_cold   reads of written words, which read wrong there
+read separation, two seeds     -14.6 mV at fs_cold    a pair's first read after its VGND falls meets
+                                                      high nodes about 97 mV low (108.4 mV), and one
+                                                      column's write-data latch takes its D too late
+column read data               4 bits at ss_cold, 1   Q rises on a read of 1 only once the read bitline
                                at fs_cold             is near 0.1 V at ss_cold, and after CLK high at
                                                       fs_cold
 write margin                   60.9 mV at fs_cold,    a fast pull-up against a slow write access device;
-                               75.0 mV at fs_hot      the pull-up cannot be made longer
+                               72.7 mV at fs_hot      the pull-up cannot be made longer
 wake-up at ss_cold             no first correct read  every read at ss_cold fails
 whole macro, every corner      64 bits at sf_cold,    the failing reads at ss_cold and sf_cold
                                56 at ss_cold
-precharge after a discharge    295.1 mV at ss_cold    the row latches open late in the low phase
-CLK to the far read word line  9.57 ns at sf_cold     the RD_N driver's load on CLK
+precharge after a discharge    313.2 mV at ss_cold    the row latches open late in the low phase
+CLK to the far read word line  9.63 ns at sf_cold     the RD_N driver's load on CLK
 read after a write             16 bits at sf_cold,    the failing reads at ss_cold and sf_cold
                                8 at ss_cold
-active power                   28.0 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
+active power                   28.5 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
                                                       VGND select of every write
 =============================  =====================  ===================================================

@@ -119,9 +119,9 @@ a mismatch run of the whole macro at fs_hot, and F3 from one at fs_cold.
        the lvt foot carries a seventh to a twenty-fifth of its full current.
      - serious
      - The ramp restore is measured (pull-up L 0.3: 0.5 V at 144.9 ns, 0.54 V at 438.4 ns after the ramp
-       starts, ``make sweeps``) and the wake read is budgeted from it. The foot is W 2.0, which fits with READY near
-       140 ns, and the benches give the first CLK at 140 ns, READY's time in the plan. At ss_cold every
-       read still fails, and the wake rows are listed.
+       starts, ``make sweeps``) and the wake read is budgeted from it. The foot is W 2.0, which fits with
+       READY near 140 ns, and the benches give the first CLK at 140 ns, READY's time in the plan. At
+       ss_cold every read still fails, and the wake rows are listed.
      - wake and wake_settled at ss_cold, both at tt (``signoff sim``); ``make sweeps`` ramp and foot
        tables
    * - S2

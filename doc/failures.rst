@@ -1088,46 +1088,48 @@ Read separation at fs_cold under mismatch
 -----------------------------------------
 
 - Failed: a whole-macro run at fs_cold with one mismatch seed gave 140.1 mV of separation in the read of a
-  word written in the cycle before, where the read bench (nominal) gave 158.8 mV and the column bench 172.6
-  mV at worst in 20 samples. The column bench's control edges are PWL sources, and by its own comment its
-  RD and SCLK come 2 to 9 ns before the macro's, while the RBL falls by only 4 to 5 mV/ns there. The new
-  read_mismatch bench (whole macro, extracted column, every column's RBL 40 ns after the rising CLK) on the
-  W 1.0 foot, seeds 1 and 2: settled reads 101.8 mV at worst, reads of a word written in the cycle before
-  127.8 mV (seed 2), and in seed 1 column 3 never discharged in its two reads of a written 1 (-8.5 mV).
-- Cause: two effects at the slow nfet and 0 C. The W 1.0 foot sits in the inverse narrow-width dip and
-  carries 296 nA with its gate at 0.6 V and 40 nA at 0.5 V (device level, RWL and RBL at 0.6 V). The worst
-  read is the first one of a pair after its VGND falls. In a probe copy of the seed 1 deck (W 2.0 foot)
-  VGND7 falls 37 ns after the falling CLK, 13 ns before the rising one, and the read foot's channel takes
-  every high node of the pair from 0.600 to about 0.503 V. The pull-up restores about 1 mV/ns, so the node
-  is still near 0.50 V when the word line rises.
-- Fix: the foot MNB at W 2.0 (L 0.35), out of the dip: 445 nA at 0.6 V and 104 nA at 0.5 V. MAB stays
-  W 1.0, so RBL gains no junction. The cell is 8.0 um wide (was 7.32 um), with the foot's wider diffusion
-  under its gate only. On read_mismatch (seeds 1 and 2) the reads of a word written in the cycle before
-  give 176.7 mV or more, the reads of a pair whose VGND was already low 165.3 mV or more, and the column
-  bench 249.3 mV at fs_cold (was 172.6 mV) and 266.0 mV at ss_cold (was 97.6 mV). The write margin at
-  fs_hot moves from 75.0 to 72.7 mV and at fs_cold stays 60.9 mV. An all-discharge word draws 1.4 times
-  the current, so the VGND pull-down MNVG goes from W 130 to W 170: the VGND rise at ff_hot is 4.05 mV
-  (5.23 mV with W 130, limit 5 mV). At ss_cold macro_rw's far read bitline is now 313.2 mV short of VDDP
-  after a discharge (was 295.1 mV). On the W 1.0 foot three of its four discharging reads left the line
-  at 0.17 to 0.35 V; which read sets the new figure was not isolated.
-- Left: the first read of a pair after its VGND falls gives 108.6 mV (seed 1) and 136.5 mV (seed 2). The
-  kick grows with the foot's gate area, so the stack current at the kicked node barely moves. Attempts:
-  foot W 1.5 gave 114.0 and 144.0 mV there (the other reads 153.4 mV or more), foot W 2.0 L 0.5 gave 105.0
-  and 90.7 mV. An ideal 8 fF from each cell's Q to ground raised that read to 146.3 and 169.7 mV, and 18 fF to
-  165.0 and 182.2 mV, but 18 fF lowers the write margin to 39.8 mV at fs_cold and 35.2 mV at fs_hot, and
-  the kit's MIM capacitor may not lie over diffusion, poly, li or metal1 (its rule capm.10), so the cell
-  has no room for one. What is left is to restore the node before its read, with the next pair's VGND
-  selected earlier in the low phase than the row latches allow now, or a read that tolerates the lower
-  node. The row stays in ``signoff/pending``.
+  word written in the cycle before, where the read bench (nominal) gave 158.8 mV and the column bench 172.6 mV
+  at worst in 20 samples. The column bench's control edges are PWL sources, and by its own comment its RD and
+  SCLK come 2 to 9 ns before the macro's, while the RBL falls by only 4 to 5 mV/ns there. The new
+  read_mismatch bench (whole macro, extracted column, every column's RBL 40 ns after the rising CLK) on the W
+  1.0 foot, seeds 1 and 2: settled reads 101.8 mV at worst, reads of a word written in the cycle before 127.8
+  mV (seed 2), and in seed 1 column 3 never discharged in its two reads of a written 1 (-8.5 mV).
+- Cause: two effects at the slow nfet and 0 C. The W 1.0 foot sits in the inverse narrow-width dip and carries
+  296 nA with its gate at 0.6 V and 40 nA at 0.5 V (device level, RWL and RBL at 0.6 V). The worst read is the
+  first one of a pair after its VGND falls. In a probe copy of the seed 1 deck (W 2.0 foot) VGND7 falls 37 ns
+  after the falling CLK, 13 ns before the rising one, and the read foot's channel takes every high node of the
+  pair from 0.600 to about 0.503 V. The pull-up restores about 1 mV/ns, so the node is still near 0.50 V when
+  the word line rises.
+- Fix: the foot MNB at W 2.0 (L 0.35), out of the dip: 445 nA at 0.6 V and 104 nA at 0.5 V. MAB stays W 1.0,
+  so RBL gains no junction. The cell is 8.0 um wide (was 7.32 um), with the foot's wider diffusion under its
+  gate only. In the clean-clone CI run of commit 138ac3e, read_mismatch (seeds 1 and 2) gives 178.7 mV or more
+  in the reads of a word written in the cycle before and 166.3 mV or more in the reads of a pair whose VGND
+  was already low, and the column bench 249.5 mV at fs_cold (was 172.6 mV) and 266.1 mV at ss_cold (was 97.6
+  mV). The write margin at fs_hot moves from 75.0 to 72.7 mV and at fs_cold stays 60.9 mV. An all-discharge
+  word draws 1.4 times the current, so the VGND pull-down MNVG goes from W 130 to W 170: the VGND rise at
+  ff_hot is 4.05 mV (5.23 mV with W 130, limit 5 mV). At ss_cold macro_rw's far read bitline is now 313.2 mV
+  short of VDDP after a discharge (was 295.1 mV). On the W 1.0 foot three of its four discharging reads left
+  the line at 0.17 to 0.35 V; which read sets the new figure was not isolated. At tt the first correct read after a
+  wake-up comes 183.1 ns after the ramp starts (178.0 ns; wake, ``signoff sim``).
+- Left: the first read of a pair after its VGND falls gives 108.4 mV (seed 1) and 135.8 mV (seed 2) in the
+  same CI run. The kick grows with the foot's gate area, so the stack current at the kicked node barely moves.
+  At tt the read bench's checkerboard read, which is such a read, now takes 32.9 ns (the row's worst was 30.2
+  ns) with 536.0 mV of separation (584.8 mV), while the read of a word written in the cycle before takes 22.8
+  ns (27.6 ns). Attempts, with MNVG at W 130: foot W 1.5 gave 114.0 and 144.0 mV there (the other reads 153.4
+  mV or more), foot W 2.0 L 0.5 gave 105.0 and 90.7 mV. An ideal 8 fF from each cell's Q to ground raised that
+  read to 146.3 and 169.7 mV, and 18 fF to 165.0 and 182.2 mV, but 18 fF lowers the write margin to 39.8 mV at
+  fs_cold and 35.2 mV at fs_hot, and the kit's MIM capacitor may not lie over diffusion, poly, li or metal1
+  (its rule capm.10), so the cell has no room for one. What is left is to restore the node before its read,
+  with the next pair's VGND selected earlier in the low phase than the row latches allow now, or a read that
+  tolerates the lower node. The row stays in ``signoff/pending``.
 - Also found: in seed 1 the write-data latch of column 3 does not take a 1 at fs_cold. A probe copy of the
   deck shows DB falling from 0.60 to only 0.33 V in the 42 ns that LATD is high (it opens 31 ns after the
-  falling CLK), and DB and DL between 0.42 and 0.50 V through the write strobe, so the column writes a 0.
-  It is listed as d_latch_capture.
-- Run: ``signoff sim signoff/ebenrow.toml read_mismatch --corner fs_cold --samples 2`` on the W 1.0 foot
-  and on each foot, ``write_margin --corner fs_cold,fs_hot --samples 40`` and
-  ``signoff sim signoff/column.toml read_column`` with 20 samples at five corners on the W 2.0 foot,
-  ``read`` at ff_hot with each MNVG and ``macro_rw`` at ss_cold and sf_cold on the final design (and on
-  a copy of the old one with the far read bitline's lowest level printed), the capacitor runs and the
-  probes as ``ngspice -b`` copies of the seed 1 and 2 decks, all on 2026-12-28 with the extracted
-  column; device currents from DC operating points of single stacks. The read_mismatch figures above
-  come from runs with MNVG at W 130.
+  falling CLK), and DB and DL between 0.42 and 0.50 V through the write strobe, so the column writes a 0. It
+  is listed as d_latch_capture.
+- Run: ``signoff sim signoff/ebenrow.toml read_mismatch --corner fs_cold --samples 2`` on the W 1.0 foot and
+  on each foot, ``write_margin --corner fs_cold,fs_hot --samples 40`` and ``signoff sim signoff/column.toml
+  read_column`` with 20 samples at five corners on the W 2.0 foot, ``read`` at ff_hot with each MNVG and
+  ``macro_rw`` at ss_cold and sf_cold on the final design (and on a copy of the old one with the far read
+  bitline's lowest level printed), the capacitor runs and the probes as ``ngspice -b`` copies of the seed 1
+  and 2 decks, all on 2026-12-28 with the extracted column; device currents from DC operating points of single
+  stacks; the figures of the design from the CI run named above.

@@ -59,61 +59,63 @@ access is never cut off by the word-line clamps.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 9eddb0d (`.ci/run` with an empty HOME,
-started at 14:32 on 2026-12-27, run "CI"), which ran `signoff run` on `signoff/column.toml` and
+The figures below come from the clean-clone CI run of commit 138ac3e (`.ci/run` with an empty HOME, started
+at 04:40 on 2026-12-28, run "CI"), which ran `signoff run` on `signoff/column.toml` and
 `signoff/ebenrow.toml` at the seven corners (the six locked ones and sf_hot) and exited 0 with SIGNOFF OPEN
-on both. Two later commits changed the write-latch bench (its loads, and a bit lost once DB crosses half
-of VDDP), so the DB figure of that row comes from a run of the final deck ("sim"). The macro benches simulate the extracted column (Magic,
-capacitance only) inside schematic periphery; the cell, write-latch, keeper, sense, level-shifter and
-word-line rows are schematic; the model rows come from the model; the sequencer rows from the RTL in
-Icarus and the routed block. Every access and separation figure of the read and column benches is the
-worst over their reads, the read of a word written in the cycle before included. The datasheet gives
-every row at every corner.
+on both. The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
+periphery; the cell, write-latch, keeper, sense, level-shifter and word-line rows are schematic; the model
+rows come from the model; the sequencer rows from the RTL in Icarus and the routed block. Every access and
+separation figure of the read and column benches is the worst over their reads, the read of a word written
+in the cycle before included. The datasheet gives every row at every corner.
 
 | row | limit | figure (worst corner first) | where | status |
 |---|---|---|---|---|
-| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 30.2 ns at tt (27.6 ns for the read of a word written in the cycle before), 24.6 ns at fs_hot, 18.5 ns at sf_hot, 10.9 ns at ff_hot | CI, read | missed, pending |
-| read-bitline separation at 40 ns | at least 150 mV | -439.2 mV at sf_cold and -149.4 mV at ss_cold in the read of a word written in the cycle before; 158.8 mV at fs_cold, 277.7 mV at fs_hot, 584.8 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
-| column read separation, extracted column, 20 samples | at least 150 mV | 97.6 mV at ss_cold in the read of a word written in the cycle before; 172.6 mV at fs_cold, 281.7 mV at fs_hot, 431.2 mV at sf_cold | CI, column | missed at ss_cold, pending |
-| column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 2 at fs_cold; 0 at tt, sf_cold and fs_hot | CI, column | missed, pending |
+| read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 32.9 ns at tt (22.8 ns for the read of a word written in the cycle before), 19.8 ns at fs_hot, 19.9 ns at sf_hot, 9.65 ns at ff_hot | CI, read | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | -305.8 mV at sf_cold and -122.2 mV at ss_cold in the read of a word written in the cycle before; 166.3 mV at fs_cold, 421.5 mV at fs_hot, 536.0 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
+| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | -14.6 mV with seed 1, whose column 3 writes a 0 in place of a 1 twice; 108.4 and 135.8 mV in the first read of a pair after its VGND falls, 166.3 mV or more in the other reads | CI, read_mismatch | missed, pending |
+| column read separation, extracted column, 20 samples | at least 150 mV | 249.5 mV at fs_cold, 266.1 mV at ss_cold, 455.3 mV at fs_hot, 610.8 mV at sf_cold | CI, column | met |
+| column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 1 at fs_cold; 0 at tt, sf_cold and fs_hot | CI, column | missed, pending |
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 112.9 mV at fs_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
-| write margin, 40 samples | at least 100 mV | 60.9 mV at fs_cold, 75.0 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 133.6 mV at sf_cold | CI, write_margin | missed, pending |
-| write-data latch, D changed after it closes, 40 samples, seven corners | no latched bit lost | none lost in 280 runs; DB within 28.9 mV of ground at fs_hot | CI, write_latch; DB from sim, write_latch, 2026-12-27 | met |
-| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.98 nA | CI, retention | met |
+| write margin, 40 samples | at least 100 mV | 60.9 mV at fs_cold, 72.7 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 128.9 mV at sf_cold | CI, write_margin | missed, pending |
+| write-data latch, D changed after it closes, 40 samples, seven corners | no latched bit lost | none lost in 280 runs; DB within 28.9 mV of ground at fs_hot | CI, write_latch | met |
+| retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.99 nA | CI, retention | met |
 | wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no value: the first read after the ramp reads wrong, as every read at ss_cold | CI, wake | missed, pending |
 | wake-up from the settled power-down state, ss_cold | at most 200 ns, no bit lost | no value, as the wake-up row | CI, wake_settled | missed, pending |
-| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.7 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
-| active power, 10 MHz, tt | at most 20 uW | 28.0 uW, every bit read right | CI, power | missed, pending |
+| wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.5 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 28.5 uW, every bit read right | CI, power | missed, pending |
 | whole macro, all 16 words, tt | no wrong bit | 0 | CI, macro_full | met |
 | whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at sf_cold and 56 at ss_cold; 0 at the other five corners | CI, macro_rw | missed, pending |
 | read of the word written in the cycle before | no wrong bit | 16 bits at sf_cold and 8 at ss_cold; 0 elsewhere | CI, macro_rw | missed, pending |
-| model against the extracted column, worst-pattern separation | at most 15% | 7.75% at ss_cold, 4.80% at fs_cold, under 0.8% elsewhere | CI, model | met |
+| model against the extracted column, worst-pattern separation | at most 15% | 6.48% at ss_cold, under 0.5% elsewhere | CI, model | met |
 | hold SNM mean minus four sigma, model (stretch) | at least 30 mV | 76.9 mV at fs_hot, 80.5 mV at sf_cold | CI, model | met |
 | sequencer bench and reset test | no failure, no unknown output | 0 and 0 | CI, sequencer | met |
 | sequencer flow, slow and fast corners with a 5% derate | slack not negative, no violation | setup 9.30 ns, hold 0.098 ns, 0 violations | CI, sequencer_flow | met |
-| keeper window, 40 samples, seven corners | keeper at least 10x leakage, read at least 5x keeper | 32.2x (sf_hot), 28.1x (fs_hot) | CI, keeper | met |
+| keeper window, 40 samples, seven corners | keeper at least 10x leakage, read at least 5x keeper | 21.4x (sf_hot), 40.9x (fs_hot) | CI, keeper | met |
 | sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | CI, sense_trip | met |
-| VGND rise, all-discharge word | at most 5 mV | 4.01 mV at ff_hot | CI, read | met |
-| VGND of the new pair at the rising CLK | at most 5 mV | 0.15 mV at fs_hot | CI, word_line | met |
-| read bitline precharged after a discharge | within 10 mV | 295.1 mV short at ss_cold, 111.8 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
+| VGND rise, all-discharge word | at most 5 mV | 4.05 mV at ff_hot | CI, read | met |
+| VGND of the new pair at the rising CLK | at most 5 mV | 0.13 mV at sf_cold | CI, word_line | met |
+| read bitline precharged after a discharge | within 10 mV | 313.2 mV short at ss_cold, 112.0 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
 | write word line on while latches or precharge are open | none | none at any corner | CI, macro_rw | met |
-| CLK to far read word line | at most 8 ns | 9.57 ns at sf_cold, 8.71 ns at ss_cold, 5.13 ns at fs_cold | CI, word_line | missed, pending |
+| CLK to far read word line | at most 8 ns | 9.63 ns at sf_cold, 8.73 ns at ss_cold, 5.14 ns at fs_cold | CI, word_line | missed, pending |
 | WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | CI, word_line | met |
 | write strobe to write word line at VDDAO | at most 5 ns | 4.27 ns at fs_cold | CI, word_line | met |
 | level-shifter output held with VDDP collapsed | at least 1.5 V | 1.62 V at ss_cold | CI, level_shifter | met |
-| header drop, ss_cold | at most 10 mV | 6.18 mV | CI, read | met |
+| header drop, ss_cold | at most 10 mV | 6.74 mV | CI, read | met |
 
-Every read is right at tt, fs_cold and the three hot corners in the whole-macro benches, including the read of
-a word written in the cycle before, which the written pair's VGND, held low from the write into the read,
+Every read is right at tt, fs_cold and the three hot corners in the whole-macro benches, including the read
+of a word written in the cycle before, which the written pair's VGND, held low from the write into the read,
 now makes the fastest read at tt. At ss_cold and sf_cold the macro still reads wrong. The low phase after a
 read opens the row latches about 29 ns after the falling CLK and selects the new row at about 37 ns at
 ss_cold, so the read bitline is not fully precharged by the next rising CLK, and at ss_cold and fs_cold the
 skewed-inverter sense on the extracted column moves late. At sf_cold the macro does not read back the words
 that it writes, and on the column bench a word written in the cycle before starts its read with its high
 node near 0.50 V, pulled down by its falling write word line; neither a slower fall nor the cell's sizes
-bring it near VDDP (Design failures, read of the word written in the cycle before). All
-four planted faults are caught (CI, faults). The crossings outside CI are in `doc/crossings.rst`. Every open
-row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps what was tried.
+bring it near VDDP (Design failures, read of the word written in the cycle before). At fs_cold with mismatch
+the first read of a pair after its VGND falls keeps under 150 mV of separation, and one seed writes a wrong
+bit through a write-data latch that does not take its D in time (Design failures, read separation at fs_cold
+under mismatch). All four planted faults are caught (CI, faults). The crossings outside CI are in
+`doc/crossings.rst`. Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps
+what was tried.
 
 ## Build and test
 
@@ -152,15 +154,13 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-The clean-clone CI run of commit 9eddb0d (started at 14:32 on 2026-12-27, empty HOME) exited 0 after
-53 minutes, SIGNOFF OPEN on both configurations. The macro configuration started 4.4 minutes in, after the
-tests and the column configuration; its spec check took 44.3 minutes and its planted faults 4.3. For its
-first 10 minutes up to two bench runs outside CI shared the eight cores with it. The run of 9988b5f took
-88 minutes, 72.4 of them in the macro spec check, with a validation run beside it for 20 minutes. Its
-decks differ from these only by the redrawn column, yet each run here took less time (a read run 5.8 to
-8.0 minutes against 12.9 to 20.4); what made the difference was not isolated. The runs before, of 3e3902b
-here (106 minutes) and of d8a7646 at landing (over its 7200 s), spent most of each read run in the
-operating point of the `.ic` decks and ended with wake_clk_high_wl at 0.0125 ns; Design failures (CI
+The clean-clone CI run of commit 138ac3e (started at 04:40 on 2026-12-28, empty HOME) exited 0 after 57.5
+minutes, SIGNOFF OPEN on both configurations. The macro configuration started 4.2 minutes in, after the
+tests and the column configuration; its spec check took 47.6 minutes and its planted faults 5.7. A crossings
+run at the lowest priority shared the eight cores with it until 54 minutes in. The new read_mismatch bench
+adds two whole-macro runs of 13 to 14 minutes. The run of 9eddb0d took 53 minutes (spec check 44.3 minutes).
+The runs of 3e3902b (106 minutes) and of d8a7646 at landing (over its 7200 s) spent most of each read run in
+the operating point of the `.ic` decks and ended with wake_clk_high_wl at 0.0125 ns; Design failures (CI
 longer than its two hours) gives what changed and the attempts not kept.
 
 Wall time of the runs of the macro spec check in that run, one ngspice thread a run, up to eight runs on
@@ -170,25 +170,26 @@ first, in row order, then the project's.
 
 | bench | runs | time of one run | CPU in all | start to end |
 |---|---|---|---|---|
-| hold_snm | 280 | 0.0 to 0.0 min | 3.2 min | 0.0 to 31.4 min |
-| read | 7 | 5.8 to 8.0 min | 49.4 min | 0.0 to 8.0 min |
-| write_margin | 120 | 0.2 to 0.3 min | 27.5 min | 5.2 to 10.4 min |
-| retention | 1 | 5.5 to 5.5 min | 5.5 min | 10.2 to 15.7 min |
-| wake | 1 | 20.8 to 20.8 min | 20.8 min | 10.2 to 31.0 min |
-| power | 1 | 9.7 to 9.7 min | 9.7 min | 10.2 to 19.9 min |
-| macro_full | 1 | 33.4 to 33.4 min | 33.4 min | 10.3 to 43.6 min |
-| macro_rw | 7 | 9.6 to 10.7 min | 70.8 min | 10.3 to 30.2 min |
-| model | 14 | 0.6 to 1.4 min | 12.5 min | 20.6 to 25.3 min |
-| sequencer | 1 | 0.0 to 0.0 min | 0.0 min | 24.6 to 24.6 min |
-| sequencer_flow | 1 | 1.2 to 1.2 min | 1.2 min | 24.6 to 25.9 min |
-| wake_clk_high_wl | 1 | 19.2 to 19.2 min | 19.2 min | 25.1 to 44.3 min |
-| wake_settled | 1 | 9.0 to 9.0 min | 9.0 min | 25.3 to 34.2 min |
-| wake_clk_high | 1 | 9.4 to 9.4 min | 9.4 min | 25.7 to 35.1 min |
-| keeper | 280 | 0.0 to 0.1 min | 8.3 min | 25.9 to 31.3 min |
-| write_latch | 280 | 0.0 to 0.0 min | 4.6 min | 31.4 to 32.5 min |
-| sense_trip | 7 | 0.0 to 0.1 min | 0.2 min | 32.5 to 32.6 min |
-| word_line | 14 | 1.6 to 2.0 min | 26.0 min | 32.6 to 38.2 min |
-| level_shifter | 7 | 0.0 to 0.0 min | 0.1 min | 36.4 to 36.5 min |
+| hold_snm | 280 | 0.0 to 0.0 min | 4.8 min | 0.0 to 34.0 min |
+| read | 7 | 6.0 to 8.4 min | 46.4 min | 0.0 to 8.4 min |
+| write_margin | 120 | 0.2 to 0.3 min | 29.0 min | 4.2 to 9.9 min |
+| retention | 1 | 5.5 to 5.5 min | 5.5 min | 9.8 to 15.2 min |
+| wake | 1 | 22.5 to 22.5 min | 22.5 min | 9.8 to 32.3 min |
+| macro_full | 1 | 35.3 to 35.3 min | 35.3 min | 9.8 to 45.1 min |
+| power | 1 | 11.8 to 11.8 min | 11.8 min | 9.8 to 21.6 min |
+| macro_rw | 7 | 9.8 to 11.2 min | 72.4 min | 9.8 to 31.2 min |
+| model | 14 | 0.9 to 1.9 min | 17.8 min | 20.3 to 26.8 min |
+| sequencer | 1 | 0.0 to 0.0 min | 0.0 min | 25.9 to 25.9 min |
+| sequencer_flow | 1 | 2.0 to 2.0 min | 2.0 min | 25.9 to 28.0 min |
+| wake_clk_high_wl | 1 | 20.6 to 20.6 min | 20.6 min | 26.0 to 46.6 min |
+| wake_settled | 1 | 10.7 to 10.7 min | 10.7 min | 26.3 to 37.0 min |
+| wake_clk_high | 1 | 10.8 to 10.8 min | 10.8 min | 26.8 to 37.7 min |
+| keeper | 280 | 0.0 to 0.1 min | 15.3 min | 28.0 to 33.7 min |
+| read_mismatch | 2 | 13.1 to 13.9 min | 27.1 min | 33.6 to 47.6 min |
+| write_latch | 280 | 0.0 to 0.0 min | 8.2 min | 34.0 to 37.0 min |
+| sense_trip | 7 | 0.0 to 0.0 min | 0.3 min | 37.0 to 37.1 min |
+| word_line | 14 | 1.6 to 2.3 min | 26.2 min | 37.0 to 44.5 min |
+| level_shifter | 7 | 0.0 to 0.0 min | 0.2 min | 42.9 to 43.0 min |
 
 Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
 under 1% in every row figure at tt and at a slow corner, from 0.5 ns down to 0.02 ns for
