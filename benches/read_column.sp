@@ -87,12 +87,12 @@ vwwl_low wwl_low 0 0
 
 * WORD-LINE LOADS
 * The other fifteen columns load the selected word lines. A read word line carries per column the
-* extracted 2.0 fF of wire and about 3.2 fF of read access gate. A write word line carries the
-* extracted 2.4 fF of wire and two write access gates (W 0.42 L 0.7, about 5 fF), estimated.
-crwl2 rwl2 0 78f
-crwl3 rwl3 0 78f
-cwwl2 wwl2 0 111f
-cwwl3 wwl3 0 111f
+* extracted 2.05 fF of wire and about 3.2 fF of read access gate. A write word line carries the
+* extracted 2.44 fF of wire and two write access gates (W 0.42 L 0.7, about 5 fF), estimated.
+crwl2 rwl2 0 79f
+crwl3 rwl3 0 79f
+cwwl2 wwl2 0 112f
+cwwl3 wwl3 0 112f
 * The other fifteen columns' VGND1 wire and read-foot junctions, about 2.7 fF a column (estimated)
 cvgnd1 vgnd1 0 41f
 

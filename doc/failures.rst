@@ -1133,3 +1133,18 @@ Read separation at fs_cold under mismatch
   bitline's lowest level printed), the capacitor runs and the probes as ``ngspice -b`` copies of the seed 1
   and 2 decks, all on 2026-12-28 with the extracted column; device currents from DC operating points of single
   stacks; the figures of the design from the CI run named above.
+
+Read-stack lvtn near the pull-down gate
+---------------------------------------
+
+- Failed: the kit's KLayout deck sky130A.lydrc with its FEOL rules on gives 16 lvtn.3a errors on the drawn
+  column, one a cell: lvtn 0.045 um from the gate of the pull-down MPDR (an nfet_01v8) where 0.18 um is the
+  minimum. The sign-off's KLayout run uses the kit's sky130A_mr.drc, which has no lvtn.3a rule, and Magic's
+  rules check the painted devices, not the lvtn that Magic writes, so both passed.
+- Cause: the read stack's lvtn (0.18 um round MNB and MAB) was 0.11 um from MAR's. Magic bridges lvtn areas
+  nearer than 0.38 um, and its 0.38 um bridge reached down past the corner of MPDR's gate.
+- Fix: the read stack sits 0.74 um from the pull-down diffusion (was 0.47 um), so the two lvtn areas are 0.38
+  um apart and not bridged. The cell is 8.27 um wide (was 8.0 um); the macro's control wires and the column
+  bench's word-line loads follow the pitch.
+- Run: ``make layout`` and ``klayout -b -r`` of a copy of sky130A.lydrc with FEOL set true, on 2026-12-28:
+  16 lvtn.3a errors at 0.47, 0.70, 0.72 and 0.73 um; at 0.74 um none on the column or on sram_array16.

@@ -155,7 +155,9 @@ set pc_x [expr {$p1 + $pu_w / 2}]
 set vdda_x [expr {2 * $axis - $pc_x}]
 set wblb_x [expr {2 * $axis - $bl_x}]
 set vssr_x [expr {2 * $axis - $vss_x}]
-set r [expr {2 * $axis - $a + 0.47}]
+# The read stack's lvtn keeps 0.38 um from MAR's: nearer, Magic bridges the two lvtn areas and the
+# bridge comes within 0.18 um of MPDR's gate (lvtn.3a).
+set r [expr {2 * $axis - $a + 0.74}]
 set rbl_x [expr {$r + 0.185}]
 set vgnd_x [expr {$r + $rd_w - 0.185}]
 set rwl_x [expr {$r + $rd_w + 0.275}]

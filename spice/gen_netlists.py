@@ -7,9 +7,9 @@ PAIRS = ROWS // 2
 
 # WIRE LOADS
 # Macro-level wires between the drawn columns and the periphery, estimated from the drawn column's
-# pitch (8.0 um by 1.725 um a cell) and 0.1 fF/um of metal. The column's own wires come from its
+# pitch (8.27 um by 1.725 um a cell) and 0.1 fF/um of metal. The column's own wires come from its
 # extraction.
-CELL_WIDTH_UM = 8.0
+CELL_WIDTH_UM = 8.27
 CELL_HEIGHT_UM = 1.725
 WIRE_FF_PER_UM = 0.1
 
