@@ -186,8 +186,9 @@ read access                    no Q within CLK high   the read bitline is not fu
 read separation                -305.8 mV at sf_cold,  missed at ss_cold, and at sf_cold in the macro's
                                -122.2 mV at ss_cold   reads of written words, which read wrong there
 read separation, two seeds     -14.6 mV at fs_cold    a pair's first read after its VGND falls meets
-                                                      high nodes about 97 mV low (108.4 mV), and one
-                                                      column's write-data latch takes its D too late
+                                                      high nodes about 97 mV low (108.4 mV; one bit
+                                                      read wrong with seed 1), and one column's
+                                                      write-data latch takes its D too late
 column read data               4 bits at ss_cold, 1   Q rises on a read of 1 only once the read bitline
                                at fs_cold             is near 0.1 V at ss_cold, and after CLK high at
                                                       fs_cold

@@ -72,7 +72,7 @@ in the cycle before included. The datasheet gives every row at every corner.
 |---|---|---|---|---|
 | read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 32.9 ns at tt (22.8 ns for the read of a word written in the cycle before), 19.8 ns at fs_hot, 19.9 ns at sf_hot, 9.65 ns at ff_hot | CI, read | missed, pending |
 | read-bitline separation at 40 ns | at least 150 mV | -305.8 mV at sf_cold and -122.2 mV at ss_cold in the read of a word written in the cycle before; 166.3 mV at fs_cold, 421.5 mV at fs_hot, 536.0 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
-| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | -14.6 mV with seed 1, whose column 3 writes a 0 in place of a 1 twice; 108.4 and 135.8 mV in the first read of a pair after its VGND falls, 166.3 mV or more in the other reads | CI, read_mismatch | missed, pending |
+| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | -14.6 mV with seed 1, whose column 3 writes a 0 in place of a 1 twice; 108.4 mV (seed 1), where column 3 reads wrong, and 135.8 mV (seed 2) in the first read of a pair after its VGND falls, 166.3 mV or more in the other reads | CI, read_mismatch | missed, pending |
 | column read separation, extracted column, 20 samples | at least 150 mV | 249.5 mV at fs_cold, 266.1 mV at ss_cold, 455.3 mV at fs_hot, 610.8 mV at sf_cold | CI, column | met |
 | column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 1 at fs_cold; 0 at tt, sf_cold and fs_hot | CI, column | missed, pending |
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 112.9 mV at fs_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
