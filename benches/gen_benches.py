@@ -477,12 +477,29 @@ def read_mismatch_bench():
     for row in rows:
         rise = bench.cycle(rise, row, False, expected=stored[row])
     # Each row gets its inverse and is read in the next cycle, when its high nodes are lowest
+    writes = []
     for row in rows:
+        writes.append((rise, row, checkerboard(row, inverse=True)))
         rise = bench.cycle(rise, row, True, checkerboard(row, inverse=True))
         rise = bench.cycle(rise, row, False, expected=checkerboard(row, inverse=True))
+    writes.append((rise, 3, last))
     rise = bench.cycle(rise, 3, True, last)
     rise = bench.cycle(rise, 3, False, expected=last)
     bench.stop_ns = rise
+
+    # STORED BITS
+    # Each written cell's Q just before the next rising CLK, after its word line has fallen
+    bench.measures.append("let stored_errors = 0")
+    for start, row, bits in writes:
+        bench.measures.append(f"* write at {start:g} ns, row {row}, word {word_of(bits)}")
+        for col in range(COLUMNS):
+            node = f"v(xmacro.xcol{col}.xcell{row}_q)"
+            bench.saves.add(node)
+            sample = start + bench.period - SAMPLE_BEFORE_NS
+            bench.measures.append(f"meas tran w{start:g}_c{col} find {node} at={sample:g}n")
+            compare = "lt" if bits[col] else "gt"
+            bench.measures.append(f"let stored_errors = stored_errors + (w{start:g}_c{col} {compare} vth)")
+    bench.measures.append("print stored_errors")
 
     # SEPARATION OF EVERY READ
     bench.saves |= {f"v(xmacro.xcol{col}.rbl)" for col in range(COLUMNS)}

@@ -6,7 +6,7 @@ through it. The table keeps each finding, how the design answers it and which be
 R12 came from the first reading; C1 to C4 came from a second reading of the plan and were checked here by the
 shortest simulation that shows them. S1 to S6 came from the review of the revised plan, and L1 to L10 from
 the review of the first landing on transistors. F1 came from a review of the read after a write, F2 from
-a mismatch run of the whole macro at fs_hot, and F3 from one at fs_cold.
+a mismatch run of the whole macro at fs_hot, and F3 and F4 from ones at fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,8 @@ a mismatch run of the whole macro at fs_hot, and F3 from one at fs_cold.
      - serious
      - Read foot W 2.0; that first read stays open.
      - read_mismatch, two seeds
+   * - F4
+     - At fs_cold with mismatch the write-data latch closes before DB falls, and a column writes 0 for 1.
+     - serious
+     - MNDIN1, MNDIN2 W 1.5; ss_cold and sf_cold stay open, where LATD swings late.
+     - write_capture; read_mismatch (write_stored)

@@ -1148,3 +1148,32 @@ Read-stack lvtn near the pull-down gate
   bench's word-line loads follow the pitch.
 - Run: ``make layout`` and ``klayout -b -r`` of a copy of sky130A.lydrc with FEOL set true, on 2026-12-28:
   16 lvtn.3a errors at 0.47, 0.70, 0.72 and 0.73 um; at 0.74 um none on the column or on sram_array16.
+
+Write-data latch at fs_cold under mismatch
+------------------------------------------
+
+- Failed: in read_mismatch at fs_cold with seed 1, column 3 stored 0 in place of 1 in two writes: its
+  write-data latch had not taken the new D when LATD closed. The column bench write_capture (extracted
+  column, the macro's control timing at each corner, three writes each of a new D, 40 samples) fails on the
+  W 0.42 input nfets at fs_cold in 35 of 40 samples (55 bits) and at fs_hot in 27 (54 bits): DB is up to
+  345.8 mV (fs_cold) and 341.9 mV (fs_hot) from the new bit's rail as LATD closes, where the bench allows a
+  quarter of VDDP.
+- Cause: the latch pulls DB low only through MNDIN2 (gate LATD) and MNDIN1 (gate D), both lvt W 0.42 L 0.5 in
+  series, 203 nA at fs_cold with both gates at 0.6 V (device level). DB carries about 8 fF of drawn wire,
+  1.95 fF of it to LATDB, so the closing LATD edge lifts a DB that has not fallen far, and the latch resolves
+  near its trip point. In a write after a write LATD is open for about 45 ns at fs_cold.
+- Fix: MNDIN1 and MNDIN2 at W 1.5 L 0.5, 646 nA as a pair (W 1.0 sits in the narrow-width dip at 374 nA).
+  write_capture then takes every bit at tt, fs_cold, fs_hot and ff_hot in 40 samples, with DB within 2.5 mV
+  (fs_cold) and 27.3 mV (fs_hot) of its rail as LATD closes; read_mismatch stores every written bit with both
+  seeds (write_stored); write_latch holds every latched bit in 280 runs, DB within 20.5 mV of ground at
+  fs_hot (28.9 mV before). The wider gates load LATD, which closes 1.9 ns later at fs_cold in the macro.
+- Left: at ss_cold and sf_cold no sample takes a 0 over a latched 1. LATD's driver in sram_control pulls up
+  through two series lvt pfets, which are slow at the slow-pfet cold corners: in the whole macro at sf_cold
+  LATD is above half VDDP for only 18 ns and peaks at 0.41 V. MPDIN1 and MPDIN2 at W 2.0 (137 to 393 nA as a
+  pair at sf_cold) left ss_cold failing in 23 of 40 samples and sf_cold in all 40, and were not kept; the
+  row stays in ``signoff/pending``.
+- Run: ``signoff sim signoff/column.toml write_capture --samples 40`` at six corners on the old and the new
+  input nfets (the old column from a worktree of commit 6b8b5c9, with the bench and timing of this change),
+  ``signoff sim signoff/ebenrow.toml read_mismatch --corner fs_cold`` and ``write_latch`` at seven corners
+  with 40 samples, all on 2026-12-28; the control timing from whole-macro runs of four writes and a read
+  at each corner without mismatch; device currents from DC operating points of single stacks.

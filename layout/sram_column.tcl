@@ -21,8 +21,8 @@ set devices {
     MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
     MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
     MPDIN2   {pfet_01v8_lvt 1.0  0.5  DB    LATDB  pdin}
-    MNDIN2   {nfet_01v8_lvt 0.42 0.5  DB    LATD   ndin}
-    MNDIN1   {nfet_01v8_lvt 0.42 0.5  ndin  D      VSS}
+    MNDIN2   {nfet_01v8_lvt 1.5  0.5  DB    LATD   ndin}
+    MNDIN1   {nfet_01v8_lvt 1.5  0.5  ndin  D      VSS}
     MPDL     {pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
     MNDL     {nfet_01v8_lvt 0.65 0.5  DL    DB     VSS}
     MPDN     {pfet_01v8_lvt 1.0  0.35 DN    DL     VDDP}
@@ -73,7 +73,7 @@ set periphery_rows {
     {{pwell VSS MWD MWDB}}
     {{pwell VSS MWE}}
     {{pwell VSS MNDFB1+MNDFB2 MNDN+MNDL}}
-    {{pwell VSS MNLATI+MNDIN1+MNDIN2}}
+    {{pwell VSS MNLATI MNDIN1+MNDIN2}}
     {{nwell VDDP MPDFB1+MPDFB2 MPDN+MPDL}}
     {{nwell VDDP MPLATI+MPDIN1 MPDIN2}}
 }

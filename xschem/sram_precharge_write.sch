@@ -181,9 +181,11 @@ C {lab_pin.sym} 1000 260 0 0 {name=l34 lab=LATDB}
 C {lab_pin.sym} 1040 290 0 1 {name=l35 lab=DB}
 C {lab_pin.sym} 1040 260 0 1 {name=l36 lab=VDDP}
 T {L 0.5 for 56 nA off at fs_hot; W 1.0 lifts DB at sf_cold} 1000 305 0 0 0.2 0.2 {}
+T {W 1.5 pulls DB down inside the LATD window at fs_cold} 1340 305 0 0 0.2 0.2 {}
+T {W 1.5 as MNDIN2} 1680 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=MNDIN2
 L=0.5
-W=0.42
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -201,7 +203,7 @@ C {lab_pin.sym} 1380 290 0 1 {name=l39 lab=ndin}
 C {lab_pin.sym} 1380 260 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 260 0 0 {name=MNDIN1
 L=0.5
-W=0.42
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
