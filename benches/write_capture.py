@@ -4,6 +4,7 @@ import pathlib
 import subprocess
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD_NS = 100.0
 EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0   # D changes this long after each rising CLK, the datasheet's hold
@@ -101,7 +102,7 @@ def control_events(corner):
             events[net] += [(start + on - lead_on, True), (start + off - lead_off, False)]
             targets[net] += [(start + on, "rise"), (start + off, "fall")]
     # The latch starts open, so it holds 0 before the first write
-    events["latd"] = [(0.0, True), (20.0, False)] + events["latd"]
+    events["latd"] = [(1.0, True), (20.0, False)] + events["latd"]
     return events, targets
 
 
@@ -210,8 +211,6 @@ def deck(corner):
     lines += ["print capture_errors write_errors db_close_mv timing_error_ns", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def main():

@@ -185,10 +185,12 @@ read access                    no Q within CLK high   the read bitline is not fu
                                and fs_cold            the extracted column
 read separation                -305.8 mV at sf_cold,  missed at ss_cold, and at sf_cold in the macro's
                                -122.2 mV at ss_cold   reads of written words, which read wrong there
-read separation, two seeds     -14.6 mV at fs_cold    a pair's first read after its VGND falls meets
-                                                      high nodes about 97 mV low (108.4 mV; one bit
-                                                      read wrong with seed 1), and one column's
-                                                      write-data latch takes its D too late
+read separation, two seeds     99.4 mV at fs_cold     a pair's first read after its VGND falls meets
+                                                      high nodes about 97 mV low; 2 and 3 bits read
+                                                      wrong with seeds 1 and 2
+write-data latch takes new D   a 0 over a 1 not       LATD swings late and low where pfets are slow
+                               taken at ss_cold and
+                               sf_cold
 column read data               4 bits at ss_cold, 1   Q rises on a read of 1 only once the read bitline
                                at fs_cold             is near 0.1 V at ss_cold, and after CLK high at
                                                       fs_cold

@@ -1163,15 +1163,19 @@ Write-data latch at fs_cold under mismatch
   1.95 fF of it to LATDB, so the closing LATD edge lifts a DB that has not fallen far, and the latch resolves
   near its trip point. In a write after a write LATD is open for about 45 ns at fs_cold.
 - Fix: MNDIN1 and MNDIN2 at W 1.5 L 0.5, 646 nA as a pair (W 1.0 sits in the narrow-width dip at 374 nA).
-  write_capture then takes every bit at tt, fs_cold, fs_hot and ff_hot in 40 samples, with DB within 2.5 mV
-  (fs_cold) and 27.3 mV (fs_hot) of its rail as LATD closes; read_mismatch stores every written bit with both
-  seeds (write_stored); write_latch holds every latched bit in 280 runs, DB within 20.5 mV of ground at
-  fs_hot (28.9 mV before). The wider gates load LATD, which closes 1.9 ns later at fs_cold in the macro.
-- Left: at ss_cold and sf_cold no sample takes a 0 over a latched 1. LATD's driver in sram_control pulls up
-  through two series lvt pfets, which are slow at the slow-pfet cold corners: in the whole macro at sf_cold
-  LATD is above half VDDP for only 18 ns and peaks at 0.41 V. MPDIN1 and MPDIN2 at W 2.0 (137 to 393 nA as a
-  pair at sf_cold) left ss_cold failing in 23 of 40 samples and sf_cold in all 40, and were not kept; the
-  row stays in ``signoff/pending``.
+  Their drain and the node between them load DB, and with them alone the write margin bench at sf_cold
+  took no 0 in 18 of 40 samples (margin 0 mV; clean-clone CI run of commit 97f5a4b), where DB rose only to
+  0.37 V in its 49 ns LATD window. MPDIN1 and MPDIN2 therefore go to W 2.0, 393 nA as a pair at sf_cold
+  against 137 nA (L 0.35 and 0.5 kept; MPDIN2 leaks 58 nA off at fs_hot, 54 nA at W 1.0). write_capture
+  then takes every bit at tt, fs_cold, fs_hot and ff_hot in 40 samples, with DB within 7.0 mV (fs_cold) and
+  52.2 mV (fs_hot) of its rail as LATD closes; read_mismatch stores every written bit with both seeds
+  (write_stored); write_latch holds every latched bit in 280 runs, DB within
+  20.5 mV of ground at fs_hot (28.9 mV before); the write margin at sf_cold is 128.9 mV again. The wider
+  gates load LATD, which closes 1.9 ns later at fs_cold in the macro.
+- Left: at ss_cold and sf_cold the latch still does not take a 0 over a latched 1 (39 and 40 of 40
+  samples). LATD's driver in sram_control pulls up through two series lvt pfets, which are slow at the
+  slow-pfet cold corners: in the whole macro at sf_cold LATD is above half VDDP for only 18 ns and peaks at
+  0.41 V. The row stays in ``signoff/pending``.
 - Run: ``signoff sim signoff/column.toml write_capture --samples 40`` at six corners on the old and the new
   input nfets (the old column from a worktree of commit 6b8b5c9, with the bench and timing of this change),
   ``signoff sim signoff/ebenrow.toml read_mismatch --corner fs_cold`` and ``write_latch`` at seven corners

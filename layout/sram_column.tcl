@@ -19,8 +19,8 @@ set devices {
     MPRER    {pfet_01v8_lvt 1.5  0.35 RBL   PCH_N  VDDP}
     MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
     MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
-    MPDIN1   {pfet_01v8_lvt 0.42 0.35 pdin  D      VDDP}
-    MPDIN2   {pfet_01v8_lvt 1.0  0.5  DB    LATDB  pdin}
+    MPDIN1   {pfet_01v8_lvt 2.0  0.35 pdin  D      VDDP}
+    MPDIN2   {pfet_01v8_lvt 2.0  0.5  DB    LATDB  pdin}
     MNDIN2   {nfet_01v8_lvt 1.5  0.5  DB    LATD   ndin}
     MNDIN1   {nfet_01v8_lvt 1.5  0.5  ndin  D      VSS}
     MPDL     {pfet_01v8_lvt 1.0  0.35 DL    DB     VDDP}
@@ -75,7 +75,7 @@ set periphery_rows {
     {{pwell VSS MNDFB1+MNDFB2 MNDN+MNDL}}
     {{pwell VSS MNLATI MNDIN1+MNDIN2}}
     {{nwell VDDP MPDFB1+MPDFB2 MPDN+MPDL}}
-    {{nwell VDDP MPLATI+MPDIN1 MPDIN2}}
+    {{nwell VDDP MPLATI MPDIN1 MPDIN2}}
 }
 
 # Nets that join rows run down in metal3 at these x; nets of the sense and of the write logic share

@@ -145,7 +145,7 @@ C {lab_pin.sym} 360 260 0 1 {name=l28 lab=VSS}
 T {minimum} 320 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 260 0 0 {name=MPDIN1
 L=0.35
-W=0.42
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,10 +161,10 @@ C {lab_pin.sym} 700 230 0 1 {name=l29 lab=VDDP}
 C {lab_pin.sym} 660 260 0 0 {name=l30 lab=D}
 C {lab_pin.sym} 700 290 0 1 {name=l31 lab=pdin}
 C {lab_pin.sym} 700 260 0 1 {name=l32 lab=VDDP}
-T {minimum} 660 305 0 0 0.2 0.2 {}
+T {W 2.0 as MPDIN2} 660 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 260 0 0 {name=MPDIN2
 L=0.5
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1040 230 0 1 {name=l33 lab=pdin}
 C {lab_pin.sym} 1000 260 0 0 {name=l34 lab=LATDB}
 C {lab_pin.sym} 1040 290 0 1 {name=l35 lab=DB}
 C {lab_pin.sym} 1040 260 0 1 {name=l36 lab=VDDP}
-T {L 0.5 for 56 nA off at fs_hot; W 1.0 lifts DB at sf_cold} 1000 305 0 0 0.2 0.2 {}
+T {L 0.5 for 58 nA off at fs_hot; W 2.0 lifts DB at sf_cold against MNDIN2} 1000 305 0 0 0.2 0.2 {}
 T {W 1.5 pulls DB down inside the LATD window at fs_cold} 1340 305 0 0 0.2 0.2 {}
 T {W 1.5 as MNDIN2} 1680 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 260 0 0 {name=MNDIN2

@@ -72,12 +72,14 @@ in the cycle before included. The datasheet gives every row at every corner.
 |---|---|---|---|---|
 | read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 32.9 ns at tt (22.8 ns for the read of a word written in the cycle before), 19.8 ns at fs_hot, 19.9 ns at sf_hot, 9.65 ns at ff_hot | CI, read | missed, pending |
 | read-bitline separation at 40 ns | at least 150 mV | -305.8 mV at sf_cold and -122.2 mV at ss_cold in the read of a word written in the cycle before; 166.3 mV at fs_cold, 421.5 mV at fs_hot, 536.0 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
-| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | -14.6 mV with seed 1, whose column 3 writes a 0 in place of a 1 twice; 108.4 mV (seed 1), where column 3 reads wrong, and 135.8 mV (seed 2) in the first read of a pair after its VGND falls, 166.3 mV or more in the other reads | CI, read_mismatch | missed, pending |
+| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | 100.1 mV (seed 1) and 99.4 mV (seed 2) in the first read of a pair after its VGND falls, where the runs read 2 and 3 bits wrong; 166.9 mV or more in the other reads | CI, read_mismatch | missed, pending |
+| bits stored, whole macro, two mismatch seeds, fs_cold | no wrong bit | 0 with either seed | CI, read_mismatch | met |
 | column read separation, extracted column, 20 samples | at least 150 mV | 249.5 mV at fs_cold, 266.1 mV at ss_cold, 455.3 mV at fs_hot, 610.8 mV at sf_cold | CI, column | met |
 | column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 1 at fs_cold; 0 at tt, sf_cold and fs_hot | CI, column | missed, pending |
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 112.9 mV at fs_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
 | write margin, 40 samples | at least 100 mV | 60.9 mV at fs_cold, 72.7 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 128.9 mV at sf_cold | CI, write_margin | missed, pending |
-| write-data latch, D changed after it closes, 40 samples, seven corners | no latched bit lost | none lost in 280 runs; DB within 28.9 mV of ground at fs_hot | CI, write_latch | met |
+| write-data latch, D changed after it closes, 40 samples, seven corners | no latched bit lost | none lost in 280 runs; DB within 20.5 mV of ground at fs_hot | CI, write_latch | met |
+| write-data latch takes a new D, extracted column, the macro's control timing, 40 samples, six corners | no wrong bit | a 0 over a latched 1 not taken in any sample at ss_cold and sf_cold; none wrong at tt, fs_cold, fs_hot and ff_hot, DB within 27.3 mV of its rail as LATD closes | CI, write_capture | missed at ss_cold and sf_cold, pending |
 | retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.99 nA | CI, retention | met |
 | wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no value: the first read after the ramp reads wrong, as every read at ss_cold | CI, wake | missed, pending |
 | wake-up from the settled power-down state, ss_cold | at most 200 ns, no bit lost | no value, as the wake-up row | CI, wake_settled | missed, pending |
@@ -111,9 +113,9 @@ skewed-inverter sense on the extracted column moves late. At sf_cold the macro d
 that it writes, and on the column bench a word written in the cycle before starts its read with its high
 node near 0.50 V, pulled down by its falling write word line; neither a slower fall nor the cell's sizes
 bring it near VDDP (Design failures, read of the word written in the cycle before). At fs_cold with mismatch
-the first read of a pair after its VGND falls keeps under 150 mV of separation, and one seed writes a wrong
-bit through a write-data latch that does not take its D in time (Design failures, read separation at fs_cold
-under mismatch). All four planted faults are caught (CI, faults). The crossings outside CI are in
+the first read of a pair after its VGND falls keeps under 150 mV of separation and reads bits wrong (Design
+failures, read separation at fs_cold under mismatch). At ss_cold and sf_cold the write-data latch does not
+take a 0 over a 1 in its short LATD window (Design failures, write-data latch at fs_cold under mismatch). All four planted faults are caught (CI, faults). The crossings outside CI are in
 `doc/crossings.rst`. Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps
 what was tried.
 
