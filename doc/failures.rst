@@ -1168,14 +1168,17 @@ Write-data latch at fs_cold under mismatch
   0.37 V in its 49 ns LATD window. MPDIN1 and MPDIN2 therefore go to W 2.0, 393 nA as a pair at sf_cold
   against 137 nA (L 0.35 and 0.5 kept; MPDIN2 leaks 58 nA off at fs_hot, 54 nA at W 1.0). write_capture
   then takes every bit at tt, fs_cold, fs_hot and ff_hot in 40 samples, with DB within 7.0 mV (fs_cold) and
-  52.2 mV (fs_hot) of its rail as LATD closes; read_mismatch stores every written bit with both seeds
-  (write_stored); write_latch holds every latched bit in 280 runs, DB within
+  52.2 mV (fs_hot) of its rail as LATD closes; write_latch holds every latched bit in 280 runs, DB within
   20.5 mV of ground at fs_hot (28.9 mV before); the write margin at sf_cold is 128.9 mV again. The wider
   gates load LATD, which closes 1.9 ns later at fs_cold in the macro.
 - Left: at ss_cold and sf_cold the latch still does not take a 0 over a latched 1 (39 and 40 of 40
   samples). LATD's driver in sram_control pulls up through two series lvt pfets, which are slow at the
   slow-pfet cold corners: in the whole macro at sf_cold LATD is above half VDDP for only 18 ns and peaks at
-  0.41 V. The row stays in ``signoff/pending``.
+  0.41 V. The row stays in ``signoff/pending``. In read_mismatch at fs_cold the W 0.42 and 1.0 pfets stored
+  every bit with both seeds; with the W 2.0 pfets (clean-clone CI run of commit 29e7071) seed 1 stores 1 in
+  place of 0 in column 8 in both its writes of a 0, and seed 2 every bit. The mismatch draws follow the
+  extracted netlist's device order, so the redrawn column draws new samples; the cause was not isolated
+  (write_stored in ``signoff/pending``).
 - Run: ``signoff sim signoff/column.toml write_capture --samples 40`` at six corners on the old and the new
   input nfets (the old column from a worktree of commit 6b8b5c9, with the bench and timing of this change),
   ``signoff sim signoff/ebenrow.toml read_mismatch --corner fs_cold`` and ``write_latch`` at seven corners
