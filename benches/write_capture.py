@@ -55,8 +55,16 @@ LEADS = {
 }
 
 COLUMNS = 16
-CONTROL_WIRE_FF = 13.2   # the macro's wire of each column control, from spice/gen_netlists.py
 COX_FF_PER_UM2 = 8.3     # thin-oxide gate, 4.15 nm
+
+
+def macro_wire(net):
+    """The macro's own wire on a column control, from its generated netlist, in fF."""
+    for line in (ROOT / "spice" / "ebenrow_sram.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == f"cw_{net.lower()}":
+            return float(fields[3].rstrip("f"))
+    raise SystemExit(f"no wire cw_{net.lower()} in spice/ebenrow_sram.spice")
 
 
 def column_load(net):
@@ -142,9 +150,9 @@ def deck(corner):
               "* LOADS",
               "* The other fifteen columns on each control: their extracted wire and gates, and the macro's",
               "* wire"]
-    lines += [f"c{net} {net} 0 {column_load(net.upper()) * (COLUMNS - 1) + CONTROL_WIRE_FF:.1f}f"
+    lines += [f"c{net} {net} 0 {column_load(net.upper()) * (COLUMNS - 1) + macro_wire(net):.1f}f"
               for net in NETS if net != "wwl"]
-    lines += ["cd d 0 2f",
+    lines += [f"cd d 0 {macro_wire('D0'):g}f",
               "* The written word line carries the other fifteen columns' wire and access gates",
               "cwwl wwl 0 112f",
               "",
@@ -210,7 +218,6 @@ def deck(corner):
                       "if miss gt timing_error_ns", "  let timing_error_ns = miss", "end"]
     lines += ["print capture_errors write_errors db_close_mv timing_error_ns", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
 
 
 def main():

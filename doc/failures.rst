@@ -1170,7 +1170,9 @@ Write-data latch at fs_cold under mismatch
   then takes every bit at tt, fs_cold, fs_hot and ff_hot in 40 samples, with DB within 7.0 mV (fs_cold) and
   52.2 mV (fs_hot) of its rail as LATD closes; write_latch holds every latched bit in 280 runs, DB within
   20.5 mV of ground at fs_hot (28.9 mV before); the write margin at sf_cold is 128.9 mV again. The wider
-  gates load LATD, which closes 1.9 ns later at fs_cold in the macro.
+  gates load LATD, which closes 1.9 ns later at fs_cold in the macro. Chained in one diffusion, MPDIN1 and
+  MPDIN2 put their gate contacts' npc 0.265 um apart (npc.2 in the sign-off's DRC), so the three pfets of that
+  row are drawn as separate diffusions.
 - Left: at ss_cold and sf_cold the latch still does not take a 0 over a latched 1 (39 and 40 of 40
   samples). LATD's driver in sram_control pulls up through two series lvt pfets, which are slow at the
   slow-pfet cold corners: in the whole macro at sf_cold LATD is above half VDDP for only 18 ns and peaks at
