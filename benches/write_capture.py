@@ -19,20 +19,20 @@ NETS = ("latd", "wde", "pch_n", "sclk", "wwl")
 # Half-swing crossings of the macro's column controls in a write that follows a write, in ns from the
 # time its CLK input starts to rise: LATD open and closed, WDE on and off, PCH_N high and low, SCLK high
 # and low, the write word line on and off. At ss_cold and sf_cold PCH_N stays high from write to write.
-# Taken from whole-macro runs of four writes and a read at each corner, without mismatch (signoff sim,
-# 2026-12-28).
+# Taken from whole-macro runs of four writes and a read at each corner, without mismatch (ngspice decks
+# made from the read_mismatch deck, 2026-12-29).
 TIMING = {
-    "tt": {"latd": (-27.5, 14.2), "wde": (17.5, 75.6), "pch_n": (7.6, 82.4), "sclk": (9.3, 61.8),
-           "wwl": (23.0, 61.9)},
-    "ss_cold": {"latd": (2.0, 31.5), "wde": (40.9, 105.9), "pch_n": (17.0, None), "sclk": (21.6, 75.8),
-                "wwl": (53.7, 74.1)},
-    "ff_hot": {"latd": (-42.4, 2.9), "wde": (3.7, 57.9), "pch_n": (2.0, 58.9), "sclk": (2.2, 52.4),
-               "wwl": (4.8, 54.6)},
-    "sf_cold": {"latd": (7.5, 25.3), "wde": (38.1, 100.3), "pch_n": (14.5, None), "sclk": (19.3, 68.3),
-                "wwl": (49.8, 72.0)},
-    "fs_cold": {"latd": (-18.8, 26.6), "wde": (28.4, 89.8), "pch_n": (12.4, 102.1), "sclk": (15.8, 74.2),
+    "tt": {"latd": (-27.2, 14.7), "wde": (17.4, 75.6), "pch_n": (7.6, 82.5), "sclk": (9.3, 61.8),
+           "wwl": (23.1, 61.9)},
+    "ss_cold": {"latd": (3.1, 31.9), "wde": (41.0, 105.7), "pch_n": (16.9, None), "sclk": (21.6, 75.8),
+                "wwl": (53.8, 74.1)},
+    "ff_hot": {"latd": (-42.4, 3.0), "wde": (3.7, 57.9), "pch_n": (2.0, 58.9), "sclk": (2.2, 52.4),
+               "wwl": (4.7, 54.6)},
+    "sf_cold": {"latd": (9.7, 25.1), "wde": (38.0, 100.0), "pch_n": (14.5, None), "sclk": (19.3, 68.3),
+                "wwl": (49.6, 72.0)},
+    "fs_cold": {"latd": (-18.6, 28.2), "wde": (28.4, 89.9), "pch_n": (12.9, 103.1), "sclk": (15.8, 74.4),
                 "wwl": (39.0, 67.6)},
-    "fs_hot": {"latd": (-29.1, 16.3), "wde": (17.7, 76.3), "pch_n": (7.5, 84.7), "sclk": (9.2, 65.9),
+    "fs_hot": {"latd": (-28.9, 17.1), "wde": (17.7, 76.4), "pch_n": (7.5, 86.0), "sclk": (9.2, 65.8),
                "wwl": (23.8, 61.7)},
 }
 
@@ -195,8 +195,8 @@ def deck(corner):
                   f"meas tran db_max{index} max v(xcolumn.xpw_db) from=$&wwl_on{index} to=$&wwl_off{index}",
                   f"meas tran db_close{index} find v(xcolumn.xpw_db) at=$&latd_off{index}",
                   f"meas tran q{index} find v(xcolumn.xcell2_q) at={start + PERIOD_NS - 5:g}n"]
-        # A bit counts as wrong when DB is not within a quarter of VDDP of the new bit's rail as LATD closes,
-        # or once DL or DB is on the old bit's side of half VDDP while the word line is high
+        # A bit counts as wrong when DB is not within an eighth of VDDP (75 mV at 0.6 V) of the new bit's rail
+        # as LATD closes, or once DL or DB is on the old bit's side of half VDDP while the word line is high
         if bit:
             lines += [f"let close_mv = 1000*db_close{index}",
                       "let late = close_mv gt 250*vth",

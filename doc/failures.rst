@@ -1156,8 +1156,8 @@ Write-data latch at fs_cold under mismatch
   write-data latch had not taken the new D when LATD closed. The column bench write_capture (extracted
   column, the macro's control timing at each corner, three writes each of a new D, 40 samples) fails on the
   W 0.42 input nfets at fs_cold in 35 of 40 samples (55 bits) and at fs_hot in 27 (54 bits): DB is up to
-  345.8 mV (fs_cold) and 341.9 mV (fs_hot) from the new bit's rail as LATD closes, where the bench allows a
-  quarter of VDDP.
+  345.8 mV (fs_cold) and 341.9 mV (fs_hot) from the new bit's rail as LATD closes, where the bench allows an
+  eighth of VDDP (75 mV at 0.6 V).
 - Cause: the latch pulls DB low only through MNDIN2 (gate LATD) and MNDIN1 (gate D), both lvt W 0.42 L 0.5 in
   series, 203 nA at fs_cold with both gates at 0.6 V (device level). DB carries about 8 fF of drawn wire,
   1.95 fF of it to LATDB, so the closing LATD edge lifts a DB that has not fallen far, and the latch resolves
@@ -1178,11 +1178,37 @@ Write-data latch at fs_cold under mismatch
   slow-pfet cold corners: in the whole macro at sf_cold LATD is above half VDDP for only 18 ns and peaks at
   0.41 V. The row stays in ``signoff/pending``. In read_mismatch at fs_cold the W 0.42 and 1.0 pfets stored
   every bit with both seeds; with the W 2.0 pfets (clean-clone CI run of commit 29e7071) seed 1 stores 1 in
-  place of 0 in column 8 in both its writes of a 0, and seed 2 every bit. The mismatch draws follow the
-  extracted netlist's device order, so the redrawn column draws new samples; the cause was not isolated
-  (write_stored in ``signoff/pending``).
+  place of 0 in column 8 in both its writes of a 0, and seed 2 every bit (see the next note).
 - Run: ``signoff sim signoff/column.toml write_capture --samples 40`` at six corners on the old and the new
   input nfets (the old column from a worktree of commit 6b8b5c9, with the bench and timing of this change),
   ``signoff sim signoff/ebenrow.toml read_mismatch --corner fs_cold`` and ``write_latch`` at seven corners
   with 40 samples, all on 2026-12-28; the control timing from whole-macro runs of four writes and a read
   at each corner without mismatch; device currents from DC operating points of single stacks.
+
+Write-data latch LATDB held up by DB
+------------------------------------
+
+- Failed: with the W 2.0 input pfets (clean-clone CI run of commit 29e7071), read_mismatch at fs_cold with
+  seed 1 stored 1 in place of 0 in column 8 in both its writes of a 0, and the column read those bits wrong
+  (write_stored 2 bits, read separation -96.5 mV).
+- Cause: DB rises only through MPDIN2, whose gate LATDB comes from the column's own LATD inverter, MPLATI
+  and MNLATI at W 0.42. MPDIN2's W 2.0 L 0.5 gate and 2.14 fF of drawn wire couple DB to LATDB, so as DB rose
+  LATDB was held near 0.3 V. A probe copy of the seed 1 deck: LATD is high from 782.0 to 826.2 ns, LATDB of
+  column 8 is at 0.39 V 20 ns after LATD rises and 0.28 V at 818 ns (columns that take a 1 are at 0.01 V by
+  810 ns), DB reaches only 0.52 V before LATD closes, DL stays near 0.55 V through the write strobe, and the
+  latch falls back to the old bit after it.
+- Fix: MNLATI at W 1.5 (L 0.5). Probe copies with MNLATI edited in the extracted netlist, so with the same
+  mismatch draws, store both 0s with W 1.0 and W 1.5; with W 1.5 column 8's DB is at 0.58 V 26 ns before LATD
+  closes. MPLATI at W 1.0 as well fails write_capture at fs_hot in 4 of 40 samples (0 with W 0.42, both on
+  the earlier timing table): the faster LATDB rise as LATD closes lifts DB, low for a written 1, to 82 mV at
+  that moment, against 75 mV allowed, so MPLATI stays at W 0.42. The wider gate adds about 72 fF to LATD over 16 columns (W L times 8.3 fF/um2, estimated): in the
+  nominal whole macro LATD closes 28.2 ns after the rising CLK at fs_cold (26.6 before) and, at sf_cold, is
+  above half VDDP from 9.7 to 25.1 ns (7.5 to 25.3) with a peak of 0.385 V (0.41 V). read_mismatch then stores
+  every bit with both seeds; write_capture takes every bit at tt, fs_cold (DB within 13.6 mV of its rail as
+  LATD closes), fs_hot (66.3 mV) and ff_hot, and at ss_cold fails in 11 of 40 samples where it failed in 39;
+  write_latch holds every bit in 280 runs. The drawn column keeps its size and its device order.
+- Run: ngspice copies of the seed 1 deck of ``signoff sim signoff/ebenrow.toml read_mismatch --corner
+  fs_cold`` with the probes and the edited widths; that command, ``signoff sim signoff/column.toml
+  write_capture`` at six corners, ``write_latch`` at seven and ``write_margin`` at its three, all with the
+  rows' samples, on 2026-12-29 on the extracted column; the macro timing from nominal whole-macro runs of
+  four writes and a read at each corner.

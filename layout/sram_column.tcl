@@ -18,7 +18,7 @@ set devices {
     MHOLDWB  {pfet_01v8_lvt 0.42 0.35 WBLB  PCH_EN VDDA}
     MPRER    {pfet_01v8_lvt 1.5  0.35 RBL   PCH_N  VDDP}
     MPLATI   {pfet_01v8_lvt 0.42 0.35 LATDB LATD   VDDP}
-    MNLATI   {nfet_01v8_lvt 0.42 0.5  LATDB LATD   VSS}
+    MNLATI   {nfet_01v8_lvt 1.5  0.5  LATDB LATD   VSS}
     MPDIN1   {pfet_01v8_lvt 2.0  0.35 pdin  D      VDDP}
     MPDIN2   {pfet_01v8_lvt 2.0  0.5  DB    LATDB  pdin}
     MNDIN2   {nfet_01v8_lvt 1.5  0.5  DB    LATD   ndin}

@@ -126,7 +126,7 @@ C {lab_pin.sym} 20 260 0 1 {name=l24 lab=VDDP}
 T {minimum} -20 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 260 0 0 {name=MNLATI
 L=0.5
-W=0.42
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ C {lab_pin.sym} 360 230 0 1 {name=l25 lab=LATDB}
 C {lab_pin.sym} 320 260 0 0 {name=l26 lab=LATD}
 C {lab_pin.sym} 360 290 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 360 260 0 1 {name=l28 lab=VSS}
-T {minimum} 320 305 0 0 0.2 0.2 {}
+T {W 1.5 holds LATDB low while DB rises through MPDIN2 at fs_cold} 320 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 260 0 0 {name=MPDIN1
 L=0.35
 W=2.0
