@@ -78,10 +78,13 @@ cycle time                                         100 ns               every fu
 CLK high                                           50 ns                every function bench
 setup of A, WE and D before the rising CLK         70 ns                every function bench
 hold of A, WE and D after the rising CLK           30 ns                row latches close 17.9 ns after CLK at
-                                                                        ss_cold (word_line, schematic)
-access, CLK to Q                                   32.9 ns at tt        CI, read, extracted column; 22.8 ns for
+                                                                        ss_cold (word_line, schematic); the
+                                                                        write-data latch 28.2 ns at fs_cold
+                                                                        and 31.9 ns at ss_cold, after D
+                                                                        changes (nominal whole macro)
+access, CLK to Q                                   32.7 ns at tt        CI, read, extracted column; 22.7 ns for
                                                                         the read of a word written in the cycle
-                                                                        before; 19.8 ns at fs_hot, no Q within
+                                                                        before; 19.7 ns at fs_hot, no Q within
                                                                         CLK high at ss_cold, sf_cold and fs_cold
 SLEEP falling to READY rising                      120 ns               sequencer defaults, 6 CLKAO periods
 SLEEP falling to the first rising CLK              140 ns               wake benches
@@ -130,9 +133,8 @@ come from the model, and the sequencer rows from the RTL in Icarus and from the 
 bold misses its limit. A value of "no value" is a read whose Q never crossed within CLK high (the bench
 prints 1 ms). The wake rows at ss_cold give no value at all, so they have no cell in the table.
 
-The run is the clean-clone CI run of commit 29e7071 (``.ci/run`` with an empty HOME, started at 20:37
-on 2026-12-28). The column ended SIGNOFF OPEN; the macro failed on write_stored alone, which that commit
-had not yet listed in ``signoff/pending``, where every open row now stands.
+The run is the clean-clone CI run of commit 957a8cf (``.ci/run`` with an empty HOME, started at 17:33
+on 2026-12-29). Both configurations ended SIGNOFF OPEN, and every open row stands in ``signoff/pending``.
 The table is typed out by ``doc/gen_electrical.py`` from that run's ``spec/values.csv`` files.
 
 .. include:: electrical.rst
@@ -185,26 +187,24 @@ read access                    no Q within CLK high   the read bitline is not fu
                                at ss_cold, sf_cold    phase, and the skewed-inverter sense moves late on
                                and fs_cold            the extracted column
 read separation                -310.3 mV at sf_cold,  missed at ss_cold, and at sf_cold in the macro's
-                               -121.1 mV at ss_cold   reads of written words, which read wrong there
-read separation, two seeds     -96.5 mV at fs_cold    a pair's first read after its VGND falls meets
-                                                      high nodes about 97 mV low (111.3 mV); 2 bits
-                                                      read wrong with each seed
-bits stored, two seeds         2 at fs_cold           column 8 of seed 1 stores 1 for 0; not isolated
-write-data latch takes new D   a 0 over a 1 not       LATD swings late and low where pfets are slow
-                               taken at ss_cold and
-                               sf_cold
+                               -123.2 mV at ss_cold   reads of written words, which read wrong there
+read separation, two seeds     111.3 mV at fs_cold    a pair's first read after its VGND falls meets
+                                                      high nodes about 97 mV low; 2 bits read wrong
+                                                      with seed 2
+write-data latch takes new D   60 bits at sf_cold,    LATD swings late and low where pfets are slow;
+                               20 at ss_cold          at ss_cold it closes after D changes
 column read data               4 bits at ss_cold, 1   Q rises on a read of 1 only once the read bitline
                                at fs_cold             is near 0.1 V at ss_cold, and after CLK high at
                                                       fs_cold
 write margin                   60.9 mV at fs_cold,    a fast pull-up against a slow write access device;
                                72.7 mV at fs_hot      the pull-up cannot be made longer
 wake-up at ss_cold             no first correct read  every read at ss_cold fails
-whole macro, every corner      64 bits at sf_cold     the failing reads at ss_cold and sf_cold
-                               and at ss_cold
-precharge after a discharge    322.7 mV at ss_cold    the row latches open late in the low phase
+whole macro, every corner      64 bits at sf_cold,    the failing reads at ss_cold and sf_cold
+                               56 at ss_cold
+precharge after a discharge    314.1 mV at ss_cold    the row latches open late in the low phase
 CLK to the far read word line  9.63 ns at sf_cold     the RD_N driver's load on CLK
-read after a write             16 bits at sf_cold     the failing reads at ss_cold and sf_cold
-                               and at ss_cold
-active power                   28.6 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
+read after a write             16 bits at sf_cold,    the failing reads at ss_cold and sf_cold
+                               8 at ss_cold
+active power                   28.9 uW at tt          the 1.8 V write path, the 0.6 V periphery and the
                                                       VGND select of every write
 =============================  =====================  ===================================================

@@ -237,5 +237,6 @@ a mismatch run of the whole macro at fs_hot, and F3 and F4 from ones at fs_cold.
    * - F4
      - At fs_cold with mismatch the write-data latch closes before DB falls, and a column writes 0 for 1.
      - serious
-     - MNDIN1, MNDIN2 W 1.5, MPDIN1, MPDIN2 W 2.0; open at ss_cold and sf_cold, and in one read_mismatch seed.
+     - MNDIN1, MNDIN2 W 1.5, MPDIN1, MPDIN2 W 2.0, MNLATI W 1.5; open at ss_cold and sf_cold, where LATD's
+       timing misses.
      - write_capture; read_mismatch (write_stored)

@@ -1198,17 +1198,21 @@ Write-data latch LATDB held up by DB
   810 ns), DB reaches only 0.52 V before LATD closes, DL stays near 0.55 V through the write strobe, and the
   latch falls back to the old bit after it.
 - Fix: MNLATI at W 1.5 (L 0.5). Probe copies with MNLATI edited in the extracted netlist, so with the same
-  mismatch draws, store both 0s with W 1.0 and W 1.5; with W 1.5 column 8's DB is at 0.58 V 26 ns before LATD
-  closes. MPLATI at W 1.0 as well fails write_capture at fs_hot in 4 of 40 samples (0 with W 0.42, both on
-  the earlier timing table): the faster LATDB rise as LATD closes lifts DB, low for a written 1, to 82 mV at
-  that moment, against 75 mV allowed, so MPLATI stays at W 0.42. The wider gate adds about 72 fF to LATD over 16 columns (W L times 8.3 fF/um2, estimated): in the
-  nominal whole macro LATD closes 28.2 ns after the rising CLK at fs_cold (26.6 before) and, at sf_cold, is
-  above half VDDP from 9.7 to 25.1 ns (7.5 to 25.3) with a peak of 0.385 V (0.41 V). read_mismatch then stores
-  every bit with both seeds; write_capture takes every bit at tt, fs_cold (DB within 13.6 mV of its rail as
-  LATD closes), fs_hot (66.3 mV) and ff_hot, and at ss_cold fails in 11 of 40 samples where it failed in 39;
-  write_latch holds every bit in 280 runs. The drawn column keeps its size and its device order.
+  mismatch draws, store both 0s with W 1.0 and W 1.5; with W 1.5 column 8's DB is at 0.58 V 26 ns before
+  LATD closes. MPLATI at W 1.0 as well fails write_capture at fs_hot in 4 of 40 samples (0 with W 0.42, both
+  on the earlier timing table): the faster LATDB rise as LATD closes lifts DB, low for a written 1, to 82 mV
+  at that moment, against 75 mV allowed, so MPLATI stays at W 0.42. The wider gate adds about 72 fF to LATD
+  over 16 columns (W L times 8.3 fF/um2, estimated): in the nominal whole macro LATD closes 28.2 ns after
+  the rising CLK at fs_cold (26.6 before) and, at sf_cold, is above half VDDP from 9.7 to 25.1 ns (7.5 to
+  25.3) with a peak of 0.385 V (0.41 V). read_mismatch then stores every bit with both seeds; write_capture
+  takes every bit at tt, fs_cold (DB within 13.6 mV of its rail as LATD closes), fs_hot (66.3 mV) and
+  ff_hot, and at ss_cold fails in 11 of 40 samples where it failed in 39; write_latch holds every bit in 280
+  runs. The drawn column keeps its size and its device order.
+- Left: at ss_cold LATD opens 3.1 ns after the rising CLK, once the write word line of the write before is
+  off, and closes 31.9 ns after it, after D has changed at 30 ns, so DB or DL drifts toward the next D during
+  the strobe; at sf_cold LATD stays too low to open the latch. Both are control timing (``signoff/pending``).
 - Run: ngspice copies of the seed 1 deck of ``signoff sim signoff/ebenrow.toml read_mismatch --corner
   fs_cold`` with the probes and the edited widths; that command, ``signoff sim signoff/column.toml
   write_capture`` at six corners, ``write_latch`` at seven and ``write_margin`` at its three, all with the
   rows' samples, on 2026-12-29 on the extracted column; the macro timing from nominal whole-macro runs of
-  four writes and a read at each corner.
+  four writes and a read at each corner. The clean-clone CI run of commit 957a8cf gave the same figures.

@@ -38,7 +38,7 @@ last stage. The write strobe waits for the write driver, which drives both bitli
 | CLK | in | VDD | precharge while low, access while high |
 | A[3:0] | in | VDD | word address, set up before the rising CLK, held for 30 ns after it (the row latches need 17.9 ns at ss_cold in the word_line bench, schematic) |
 | WE | in | VDD | 1 writes, 0 reads |
-| D[15:0] | in | VDD | write data, with the same setup and hold as A |
+| D[15:0] | in | VDD | write data, with the same setup and hold as A (the write-data latch closes 28.2 ns after CLK at fs_cold and 31.9 ns at ss_cold, nominal whole macro, so the 30 ns hold is short there; pending) |
 | Q[15:0] | out | VDD | read data, valid from the access time until the next rising CLK; low in power-down |
 | SLEEP | in | VDDAO | power-down request, synchronous to CLKAO, raised only while CLK is low |
 | CLKAO | in | VDDAO | sequencer clock, 50 MHz |
@@ -59,10 +59,9 @@ access is never cut off by the word-line clamps.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 29e7071 (`.ci/run` with an empty HOME, started
-at 20:37 on 2026-12-28, run "CI"), which ran `signoff run` on `signoff/column.toml` and
-`signoff/ebenrow.toml` at the seven corners (the six locked ones and sf_hot). The column ended SIGNOFF OPEN;
-the macro failed on write_stored alone, which that commit had not yet listed in `signoff/pending`. The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
+The figures below come from the clean-clone CI run of commit 957a8cf (`.ci/run` with an empty HOME, started
+at 17:33 on 2026-12-29, run "CI"), which ran `signoff run` on `signoff/column.toml` and
+`signoff/ebenrow.toml` at the seven corners (the six locked ones and sf_hot). Both ended SIGNOFF OPEN. The macro benches simulate the extracted column (Magic, capacitance only) inside schematic
 periphery; the cell, write-latch, keeper, sense, level-shifter and word-line rows are schematic; the model
 rows come from the model; the sequencer rows from the RTL in Icarus and the routed block. Every access and
 separation figure of the read and column benches is the worst over their reads, the read of a word written
@@ -71,23 +70,23 @@ in the cycle before included. The datasheet gives every row at every corner.
 | row | limit | figure (worst corner first) | where | status |
 |---|---|---|---|---|
 | read access, clock to data, far column | at most 40 ns | no data within CLK high at ss_cold, sf_cold and fs_cold; 32.7 ns at tt (22.7 ns for the read of a word written in the cycle before), 19.7 ns at fs_hot, 19.8 ns at sf_hot, 9.62 ns at ff_hot | CI, read | missed, pending |
-| read-bitline separation at 40 ns | at least 150 mV | -310.3 mV at sf_cold and -121.1 mV at ss_cold in the read of a word written in the cycle before; 167.5 mV at fs_cold, 423.9 mV at fs_hot, 540.6 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
-| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | -96.5 mV with seed 1, whose column 8 stores 1 in place of 0 twice; 129.0 mV (seed 1) and 111.3 mV (seed 2) in the first read of a pair after its VGND falls; each run reads 2 bits wrong | CI, read_mismatch | missed, pending |
-| bits stored, whole macro, two mismatch seeds, fs_cold | no wrong bit | 2 with seed 1 (column 8), 0 with seed 2 | CI, read_mismatch | missed, pending |
+| read-bitline separation at 40 ns | at least 150 mV | -310.3 mV at sf_cold and -123.2 mV at ss_cold in the read of a word written in the cycle before; 167.5 mV at fs_cold, 423.9 mV at fs_hot, 540.6 mV or more elsewhere | CI, read | missed at ss_cold, and at sf_cold in the macro's reads of written words, pending |
+| read-bitline separation, whole macro, every column, two mismatch seeds, fs_cold | at least 150 mV | 111.3 mV (seed 2) and 129.0 mV (seed 1), both in the first read of a pair after its VGND falls; seed 2 reads 2 bits wrong there | CI, read_mismatch | missed, pending |
+| bits stored, whole macro, two mismatch seeds, fs_cold | no wrong bit | 0 with either seed | CI, read_mismatch | met |
 | column read separation, extracted column, 20 samples | at least 150 mV | 232.6 mV at ss_cold, 247.5 mV at fs_cold, 483.2 mV at fs_hot, 612.2 mV at sf_cold | CI, column | met |
 | column read data, extracted column, 20 samples | no wrong bit | 4 bits at ss_cold, 1 at fs_cold (4 of 20 samples); 0 at tt, sf_cold and fs_hot | CI, column | missed, pending |
 | hold SNM, 0.45 V, minimum of 40 samples | at least 60 mV | 94.1 mV at fs_hot, 97.4 mV at sf_cold, 112.9 mV at fs_cold, 143.6 mV at sf_hot | CI, hold_snm | met |
 | write margin, 40 samples | at least 100 mV | 60.9 mV at fs_cold, 72.7 mV at fs_hot (L 0.25 pull-ups, see `doc/sizing.rst`); 128.9 mV at sf_cold | CI, write_margin | missed, pending |
 | write-data latch, D changed after it closes, 40 samples, seven corners | no latched bit lost | none lost in 280 runs; DB within 20.5 mV of ground at fs_hot | CI, write_latch | met |
-| write-data latch takes a new D, extracted column, the macro's control timing, 40 samples, six corners | no wrong bit | a 0 over a latched 1 not taken in 39 of 40 samples at ss_cold and in all 40 at sf_cold; none wrong at tt, fs_cold, fs_hot and ff_hot, DB within 52.2 mV of its rail as LATD closes | CI, write_capture | missed at ss_cold and sf_cold, pending |
+| write-data latch takes a new D, extracted column, the macro's control timing, 40 samples, six corners | no wrong bit | at sf_cold a 0 over a latched 1 not taken in any of 40 samples (60 bits); at ss_cold, where LATD closes after D changes, 11 of 40 samples (20 bits); none wrong at tt, fs_cold, fs_hot and ff_hot, DB within 66.3 mV of its rail as LATD closes | CI, write_capture | missed at ss_cold and sf_cold, pending |
 | retention current, ff_hot | at most 1000 nA (stretch 250 nA) | 4.99 nA | CI, retention | met |
 | wake-up, ramp to first correct read, ss_cold | at most 200 ns, no bit lost | no value: the first read after the ramp reads wrong, as every read at ss_cold | CI, wake | missed, pending |
 | wake-up from the settled power-down state, ss_cold | at most 200 ns, no bit lost | no value, as the wake-up row | CI, wake_settled | missed, pending |
 | wake-up with CLK held high through release, ss_cold | write word lines at most 60 mV, no bit lost | 19.4 mV; 128 bits read wrong after it | CI, wake_clk_high_wl and wake_clk_high | word lines met, bits missed, pending |
-| active power, 10 MHz, tt | at most 20 uW | 28.6 uW, every bit read right | CI, power | missed, pending |
+| active power, 10 MHz, tt | at most 20 uW | 28.9 uW, every bit read right | CI, power | missed, pending |
 | whole macro, all 16 words, tt | no wrong bit | 0 | CI, macro_full | met |
-| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at sf_cold and at ss_cold; 0 at the other five corners | CI, macro_rw | missed, pending |
-| read of the word written in the cycle before | no wrong bit | 16 bits at sf_cold and at ss_cold; 0 elsewhere | CI, macro_rw | missed, pending |
+| whole macro, rows 0, 1, 14, 15, every corner | no wrong bit | 64 at sf_cold, 56 at ss_cold; 0 at the other five corners | CI, macro_rw | missed, pending |
+| read of the word written in the cycle before | no wrong bit | 16 bits at sf_cold, 8 at ss_cold; 0 elsewhere | CI, macro_rw | missed, pending |
 | model against the extracted column, worst-pattern separation | at most 15% | 6.47% at ss_cold, under 0.5% elsewhere | CI, model | met |
 | hold SNM mean minus four sigma, model (stretch) | at least 30 mV | 76.9 mV at fs_hot, 80.5 mV at sf_cold | CI, model | met |
 | sequencer bench and reset test | no failure, no unknown output | 0 and 0 | CI, sequencer | met |
@@ -96,13 +95,13 @@ in the cycle before included. The datasheet gives every row at every corner.
 | sense trip below VDDP | at least 75 mV | 80.9 mV at fs_hot | CI, sense_trip | met |
 | VGND rise, all-discharge word | at most 5 mV | 4.05 mV at ff_hot | CI, read | met |
 | VGND of the new pair at the rising CLK | at most 5 mV | 0.13 mV at sf_cold | CI, word_line | met |
-| read bitline precharged after a discharge | within 10 mV | 322.7 mV short at ss_cold, 109.7 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
+| read bitline precharged after a discharge | within 10 mV | 314.1 mV short at ss_cold, 109.7 mV at sf_cold; under 0.1 mV elsewhere | CI, macro_rw | missed, pending |
 | write word line on while latches or precharge are open | none | none at any corner | CI, macro_rw | met |
 | CLK to far read word line | at most 8 ns | 9.63 ns at sf_cold, 8.73 ns at ss_cold, 5.14 ns at fs_cold | CI, word_line | missed, pending |
 | WLOFF after the real word lines | at least 0 ns | 0.37 ns after the read word line and 1.45 ns after the write word line at ff_hot | CI, word_line | met |
 | write strobe to write word line at VDDAO | at most 5 ns | 4.27 ns at fs_cold | CI, word_line | met |
 | level-shifter output held with VDDP collapsed | at least 1.5 V | 1.62 V at ss_cold | CI, level_shifter | met |
-| header drop, ss_cold | at most 10 mV | 6.73 mV | CI, read | met |
+| header drop, ss_cold | at most 10 mV | 6.76 mV | CI, read | met |
 
 Every read is right at tt, fs_cold and the three hot corners in the whole-macro benches, including the read
 of a word written in the cycle before, which the written pair's VGND, held low from the write into the read,
@@ -114,9 +113,9 @@ that it writes, and on the column bench a word written in the cycle before start
 node near 0.50 V, pulled down by its falling write word line; neither a slower fall nor the cell's sizes
 bring it near VDDP (Design failures, read of the word written in the cycle before). At fs_cold with mismatch
 the first read of a pair after its VGND falls keeps under 150 mV of separation and reads bits wrong (Design
-failures, read separation at fs_cold under mismatch), and one seed stores two bits wrong in column 8. At
-ss_cold and sf_cold the write-data latch does not take a 0 over a 1 in its short LATD window (Design
-failures, write-data latch at fs_cold under mismatch). All four planted faults are caught (CI, faults). The crossings outside CI are in
+failures, read separation at fs_cold under mismatch). At sf_cold the write-data latch does not take a 0 over
+a 1 in its short LATD window, and at ss_cold LATD closes after D has changed (Design failures, write-data
+latch at fs_cold under mismatch). All four planted faults are caught (CI, faults). The crossings outside CI are in
 `doc/crossings.rst`. Every open row is in `signoff/pending` with its figure, and `doc/failures.rst` keeps
 what was tried.
 
@@ -157,12 +156,12 @@ sky130_fd_sc_hd__inv_1 on VDD.
 
 ## CPU time
 
-The clean-clone CI run of commit 97f5a4b (started at 19:31 on 2026-12-28, empty HOME) exited 0 after 57.7
-minutes, SIGNOFF OPEN on both configurations. The column configuration adds write_capture, 240 runs of about
-5 s, 2.3 minutes of its run. The table is from the run of commit 29e7071 (started at 20:37), whose macro spec
-check took 52.4 minutes. The runs of 3e3902b (106 minutes) and of d8a7646 at landing (over its 7200 s) spent
-most of each read run in the operating point of the `.ic` decks and ended with wake_clk_high_wl at 0.0125 ns;
-Design failures (CI longer than its two hours) gives what changed and the attempts not kept.
+The clean-clone CI run of commit 957a8cf (started at 17:33 on 2026-12-29, empty HOME) exited 0 after 64.8
+minutes, SIGNOFF OPEN on both configurations. The column configuration's spec check took 6.0 minutes, 2.0 of
+them write_capture's 240 runs of about 4 s; the macro spec check took 51.2 minutes. The runs of 3e3902b
+(106 minutes) and of d8a7646 at landing (over its 7200 s) spent most of each read run in the operating
+point of the `.ic` decks and ended with wake_clk_high_wl at 0.0125 ns; Design failures (CI longer than its
+two hours) gives what changed and the attempts not kept.
 
 Wall time of the runs of the macro spec check in that run, one ngspice thread a run, up to eight runs on
 eight cores, from the run folders' file times (log opened to log closed); the last column is when each
@@ -171,26 +170,26 @@ first, in row order, then the project's.
 
 | bench | runs | time of one run | CPU in all | start to end |
 |---|---|---|---|---|
-| hold_snm | 280 | 0.0 to 0.0 min | 4.6 min | 0.0 to 34.1 min |
-| read | 7 | 4.9 to 8.3 min | 45.4 min | 0.0 to 8.3 min |
-| write_margin | 120 | 0.2 to 0.3 min | 32.4 min | 3.2 to 10.2 min |
-| retention | 1 | 6.6 to 6.6 min | 6.6 min | 9.9 to 16.5 min |
-| wake | 1 | 22.4 to 22.4 min | 22.4 min | 9.9 to 32.3 min |
-| power | 1 | 12.4 to 12.4 min | 12.4 min | 10.0 to 22.4 min |
-| macro_full | 1 | 36.4 to 36.4 min | 36.4 min | 10.0 to 46.4 min |
-| macro_rw | 7 | 10.4 to 11.6 min | 76.3 min | 10.1 to 31.5 min |
-| model | 14 | 0.9 to 1.4 min | 15.0 min | 21.5 to 27.0 min |
-| sequencer | 1 | 0.0 to 0.0 min | 0.0 min | 26.5 to 26.6 min |
-| sequencer_flow | 1 | 1.7 to 1.7 min | 1.7 min | 26.6 to 28.2 min |
-| wake_clk_high_wl | 1 | 21.1 to 21.1 min | 21.1 min | 26.9 to 48.1 min |
-| wake_settled | 1 | 10.0 to 10.0 min | 10.0 min | 27.0 to 37.0 min |
-| wake_clk_high | 1 | 11.0 to 11.0 min | 11.0 min | 27.5 to 38.5 min |
-| keeper | 280 | 0.0 to 0.1 min | 14.0 min | 28.2 to 33.8 min |
-| read_mismatch | 2 | 15.8 to 18.6 min | 34.4 min | 33.8 to 52.4 min |
-| write_latch | 280 | 0.0 to 0.0 min | 9.0 min | 34.1 to 37.4 min |
-| sense_trip | 7 | 0.0 to 0.1 min | 0.3 min | 37.3 to 37.5 min |
-| word_line | 14 | 2.0 to 2.4 min | 30.5 min | 37.4 to 46.2 min |
-| level_shifter | 7 | 0.0 to 0.0 min | 0.2 min | 43.8 to 43.9 min |
+| hold_snm | 280 | 0.0 to 0.0 min | 3.8 min | 0.0 to 35.8 min |
+| read | 7 | 5.2 to 10.5 min | 52.2 min | 0.0 to 10.5 min |
+| write_margin | 120 | 0.2 to 0.3 min | 25.1 min | 3.4 to 10.1 min |
+| retention | 1 | 6.1 to 6.1 min | 6.1 min | 10.0 to 16.1 min |
+| wake | 1 | 23.7 to 23.7 min | 23.7 min | 10.0 to 33.7 min |
+| power | 1 | 13.0 to 13.0 min | 13.0 min | 10.1 to 23.0 min |
+| macro_full | 1 | 37.7 to 37.7 min | 37.7 min | 10.1 to 47.8 min |
+| macro_rw | 7 | 10.6 to 12.2 min | 80.3 min | 10.1 to 33.1 min |
+| model | 14 | 1.0 to 1.5 min | 15.5 min | 22.3 to 28.2 min |
+| sequencer | 1 | 0.0 to 0.0 min | 0.0 min | 27.4 to 27.4 min |
+| sequencer_flow | 1 | 1.5 to 1.5 min | 1.5 min | 27.4 to 28.9 min |
+| wake_clk_high_wl | 1 | 20.4 to 20.4 min | 20.4 min | 27.6 to 48.0 min |
+| wake_settled | 1 | 10.4 to 10.4 min | 10.4 min | 27.8 to 38.2 min |
+| wake_clk_high | 1 | 11.7 to 11.7 min | 11.7 min | 28.2 to 39.9 min |
+| keeper | 280 | 0.0 to 0.1 min | 14.1 min | 28.9 to 35.5 min |
+| read_mismatch | 2 | 14.6 to 15.8 min | 30.4 min | 35.4 to 51.2 min |
+| write_latch | 280 | 0.0 to 0.0 min | 6.2 min | 35.8 to 38.7 min |
+| sense_trip | 7 | 0.0 to 0.0 min | 0.2 min | 38.7 to 38.8 min |
+| word_line | 14 | 1.6 to 2.3 min | 27.8 min | 38.8 to 46.8 min |
+| level_shifter | 7 | 0.0 to 0.0 min | 0.1 min | 45.0 to 45.1 min |
 
 Each transient deck gives `.tran` the largest step that a run at half of it (or at 0.1 ns) moves by
 under 1% in every row figure at tt and at a slow corner, from 0.5 ns down to 0.02 ns for
