@@ -5,6 +5,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ebenrow import model  # noqa: E402
+
 PERIOD_NS = 100.0
 EDGE_NS = 1.0
 INPUT_DELAY_NS = 30.0   # D changes this long after each rising CLK, the datasheet's hold
@@ -69,19 +72,15 @@ def macro_wire(net):
 
 def column_load(net):
     """One column's load on a control: its extracted wire and the gates on it, in fF."""
-    load = 0.0
     text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().replace("\n+", " ")
+    wire, _ = model.wire_capacitance(text, net=net.lower())
+    gate_area = 0.0
     for line in text.splitlines():
         fields = line.split()
-        if not fields:
-            continue
-        if fields[0][0] in "Cc" and net in fields[1:3]:
-            value = fields[3].lower()
-            load += float(value.rstrip("f")) if value.endswith("f") else float(value) * 1e15
-        elif fields[0][0] in "Xx" and len(fields) > 5 and fields[2] == net and "fet" in fields[5]:
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[2] == net and "fet" in fields[5]:
             sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            load += float(sizes["w"]) * float(sizes["l"]) * COX_FF_PER_UM2
-    return load
+            gate_area += model.spice_number(sizes["w"]) * model.spice_number(sizes["l"])
+    return wire * 1e15 + gate_area * COX_FF_PER_UM2
 
 
 def pwl(events, high):

@@ -80,8 +80,9 @@ setup of A, WE and D before the rising CLK         70 ns                every fu
 hold of A, WE and D after the rising CLK           30 ns                row latches close 17.9 ns after CLK at
                                                                         ss_cold (word_line, schematic); the
                                                                         write-data latch 28.2 ns at fs_cold
-                                                                        and 31.9 ns at ss_cold, after D
-                                                                        changes (nominal whole macro)
+                                                                        and 31.9 ns at ss_cold, there after D
+                                                                        changes (sim, nominal whole macro on
+                                                                        2026-12-29, extracted column)
 access, CLK to Q                                   32.7 ns at tt        CI, read, extracted column; 22.7 ns for
                                                                         the read of a word written in the cycle
                                                                         before; 19.7 ns at fs_hot, no Q within

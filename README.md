@@ -38,7 +38,7 @@ last stage. The write strobe waits for the write driver, which drives both bitli
 | CLK | in | VDD | precharge while low, access while high |
 | A[3:0] | in | VDD | word address, set up before the rising CLK, held for 30 ns after it (the row latches need 17.9 ns at ss_cold in the word_line bench, schematic) |
 | WE | in | VDD | 1 writes, 0 reads |
-| D[15:0] | in | VDD | write data, with the same setup and hold as A (the write-data latch closes 28.2 ns after CLK at fs_cold and 31.9 ns at ss_cold, nominal whole macro, so the 30 ns hold is short there; pending) |
+| D[15:0] | in | VDD | write data, with the same setup and hold as A (at ss_cold the write-data latch closes 31.9 ns after CLK, after this hold: sim, nominal whole macro on 2026-12-29, extracted column; pending) |
 | Q[15:0] | out | VDD | read data, valid from the access time until the next rising CLK; low in power-down |
 | SLEEP | in | VDDAO | power-down request, synchronous to CLKAO, raised only while CLK is low |
 | CLKAO | in | VDDAO | sequencer clock, 50 MHz |
